@@ -1,0 +1,52 @@
+# biequad_trim
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MODELS := $(KIT)/libs.tech/ngspice/models
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := ai gm_in buf bias idac_unit
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlists trim test ci ai-bench clean
+
+all: netlists
+
+netlists: $(NETLISTS) build/cells.spice
+
+# xschem needs its user folder, and an undo buffer in memory when several run at once
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+build/cells.spice: $(NETLISTS)
+	@printf '* leaf cells\n' > $@
+	@for cell in $(CELLS); do printf '.include "%s"\n' $(CURDIR)/build/$$cell.spice >> $@; done
+
+# Typical corner for runs outside sign-off
+build/tt/header.spice build/tt/.spiceinit:
+	@mkdir -p build/tt
+	@printf '* tt\n.lib %s/cornerMOSlv.lib mos_tt\n.lib %s/cornerRES.lib res_typ\n.lib %s/cornerCAP.lib cap_typ\n.option seed=1\n.temp 27\n.param vdd=1.2\n' \
+	    $(MODELS) $(MODELS) $(MODELS) > build/tt/header.spice
+	@printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/libs.tech/ngspice/osdi/psp103.osdi\nosdi %s/libs.tech/ngspice/osdi/psp103_nqs.osdi\nosdi %s/libs.tech/ngspice/osdi/r3_cmc.osdi\nosdi %s/libs.tech/ngspice/osdi/mosvar.osdi\n' \
+	    $(KIT) $(KIT) $(KIT) $(KIT) > build/tt/.spiceinit
+
+trim: netlists build/tt/header.spice build/tt/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) -m trim --header build/tt/header.spice \
+	    --netlist build/cells.spice --workdir build/tt/trim --vdd 1.2
+
+ai-bench: netlists build/tt/header.spice build/tt/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/ai_bench.py --header build/tt/header.spice \
+	    --netlist build/cells.spice --workdir build/tt/ai_bench
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

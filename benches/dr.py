@@ -1,0 +1,131 @@
+"""Dynamic range after trim"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from trim.response import TrimError  # noqa: E402
+from trim.session import open_session  # noqa: E402
+
+TONES_HZ = (398e6, 402e6)
+PRODUCTS_HZ = (394e6, 406e6)
+SETTLE_S = 150e-9
+WINDOW_S = 500e-9
+STEP_S = 25e-12
+TARGET_DBC = -40.0
+FIRST_TONE_V = 0.03
+CODE_SOURCES = ("vf0", "vf1", "vf2", "vf3", "vf4", "vf5", "vq0", "vq1", "vq2", "vq3", "vq4")
+NODES = ("v(xdut.pa)", "v(xdut.na)", "v(xdut.pb)", "v(xdut.nb)")
+
+
+class BenchError(TrimError):
+    """A dynamic-range run that cannot give a figure."""
+
+
+def tone_amplitudes(time, signal):
+    """Return the peak amplitude at each tone and product, from a whole number of beat periods."""
+    mask = time >= SETTLE_S - 1e-15
+    samples = signal[mask]
+    count = round(WINDOW_S / STEP_S)
+    if len(samples) < count:
+        raise BenchError(f"transient gave {len(samples)} samples in the window, not {count}")
+    samples = samples[:count]
+    spectrum = np.fft.rfft(samples) * 2.0 / count
+    bin_hz = 1.0 / WINDOW_S
+    return {f: abs(spectrum[round(f / bin_hz)]) for f in TONES_HZ + PRODUCTS_HZ}
+
+
+def two_tone(session, amplitude, workdir):
+    """Run one two-tone transient; return output tone, IM3 in dBc, A/B swing ratio and node shift."""
+    session.command(f"alter @vsp[sin] = [ 0 {amplitude / 2:g} {TONES_HZ[0]:g} ]")
+    session.command(f"alter @vsn[sin] = [ 0 {-amplitude / 2:g} {TONES_HZ[0]:g} ]")
+    session.command(f"alter @vtonep[sin] = [ 0 {amplitude / 2:g} {TONES_HZ[1]:g} ]")
+    session.command(f"alter @vtonen[sin] = [ 0 {-amplitude / 2:g} {TONES_HZ[1]:g} ]")
+    stop = SETTLE_S + WINDOW_S
+    session.analyse(f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}")
+    session.command(f"linearize v(outp) v(outn) {' '.join(NODES)}")
+    path = workdir / f"two_tone_{amplitude * 1e3:.1f}mV.txt"
+    if path.exists():
+        path.unlink()
+    session.command(f"wrdata {path} v(outp)-v(outn) v(xdut.pa)-v(xdut.na) v(xdut.pb)-v(xdut.nb) "
+                    "v(xdut.pa)+v(xdut.na) v(xdut.pb)+v(xdut.nb)")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"unreadable transient data in {path}")
+    time = data[:, 0]
+    output = tone_amplitudes(time, data[:, 1])
+    node_a = tone_amplitudes(time, data[:, 3])
+    node_b = tone_amplitudes(time, data[:, 5])
+    tone = 0.5 * (output[TONES_HZ[0]] + output[TONES_HZ[1]])
+    product = max(output[PRODUCTS_HZ[0]], output[PRODUCTS_HZ[1]])
+    if not tone > 0.0 or not product > 0.0:
+        raise BenchError("no tone or no product in the output spectrum")
+    swing_ratio = (node_a[TONES_HZ[0]] + node_a[TONES_HZ[1]]) / (node_b[TONES_HZ[0]] + node_b[TONES_HZ[1]])
+    window = time >= SETTLE_S
+    levels = (data[window, 7].mean() / 2.0, data[window, 9].mean() / 2.0)
+    return tone, 20.0 * math.log10(product / tone), swing_ratio, levels
+
+
+def main():
+    try:
+        session = open_session()
+        result = session.trim(report=lambda line: print(line, flush=True))
+        workdir = session.workdir
+
+        # noise between the trimmed -3 dB edges
+        response = session.measure()
+        session.analyse(f"noise v(outp,outn) vsp lin 201 {response.low_hz:g} {response.high_hz:g}")
+        noise_v = math.sqrt(session.vector("onoise_total")[0])
+        if not noise_v > 0.0:
+            raise BenchError(f"integrated noise {noise_v} V is not positive")
+        print(f"noise between {response.low_hz / 1e6:.2f} and {response.high_hz / 1e6:.2f} MHz: {noise_v * 1e6:.2f} uV rms", flush=True)
+
+        # operating levels of the resonator nodes
+        session.analyse("op")
+        quiet = (session.vector("v(xdut.pa)")[0], session.vector("v(xdut.pb)")[0])
+
+        # hold every code bit at its level during the transients
+        for source in CODE_SOURCES:
+            level = session.vector(f"@{source}[dc]")[0]
+            session.command(f"alter @{source}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+        session.command(f"alter @vsup[pwl] = [ 0 {session.vdd:g} 1 {session.vdd:g} ]")
+
+        # two levels, the second aimed at -40 dBc
+        first = two_tone(session, FIRST_TONE_V, workdir)
+        print(f"input {FIRST_TONE_V * 1e3:.1f} mV per tone: output {first[0] * 1e3:.2f} mV, IM3 {first[1]:.1f} dBc", flush=True)
+        factor = min(max(10 ** ((TARGET_DBC - first[1]) / 40.0), 0.5), 4.0)
+        second_amplitude = FIRST_TONE_V * factor
+        second = two_tone(session, second_amplitude, workdir)
+        print(f"input {second_amplitude * 1e3:.1f} mV per tone: output {second[0] * 1e3:.2f} mV, IM3 {second[1]:.1f} dBc", flush=True)
+
+        # interpolate the output level at -40 dBc
+        level_1, level_2 = 20 * math.log10(first[0]), 20 * math.log10(second[0])
+        if abs(level_2 - level_1) < 0.5:
+            raise BenchError("the two tone levels are too close to interpolate")
+        slope = (second[1] - first[1]) / (level_2 - level_1)
+        if not 1.0 <= slope <= 4.0:
+            raise BenchError(f"IM3 grows {slope:.2f} dB per dB, not near 2; the products are not third order")
+        tone_dbv = level_1 + (TARGET_DBC - first[1]) / slope
+        shift_mv = 1e3 * max(abs(second[3][0] - quiet[0]), abs(second[3][1] - quiet[1]))
+    except TrimError as error:
+        print(f"dr failed: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    tone_rms = 10 ** (tone_dbv / 20.0) / math.sqrt(2.0)
+    print(f"code_f = {result.code_f}")
+    print(f"code_q = {result.code_q}")
+    print(f"im3_slope = {slope:.3f}")
+    print(f"tone_dbv = {tone_dbv:.3f}")
+    print(f"noise_uv = {noise_v * 1e6:.3f}")
+    print(f"swing_ratio_ab = {second[2]:.3f}")
+    print(f"node_shift_mv = {shift_mv:.2f}")
+    print(f"dr_db = {20 * math.log10(tone_rms / noise_v):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

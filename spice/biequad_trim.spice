@@ -1,0 +1,22 @@
+* biequad_trim macro
+
+.subckt biequad_trim vdd vss inp inn outp outn f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4
+
+* Reference and code DACs
+xbias ibf ibin ibind ibuf ibufd vdd vss bias
+xdacf ibf f0 f1 f2 f3 f4 f5 ibfa ibfb ibqref vdd vss dac_f
+xdacq ibqref q0 q1 q2 q3 q4 ibqa ibqb vdd vss dac_q
+
+* Resonators and coupling
+xcore pa na pb nb ibfa ibfb ibqa ibqb vdd vss core
+
+* Input transconductor on A, its dummy on B
+xgm inp inn pa na ibin vdd vss gm_in
+xgmdummy vss vss pb nb ibind vdd vss gm_in
+
+* Output buffer on B, its dummy on A
+* The dummy buffer carries its full current so that its bootstrapped input load on A equals the real one on B.
+xbuf pb nb outp outn ibuf vdd vss buf
+xbufdummy pa na dummy_outp dummy_outn ibufd vdd vss buf
+
+.ends biequad_trim

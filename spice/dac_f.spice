@@ -1,0 +1,171 @@
+* Centre-frequency current DAC
+
+.subckt dac_f iref b0 b1 b2 b3 b4 b5 outa outb outq vdd vss
+
+* Reference
+* The iref pin doubles as the cascode bias. The 0.15 V drop on 15 kohm of rppd holds the reference device
+* about 55 mV above its saturation voltage at every corner.
+xr1 iref vbn vss rppd w=0.5u l=29u b=0
+* 20 fingers of the unit cascode
+xm1 vbn iref reference_mid vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* 20 fingers of the unit device, so 10 uA gives 0.5 uA per unit
+xm2 reference_mid vbn vss vss sg13_lv_nmos w=40u l=8u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+
+* Base, 64 units always on
+xbase00 psum vdd vbn iref vdd vss idac_unit
+xbase01 psum vdd vbn iref vdd vss idac_unit
+xbase02 psum vdd vbn iref vdd vss idac_unit
+xbase03 psum vdd vbn iref vdd vss idac_unit
+xbase04 psum vdd vbn iref vdd vss idac_unit
+xbase05 psum vdd vbn iref vdd vss idac_unit
+xbase06 psum vdd vbn iref vdd vss idac_unit
+xbase07 psum vdd vbn iref vdd vss idac_unit
+xbase08 psum vdd vbn iref vdd vss idac_unit
+xbase09 psum vdd vbn iref vdd vss idac_unit
+xbase10 psum vdd vbn iref vdd vss idac_unit
+xbase11 psum vdd vbn iref vdd vss idac_unit
+xbase12 psum vdd vbn iref vdd vss idac_unit
+xbase13 psum vdd vbn iref vdd vss idac_unit
+xbase14 psum vdd vbn iref vdd vss idac_unit
+xbase15 psum vdd vbn iref vdd vss idac_unit
+xbase16 psum vdd vbn iref vdd vss idac_unit
+xbase17 psum vdd vbn iref vdd vss idac_unit
+xbase18 psum vdd vbn iref vdd vss idac_unit
+xbase19 psum vdd vbn iref vdd vss idac_unit
+xbase20 psum vdd vbn iref vdd vss idac_unit
+xbase21 psum vdd vbn iref vdd vss idac_unit
+xbase22 psum vdd vbn iref vdd vss idac_unit
+xbase23 psum vdd vbn iref vdd vss idac_unit
+xbase24 psum vdd vbn iref vdd vss idac_unit
+xbase25 psum vdd vbn iref vdd vss idac_unit
+xbase26 psum vdd vbn iref vdd vss idac_unit
+xbase27 psum vdd vbn iref vdd vss idac_unit
+xbase28 psum vdd vbn iref vdd vss idac_unit
+xbase29 psum vdd vbn iref vdd vss idac_unit
+xbase30 psum vdd vbn iref vdd vss idac_unit
+xbase31 psum vdd vbn iref vdd vss idac_unit
+xbase32 psum vdd vbn iref vdd vss idac_unit
+xbase33 psum vdd vbn iref vdd vss idac_unit
+xbase34 psum vdd vbn iref vdd vss idac_unit
+xbase35 psum vdd vbn iref vdd vss idac_unit
+xbase36 psum vdd vbn iref vdd vss idac_unit
+xbase37 psum vdd vbn iref vdd vss idac_unit
+xbase38 psum vdd vbn iref vdd vss idac_unit
+xbase39 psum vdd vbn iref vdd vss idac_unit
+xbase40 psum vdd vbn iref vdd vss idac_unit
+xbase41 psum vdd vbn iref vdd vss idac_unit
+xbase42 psum vdd vbn iref vdd vss idac_unit
+xbase43 psum vdd vbn iref vdd vss idac_unit
+xbase44 psum vdd vbn iref vdd vss idac_unit
+xbase45 psum vdd vbn iref vdd vss idac_unit
+xbase46 psum vdd vbn iref vdd vss idac_unit
+xbase47 psum vdd vbn iref vdd vss idac_unit
+xbase48 psum vdd vbn iref vdd vss idac_unit
+xbase49 psum vdd vbn iref vdd vss idac_unit
+xbase50 psum vdd vbn iref vdd vss idac_unit
+xbase51 psum vdd vbn iref vdd vss idac_unit
+xbase52 psum vdd vbn iref vdd vss idac_unit
+xbase53 psum vdd vbn iref vdd vss idac_unit
+xbase54 psum vdd vbn iref vdd vss idac_unit
+xbase55 psum vdd vbn iref vdd vss idac_unit
+xbase56 psum vdd vbn iref vdd vss idac_unit
+xbase57 psum vdd vbn iref vdd vss idac_unit
+xbase58 psum vdd vbn iref vdd vss idac_unit
+xbase59 psum vdd vbn iref vdd vss idac_unit
+xbase60 psum vdd vbn iref vdd vss idac_unit
+xbase61 psum vdd vbn iref vdd vss idac_unit
+xbase62 psum vdd vbn iref vdd vss idac_unit
+xbase63 psum vdd vbn iref vdd vss idac_unit
+
+* Bit 0, 1 unit
+xbit0_00 psum b0 vbn iref vdd vss idac_unit
+
+* Bit 1, 2 units
+xbit1_00 psum b1 vbn iref vdd vss idac_unit
+xbit1_01 psum b1 vbn iref vdd vss idac_unit
+
+* Bit 2, 4 units
+xbit2_00 psum b2 vbn iref vdd vss idac_unit
+xbit2_01 psum b2 vbn iref vdd vss idac_unit
+xbit2_02 psum b2 vbn iref vdd vss idac_unit
+xbit2_03 psum b2 vbn iref vdd vss idac_unit
+
+* Bit 3, 8 units
+xbit3_00 psum b3 vbn iref vdd vss idac_unit
+xbit3_01 psum b3 vbn iref vdd vss idac_unit
+xbit3_02 psum b3 vbn iref vdd vss idac_unit
+xbit3_03 psum b3 vbn iref vdd vss idac_unit
+xbit3_04 psum b3 vbn iref vdd vss idac_unit
+xbit3_05 psum b3 vbn iref vdd vss idac_unit
+xbit3_06 psum b3 vbn iref vdd vss idac_unit
+xbit3_07 psum b3 vbn iref vdd vss idac_unit
+
+* Bit 4, 16 units
+xbit4_00 psum b4 vbn iref vdd vss idac_unit
+xbit4_01 psum b4 vbn iref vdd vss idac_unit
+xbit4_02 psum b4 vbn iref vdd vss idac_unit
+xbit4_03 psum b4 vbn iref vdd vss idac_unit
+xbit4_04 psum b4 vbn iref vdd vss idac_unit
+xbit4_05 psum b4 vbn iref vdd vss idac_unit
+xbit4_06 psum b4 vbn iref vdd vss idac_unit
+xbit4_07 psum b4 vbn iref vdd vss idac_unit
+xbit4_08 psum b4 vbn iref vdd vss idac_unit
+xbit4_09 psum b4 vbn iref vdd vss idac_unit
+xbit4_10 psum b4 vbn iref vdd vss idac_unit
+xbit4_11 psum b4 vbn iref vdd vss idac_unit
+xbit4_12 psum b4 vbn iref vdd vss idac_unit
+xbit4_13 psum b4 vbn iref vdd vss idac_unit
+xbit4_14 psum b4 vbn iref vdd vss idac_unit
+xbit4_15 psum b4 vbn iref vdd vss idac_unit
+
+* Bit 5, 32 units
+xbit5_00 psum b5 vbn iref vdd vss idac_unit
+xbit5_01 psum b5 vbn iref vdd vss idac_unit
+xbit5_02 psum b5 vbn iref vdd vss idac_unit
+xbit5_03 psum b5 vbn iref vdd vss idac_unit
+xbit5_04 psum b5 vbn iref vdd vss idac_unit
+xbit5_05 psum b5 vbn iref vdd vss idac_unit
+xbit5_06 psum b5 vbn iref vdd vss idac_unit
+xbit5_07 psum b5 vbn iref vdd vss idac_unit
+xbit5_08 psum b5 vbn iref vdd vss idac_unit
+xbit5_09 psum b5 vbn iref vdd vss idac_unit
+xbit5_10 psum b5 vbn iref vdd vss idac_unit
+xbit5_11 psum b5 vbn iref vdd vss idac_unit
+xbit5_12 psum b5 vbn iref vdd vss idac_unit
+xbit5_13 psum b5 vbn iref vdd vss idac_unit
+xbit5_14 psum b5 vbn iref vdd vss idac_unit
+xbit5_15 psum b5 vbn iref vdd vss idac_unit
+xbit5_16 psum b5 vbn iref vdd vss idac_unit
+xbit5_17 psum b5 vbn iref vdd vss idac_unit
+xbit5_18 psum b5 vbn iref vdd vss idac_unit
+xbit5_19 psum b5 vbn iref vdd vss idac_unit
+xbit5_20 psum b5 vbn iref vdd vss idac_unit
+xbit5_21 psum b5 vbn iref vdd vss idac_unit
+xbit5_22 psum b5 vbn iref vdd vss idac_unit
+xbit5_23 psum b5 vbn iref vdd vss idac_unit
+xbit5_24 psum b5 vbn iref vdd vss idac_unit
+xbit5_25 psum b5 vbn iref vdd vss idac_unit
+xbit5_26 psum b5 vbn iref vdd vss idac_unit
+xbit5_27 psum b5 vbn iref vdd vss idac_unit
+xbit5_28 psum b5 vbn iref vdd vss idac_unit
+xbit5_29 psum b5 vbn iref vdd vss idac_unit
+xbit5_30 psum b5 vbn iref vdd vss idac_unit
+xbit5_31 psum b5 vbn iref vdd vss idac_unit
+
+* Output mirror
+* Every PMOS is 20 fingers of 10u x 5u. The length holds each output within 1% from 0.3 V to vdd - 0.35 V
+* at 1.08 V, and the 1000 um2 area holds outa against outb to a sigma of 0.2%.
+xm3 psum psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xm4 outa psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xm5 outb psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xm6 outq psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+
+* Wire loads
+xc1 psum vss cparasitic c=40f
+xc2 vbn vss cparasitic c=30f
+xc3 iref vss cparasitic c=30f
+xc4 outa vss cparasitic c=10f
+xc5 outb vss cparasitic c=10f
+xc6 outq vss cparasitic c=10f
+
+.ends dac_f

@@ -1,0 +1,68 @@
+* Q current DAC
+
+.subckt dac_q iref b0 b1 b2 b3 b4 outa outb vdd vss
+
+* Reference
+* The iref pin doubles as the cascode bias. 3.6 kohm of rppd holds the reference in saturation at 32 uA
+* and keeps the pin near 0.7 V at 63.5 uA (ss, 0 C), inside the output window of dac_f.
+xr1 iref vbn vss rppd w=0.5u l=6.75u b=0
+* 32 fingers of the unit cascode
+xm1 vbn iref reference_mid vss sg13_lv_nmos w=128u l=1u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
+* 32 fingers of the unit device, so each unit carries iref / 32
+xm2 reference_mid vbn vss vss sg13_lv_nmos w=64u l=8u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
+
+* Bit 0, 1 unit
+xbit0_00 psum b0 vbn iref vdd vss idac_unit
+
+* Bit 1, 2 units
+xbit1_00 psum b1 vbn iref vdd vss idac_unit
+xbit1_01 psum b1 vbn iref vdd vss idac_unit
+
+* Bit 2, 4 units
+xbit2_00 psum b2 vbn iref vdd vss idac_unit
+xbit2_01 psum b2 vbn iref vdd vss idac_unit
+xbit2_02 psum b2 vbn iref vdd vss idac_unit
+xbit2_03 psum b2 vbn iref vdd vss idac_unit
+
+* Bit 3, 8 units
+xbit3_00 psum b3 vbn iref vdd vss idac_unit
+xbit3_01 psum b3 vbn iref vdd vss idac_unit
+xbit3_02 psum b3 vbn iref vdd vss idac_unit
+xbit3_03 psum b3 vbn iref vdd vss idac_unit
+xbit3_04 psum b3 vbn iref vdd vss idac_unit
+xbit3_05 psum b3 vbn iref vdd vss idac_unit
+xbit3_06 psum b3 vbn iref vdd vss idac_unit
+xbit3_07 psum b3 vbn iref vdd vss idac_unit
+
+* Bit 4, 16 units
+xbit4_00 psum b4 vbn iref vdd vss idac_unit
+xbit4_01 psum b4 vbn iref vdd vss idac_unit
+xbit4_02 psum b4 vbn iref vdd vss idac_unit
+xbit4_03 psum b4 vbn iref vdd vss idac_unit
+xbit4_04 psum b4 vbn iref vdd vss idac_unit
+xbit4_05 psum b4 vbn iref vdd vss idac_unit
+xbit4_06 psum b4 vbn iref vdd vss idac_unit
+xbit4_07 psum b4 vbn iref vdd vss idac_unit
+xbit4_08 psum b4 vbn iref vdd vss idac_unit
+xbit4_09 psum b4 vbn iref vdd vss idac_unit
+xbit4_10 psum b4 vbn iref vdd vss idac_unit
+xbit4_11 psum b4 vbn iref vdd vss idac_unit
+xbit4_12 psum b4 vbn iref vdd vss idac_unit
+xbit4_13 psum b4 vbn iref vdd vss idac_unit
+xbit4_14 psum b4 vbn iref vdd vss idac_unit
+xbit4_15 psum b4 vbn iref vdd vss idac_unit
+
+* Output mirror
+* same PMOS as dac_f, 20 fingers of 10u x 5u
+xm3 psum psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xm4 outa psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xm5 outb psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+
+* Wire loads
+xc1 psum vss cparasitic c=20f
+xc2 vbn vss cparasitic c=15f
+xc3 iref vss cparasitic c=15f
+xc4 outa vss cparasitic c=10f
+xc5 outb vss cparasitic c=10f
+
+.ends dac_q

@@ -1,0 +1,149 @@
+"""Writes the test inputs in this folder (python3 tests/cases/write_cases.py).
+
+Every file here except this script is made by it. The responses are the two-resonator model
+H = jk / ((a + 2j delta)^2 + k^2), delta = (f - f0) / f0, a = k / x, scaled so that the peak at
+critical coupling (x = 1) is the given gain, on the 250 to 600 MHz sweep of the trim, written as
+ngspice's wrdata writes them (frequency in Hz, linear magnitude). The driver_* decks test the
+ngspice session. Their fixture has the source and output names of the AC fixture around a
+parallel RLC tank with a known centre and bandwidth, and no filter.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FOLDER = Path(__file__).resolve().parent
+START_HZ, STOP_HZ, POINTS = 250e6, 600e6, 701
+COUPLING = 0.035
+
+# driver tank: 2 nH with the capacitance that puts it at 400 MHz, damped by 10 k and the source
+TANK_HENRY = 2e-9
+TANK_FARAD = 1.0 / ((2.0 * math.pi * 400e6) ** 2 * TANK_HENRY)
+TANK_OHM = 10e3
+SOURCE_OHM = 100.0
+BUFFER_GAIN = 1.5
+HOT_TC1 = 0.01
+
+# known answers
+KNOWN = {
+    "bandpass_403": dict(centre_hz=403e6, x=0.8, k=COUPLING, critical_gain_db=3.0),
+    "bandpass_396": dict(centre_hz=396.3e6, x=0.5, k=COUPLING, critical_gain_db=3.0),
+}
+
+
+def frequencies():
+    return START_HZ + (STOP_HZ - START_HZ) / (POINTS - 1) * np.arange(POINTS)
+
+
+def coupled_response(frequency, centre_hz, x, k=COUPLING, critical_gain_db=3.0):
+    a = k / x
+    delta = (frequency - centre_hz) / centre_hz
+    scale = 2.0 * k * 10.0 ** (critical_gain_db / 20.0)
+    return np.abs(scale * 1j * k / ((a + 2j * delta) ** 2 + k * k))
+
+
+def expected(centre_hz, x, k=COUPLING, critical_gain_db=3.0):
+    """Centre, bandwidth and peak of the model for x <= 1, from its closed form."""
+    a = k / x
+    d = k * k - a * a
+    u = (d + math.sqrt(d * d + (a * a + k * k) ** 2)) / 4.0
+    return dict(centre_hz=centre_hz * math.sqrt(1.0 - u),
+                bandwidth_hz=2.0 * centre_hz * math.sqrt(u),
+                peak_db=critical_gain_db + 20.0 * math.log10(2.0 * x * x / (1.0 + x * x)))
+
+
+def tank_expected():
+    """Centre, bandwidth and peak of the driver fixture's tank, an exact parallel RLC."""
+    damping = 1.0 / (1.0 / TANK_OHM + 1.0 / SOURCE_OHM)
+    return dict(centre_hz=1.0 / (2.0 * math.pi * math.sqrt(TANK_HENRY * TANK_FARAD)),
+                bandwidth_hz=1.0 / (2.0 * math.pi * damping * TANK_FARAD),
+                peak_db=20.0 * math.log10(BUFFER_GAIN * damping / SOURCE_OHM))
+
+
+def driver_decks():
+    sources = "".join(f"v{name} {name} 0 dc 0\nr{name} {name} 0 100k\n"
+                      for name in [f"f{bit}" for bit in range(6)] + [f"q{bit}" for bit in range(5)])
+    return {
+        "driver_header.spice": "* driver header\n.temp 27\n.param vdd=1.2\n",
+        "driver_netlist.spice": "* driver netlist\n.subckt driver_probe vdd t\nrhot vdd t 1k tc1={:g}\n"
+                                "rcold t 0 1k\n.ends\n".format(HOT_TC1),
+        "driver_fixture.sp": ("* driver fixture\n"
+                              "vsup vdd 0 dc {vdd}\n"
+                              f"{sources}"
+                              "vinp sp 0 dc 0 ac 0.5\nvinn sn 0 dc 0 ac 0.5 180\n"
+                              f"rsp sp inp {SOURCE_OHM / 2:g}\nrsn sn inn {SOURCE_OHM / 2:g}\n"
+                              f"ltank inp inn {TANK_HENRY:.9g}\nctank inp inn {TANK_FARAD:.9g}\n"
+                              f"rtank inp inn {TANK_OHM:g}\n"
+                              f"eoutp outp 0 inp 0 {BUFFER_GAIN:g}\neoutn outn 0 inn 0 {BUFFER_GAIN:g}\n"
+                              "clp outp 0 200f\ncln outn 0 200f\n"
+                              "xprobe vdd t driver_probe\n"),
+        "driver_no_output.sp": "* driver fixture without outputs\nvsup vdd 0 dc {vdd}\n"
+                               + sources + "rload vdd 0 1k\n",
+        "driver_missing_include.spice": "* driver netlist with a missing file\n.include no_such_file.spice\n",
+        "driver_unknown_cell.spice": "* driver netlist with an unknown cell\nxcell a 0 no_such_cell\n",
+        "driver_floating.sp": "* driver deck with a node that only capacitors reach\nv1 a 0 1\nc1 a b 1p\nc2 b c 1p\n.end\n",
+    }
+
+
+def format_rows(frequency, magnitude):
+    return "".join(f" {f:.8e}  {m:.8e} \n" for f, m in zip(frequency, magnitude))
+
+
+def cases():
+    """Return {file name: text}."""
+    frequency = frequencies()
+    texts = {}
+
+    # write the known answers
+    for name, parameters in KNOWN.items():
+        texts[f"{name}.txt"] = format_rows(frequency, coupled_response(frequency, **parameters))
+
+    healthy = coupled_response(frequency, 403e6, 0.8)
+    passband = int(np.argmin(np.abs(frequency - 403e6)))
+
+    # flip, cut and rescale the healthy response
+    texts["flipped.txt"] = format_rows(frequency[::-1], healthy[::-1])
+    cut = int(np.searchsorted(frequency, 405e6))
+    texts["truncated_before_upper_crossing.txt"] = format_rows(frequency[:cut], healthy[:cut])
+    cut = int(np.searchsorted(frequency, 450e6))
+    texts["truncated_after_crossings.txt"] = format_rows(frequency[:cut], healthy[:cut])
+    texts["frequency_doubled.txt"] = format_rows(2.0 * frequency, healthy)
+    texts["frequency_halved.txt"] = format_rows(0.5 * frequency, healthy)
+    texts["magnitude_doubled.txt"] = format_rows(frequency, 2.0 * healthy)
+
+    # spoil single points
+    for name, value in (("nan", math.nan), ("infinite", math.inf)):
+        spoiled = healthy.copy()
+        spoiled[passband] = value
+        texts[f"{name}_point.txt"] = format_rows(frequency, spoiled)
+    keep = np.arange(frequency.size) != passband
+    texts["missing_row.txt"] = format_rows(frequency[keep], healthy[keep])
+    rows = format_rows(frequency, healthy).splitlines(keepends=True)
+    rows[passband] = f" {frequency[passband]:.8e} \n"
+    texts["short_row.txt"] = "".join(rows)
+    rows[passband] = " 4.03000000e+08  1.2345e-0x1 \n"
+    texts["garbled.txt"] = "".join(rows)
+
+    # raise the skirts to 15 dB under the peak
+    floor = healthy.max() * 10.0 ** (-15.0 / 20.0)
+    texts["shallow_skirts.txt"] = format_rows(frequency, healthy + floor)
+
+    # take a low Q code, healthy and doubled
+    low_q = coupled_response(frequency, 400e6, 0.45, critical_gain_db=2.0)
+    texts["low_q.txt"] = format_rows(frequency, low_q)
+    texts["low_q_doubled.txt"] = format_rows(frequency, 2.0 * low_q)
+    texts.update(driver_decks())
+    return texts
+
+
+def main(folder=FOLDER):
+    folder = Path(folder)
+    for name, text in sorted(cases().items()):
+        (folder / name).write_text(text)
+        print(f"wrote {folder / name}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,51 @@
+"""Trim command"""
+
+import argparse
+import os
+import sys
+
+from . import search
+from .response import TrimError
+from .session import DEFAULT_FIXTURE, open_session
+
+CENTRE_LIMIT_PCT = 1.5
+BANDWIDTH_LIMITS_MHZ = (16.0, 24.0)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m trim", description="Trim the centre and Q codes of biequad_trim in ngspice.")
+    parser.add_argument("--header", help="deck header with the model lines (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="netlist of the cells (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--fixture", default=str(DEFAULT_FIXTURE), help="AC fixture (default %(default)s)")
+    parser.add_argument("--workdir", help="work folder, used where $SIGNOFF_DIR is not set")
+    parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD, else 1.2)")
+    parser.add_argument("--k", type=float, default=search.COUPLING, help="design coupling factor (default %(default)s)")
+    parser.add_argument("--dip-db", type=float, default=search.DIP_DB, help="largest centre dip in dB (default %(default)s)")
+    options = parser.parse_args(argv)
+
+    try:
+        session = open_session(options.header, options.netlist, options.fixture,
+                               os.environ.get("SIGNOFF_DIR") or options.workdir, options.vdd)
+        result = session.trim(k_design=options.k, dip_db=options.dip_db, report=lambda line: print(line, flush=True))
+    except (TrimError, OSError) as error:
+        print(f"trim failed: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    # print the figures
+    centre_mhz = result.centre_hz / 1e6
+    error_pct = abs(result.centre_hz / search.TARGET_HZ - 1.0) * 100.0
+    bandwidth_mhz = result.bandwidth_hz / 1e6
+    passed = error_pct <= CENTRE_LIMIT_PCT and BANDWIDTH_LIMITS_MHZ[0] <= bandwidth_mhz <= BANDWIDTH_LIMITS_MHZ[1]
+    print(f"fc_mhz = {centre_mhz:.3f}")
+    print(f"fc_err_pct = {error_pct:.3f}")
+    print(f"bw_mhz = {bandwidth_mhz:.3f}")
+    print(f"gain_db = {result.gain_db:.3f}")
+    print(f"code_f = {result.code_f}")
+    print(f"code_q = {result.code_q}")
+    print(f"measurements = {result.measurements}")
+    print(f"pass = {int(passed)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
