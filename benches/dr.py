@@ -13,9 +13,9 @@ from trim.session import open_session  # noqa: E402
 
 TONES_HZ = (398e6, 402e6)
 PRODUCTS_HZ = (394e6, 406e6)
-SETTLE_S = 150e-9
+SETTLE_S = 100e-9
 WINDOW_S = 500e-9
-STEP_S = 25e-12
+STEP_S = 50e-12
 TARGET_DBC = -40.0
 FIRST_TONE_V = 0.03
 CODE_SOURCES = ("vf0", "vf1", "vf2", "vf3", "vf4", "vf5", "vq0", "vq1", "vq2", "vq3", "vq4")
@@ -46,6 +46,7 @@ def two_tone(session, amplitude, workdir):
     session.command(f"alter @vtonep[sin] = [ 0 {amplitude / 2:g} {TONES_HZ[1]:g} ]")
     session.command(f"alter @vtonen[sin] = [ 0 {-amplitude / 2:g} {TONES_HZ[1]:g} ]")
     stop = SETTLE_S + WINDOW_S
+    session.command(f"save v(outp) v(outn) {' '.join(NODES)}")
     session.analyse(f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}")
     session.command(f"linearize v(outp) v(outn) {' '.join(NODES)}")
     path = workdir / f"two_tone_{amplitude * 1e3:.1f}mV.txt"
@@ -78,10 +79,18 @@ def main():
 
         # noise between the trimmed -3 dB edges
         response = session.measure()
+        # ngspice's own total reads NaN on this netlist, so the density is integrated here
         session.analyse(f"noise v(outp,outn) vsp lin 201 {response.low_hz:g} {response.high_hz:g}")
-        noise_v = math.sqrt(session.vector("onoise_total")[0])
-        if not noise_v > 0.0:
-            raise BenchError(f"integrated noise {noise_v} V is not positive")
+        spectra = [line.split()[0] for line in session.command("setplot") if "Noise Spectral Density" in line]
+        if not spectra:
+            raise BenchError("the noise analysis left no spectral density plot")
+        session.command(f"setplot {spectra[0]}")
+        frequency = session.vector("frequency").real
+        density = session.vector("onoise_spectrum").real
+        if frequency.size != 201 or not np.all(np.isfinite(density)) or not np.all(density > 0.0):
+            raise BenchError("the output noise density is missing, not finite or not positive")
+        power = density ** 2
+        noise_v = math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
         print(f"noise between {response.low_hz / 1e6:.2f} and {response.high_hz / 1e6:.2f} MHz: {noise_v * 1e6:.2f} uV rms", flush=True)
 
         # operating levels of the resonator nodes

@@ -31,7 +31,7 @@ foreach code 0 63
   if $code = 63
     alter vcode dc = $&high
   end
-  tran 20p 190n
+  tran 50p 190n
   let high = v(qhigh)[0]
   let out = v(outp) - v(outn)
   meas tran early_max max out from=30n to=60n

@@ -3,7 +3,7 @@
 .subckt biequad_trim vdd vss inp inn outp outn f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4
 
 * Reference and code DACs
-xbias ibf ibin ibind ibuf ibufd vdd vss bias
+xbias ibf ibqref ibin ibind ibuf ibufd vdd vss bias
 xdacf ibf f0 f1 f2 f3 f4 f5 ibfa ibfb ibqref vdd vss dac_f
 xdacq ibqref q0 q1 q2 q3 q4 ibqa ibqb vdd vss dac_q
 

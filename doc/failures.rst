@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. The runs named here were made with
+ngspice 45 on the schematic netlists at the typical corner unless another corner is named.
+
+Resonator oscillated with long transconductor devices
+-----------------------------------------------------
+The first resonator used L = 1.5 um NMOS and 0.8 um PMOS devices, so that their gates would make
+most of the node capacitance (fT near 2 f0). Its step response grew with no Q current at all.
+A single transconductor measured 0.24 to 0.35 rad of excess phase at 400 MHz, and the gyrator
+turns that lag into a negative loss larger than every real loss in the cell. The pair now uses
+L = 0.5 um (fT near 20 f0, about 0.05 rad of lag). The gates then carry only part of the node,
+and the node capacitance reaches 0.27 pF on port 1 and 0.31 pF on port 2 (``make ai-bench``)
+instead of the 0.45 to 0.55 pF of the budget, with no added capacitor. The noise and dynamic
+range follow from that smaller node.
+
+Q cell in weak inversion did not follow the loss
+------------------------------------------------
+A wide Q pair in weak inversion has a gm proportional to its current, which doubles over the
+centre codes while the loss it cancels grows by only about 1.4. Code 31 then oscillated at centre
+code 63 and stayed near Q = 15 at code 0. The pair now runs in strong inversion (6u/0.3u), and
+the Q DAC reference is the centre DAC copy plus a fixed 15 uA from the bias (``ibq``), so that the
+Q current spans 0.6:1 where the centre current spans 0.5:1.
+
+Centre drift over supply
+------------------------
+With the codes held, the centre moves from -4.3 % at 1.08 V to +3.8 % at 1.32 V (drift bench,
+tt). About 1.5 % of each side comes from the resonator itself, where the PMOS current sources see
+their drain-source voltage follow the supply while their master's does not. The rest comes from
+the bias and DAC chain. Not fixed yet: the row stays pending.
+
+Bias current followed the supply
+--------------------------------
+Without a cascode, drain-induced barrier lowering in the 1:4 reference device moved the bias
+current by 10 % from 1.08 to 1.32 V, and the supply ramp also started the loop without the
+start-up device. An NMOS cascode with a level-shifted gate brings the supply sensitivity to 2.3 to
+2.6 % and delays the self-start to 40 us or more, beyond the start-up bench's 20 us.
+
+Q DAC reference pin too high
+----------------------------
+With a W/L = 2 cascode the reference pin of the Q DAC reached 0.73 to 0.77 V at 63.5 uA (ss,
+0 C), the edge of the centre DAC's output window. The cascode is widened to 4u/1u and its rppd cut
+to 3.6 kohm, which leaves the pin at 0.70 V.
+
+DAC supply current over its share
+---------------------------------
+One 1:1 PMOS master with five 1:1 output copies sets a floor of about 264 uA for both DACs at
+mid codes, over the 0.25 mA share of bias and DACs. The macro still reads 3.65 mW at tt after
+trim (power bench). Not changed.
+
+Trim started its Q search too far from critical coupling
+--------------------------------------------------------
+The centre code was first searched at Q code 8, where this design has a Q near 5 and a peak
+20 dB under the trimmed gain. The Q cell pulls the centre down by about 3 % between Q codes 8
+and 28, so the trimmed centre ended 2.5 % off. The search now starts at Q code 24, and the final
+re-check moves by as many codes as the measured slope predicts.
+
+Search gain window refused healthy low-Q responses
+--------------------------------------------------
+The gain referred to critical coupling from the response shape read up to 8 dB high at Q code
+16, because the two resonators of the macro are not equally loaded. The allowance now grows with
+the square of the referral distance. A factor of 2 is still refused from x = 0.7 upward and at
+the final check, and the cases it now misses are listed as expected failures in the unit tests.
+
+Start-up file not read by libngspice
+------------------------------------
+libngspice 45 ignores ``SPICE_USERINIT_DIR``, so the kit's OSDI models were not loaded in the
+trim session. The session now applies ``$SPICE_USERINIT_DIR/.spiceinit`` itself.
+
+Integrated noise read NaN
+-------------------------
+ngspice's ``onoise_total`` reads NaN on this netlist while the output density is finite at every
+point. The dynamic-range bench integrates the density itself and fails on any point that is not
+finite.
+
+xschem wrote a commented subcircuit line
+----------------------------------------
+``set top_subckt 1`` is not an xschem 3.4 variable, and the netlist came out with ``**.subckt``.
+The Makefile passes ``set top_is_subckt 1``.
