@@ -76,7 +76,7 @@ def test_unequal_slopes_both_sides():
         assert result.code_f == nearer and result.measurements in (12, 13)
 
 
-@pytest.mark.parametrize("q_pull, direction", [(1.6e-3, -1), (-1.6e-3, 1)])
+@pytest.mark.parametrize("q_pull, direction", [(6.9e-4, -1), (-6.9e-4, 1)])
 def test_recheck_moves_one_code(q_pull, direction):
     model = ModelFilter(37.3, q_pull=q_pull)
     result = run(model)
@@ -86,9 +86,9 @@ def test_recheck_moves_one_code(q_pull, direction):
     assert model.calls[-1] == (result.code_f, result.code_q)
 
 
-@pytest.mark.parametrize("q_pull", [8e-3, -8e-3])
+@pytest.mark.parametrize("q_pull", [3.4e-3, -3.4e-3])
 def test_recheck_follows_a_large_pull(q_pull):
-    # a pull of 0.8 % per Q code moves the centre by about 4 codes between the starting and the trimmed Q code
+    # a pull of 0.34 % per Q code moves the centre by about 4 codes between the starting and the trimmed Q code
     model = ModelFilter(37.3, q_pull=q_pull)
     result = run(model)
     assert abs(result.code_f - 37) >= 3
@@ -99,7 +99,7 @@ def test_recheck_follows_a_large_pull(q_pull):
 def test_recheck_keeps_the_code_when_the_move_is_worse():
     # drop the centre by 1.2 % below code 37, so the step down from 37 is far larger than the slope
     # taken from codes 37 and 38
-    model = ModelFilter(37.3, q_pull=1.6e-3, glitch=(37, 0.012))
+    model = ModelFilter(37.3, q_pull=6.9e-4, glitch=(37, 0.012))
     result = run(model)
     assert model.calls[-1] == (36, result.code_q)
     assert result.code_f == 37 and result.measurements == 13

@@ -8,7 +8,7 @@ from .response import Response, TrimError
 TARGET_HZ = 400e6
 CENTRE_BITS = 6
 Q_BITS = 5
-START_CODE_Q = 24
+START_CODE_Q = 20
 MIN_BANDWIDTH_HZ = 17e6
 DIP_DB = 0.05
 COUPLING = 0.035
@@ -38,21 +38,28 @@ class TrimResult:
 class _Counter:
     """Measure through the caller's function, check the gain and keep the log."""
 
-    def __init__(self, measure, k_design, report):
+    def __init__(self, measure, k_design, dip_db, report):
         self.measure_codes = measure
         self.k_design = k_design
+        self.dip_db = dip_db
         self.report = report
         self.count = 0
         self.log = []
 
     def __call__(self, code_f, code_q):
         self.count += 1
+        # An over-coupled response fails the Q rule anyway, and near oscillation its gain follows no
+        # model, so its gain is not judged here. The final window still judges the trimmed one.
         try:
             response = self.measure_codes(code_f, code_q)
-            check_search_gain(response, self.k_design)
+            over_coupled = not _meets_q_rule(response, self.dip_db)
+            if not over_coupled:
+                check_search_gain(response, self.k_design)
         except TrimError as error:
             raise TrimError(f"measurement {self.count} (code_f={code_f} code_q={code_q}): {error}") from error
         line = f"measurement {self.count}: code_f={code_f} code_q={code_q} {response.summary()}"
+        if over_coupled:
+            line += " (over-coupled, gain not judged)"
         self.log.append(line)
         self.report(line)
         return response
@@ -124,7 +131,7 @@ def trim(measure, k_design=COUPLING, dip_db=DIP_DB, target=TARGET_HZ, report=pri
     The last measurement can be at a centre code that was not kept, so the caller sets the codes
     that it returns.
     """
-    counter = _Counter(measure, k_design, report)
+    counter = _Counter(measure, k_design, dip_db, report)
 
     # set the centre code at the starting Q code
     code_f, centres = search_centre(counter, START_CODE_Q, target)

@@ -16,27 +16,27 @@ C {iopin.sym} 20 0 0 0 {name=p4 lab=ibq}
 C {iopin.sym} 20 20 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 20 40 0 0 {name=p6 lab=vss}
 T {bias masters} 200 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MB0 l=0.5u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.748p ad=0.748p ps=5.08u pd=5.08u
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MB0 l=0.5u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=ibf}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=ibf}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vss}
-T {pair NMOS master, 1:1.36 to each pair NMOS} 290 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=0.5u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.748p ad=0.748p ps=5.08u pd=5.08u
+T {pair NMOS master, 1:1.67 to each pair NMOS} 290 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=0.5u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 90 0 1 {name=l5 lab=nbp}
 C {lab_pin.sym} 220 120 0 0 {name=l6 lab=ibf}
 C {lab_pin.sym} 260 150 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 260 120 0 1 {name=l8 lab=vss}
 T {copies ibf into the PMOS master} 290 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=MB2 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=1.9p ps=21.4u pd=10.8u
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=MB2 l=0.5u w=8.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.79p ad=1.56p ps=17.8u pd=9.0u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 270 0 1 {name=l9 lab=nbp}
 C {lab_pin.sym} 220 240 0 0 {name=l10 lab=nbp}
 C {lab_pin.sym} 260 210 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 260 240 0 1 {name=l12 lab=vdd}
-T {pair PMOS master, 1:1.16 to each pair PMOS} 290 220 0 0 0.2 0.2 {}
+T {pair PMOS master, 1:1.41 to each pair PMOS} 290 220 0 0 0.2 0.2 {}
 T {gyrator, Gm1 from port 1 (p, n) to port 2 (p2, n2)} 600 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MN1p l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
@@ -218,20 +218,20 @@ C {lab_pin.sym} 1880 480 0 0 {name=l122 lab=nbp}
 C {lab_pin.sym} 1920 450 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 1920 480 0 1 {name=l124 lab=vdd}
 T {Q cell on port 2, gates AC-coupled so the cross pair cannot latch at DC} 200 660 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 760 0 0 {name=MQ0 l=0.3u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.83p ad=4.18p ps=34.2u pd=23.5u
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 760 0 0 {name=MQ0 l=0.3u w=19u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.04p ad=3.61p ps=30.6u pd=20.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 730 0 1 {name=l125 lab=ibq}
 C {lab_pin.sym} 220 760 0 0 {name=l126 lab=ibq}
 C {lab_pin.sym} 260 790 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 260 760 0 1 {name=l128 lab=vss}
-T {ratio 0.27 keeps code 31 short of oscillation at centre code 63} 290 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 880 0 0 {name=MQ1 l=0.3u w=22u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.83p ad=4.18p ps=34.2u pd=23.5u
+T {ratio 0.32 keeps code 31 short of oscillation at centre code 63} 290 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 880 0 0 {name=MQ1 l=0.3u w=19u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.04p ad=3.61p ps=30.6u pd=20.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 850 0 1 {name=l129 lab=nqp}
 C {lab_pin.sym} 220 880 0 0 {name=l130 lab=ibq}
 C {lab_pin.sym} 260 910 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 260 880 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1000 0 0 {name=MQ2 l=0.5u w=73.3u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=16.7p ad=13.9p ps=92.1u pd=76.3u
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1000 0 0 {name=MQ2 l=0.5u w=63.3u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=14.4p ad=12.0p ps=82.7u pd=66.3u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 1030 0 1 {name=l133 lab=nqp}
 C {lab_pin.sym} 220 1000 0 0 {name=l134 lab=nqp}
