@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := ai gm_in buf bias idac_unit
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists trim test ci ai-bench clean
+.PHONY: all netlists trim test ci ai-bench plots clean
 
 all: netlists
 
@@ -50,3 +50,8 @@ ci:
 
 clean:
 	rm -rf build
+
+# Datasheet plot, made from the schematic at tt; the PNG is committed with this rule
+plots: netlists build/tt/header.spice build/tt/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) doc/plots.py --header build/tt/header.spice \
+	    --netlist build/cells.spice --workdir build/tt/plots --output doc/response_tt.png

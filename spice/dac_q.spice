@@ -11,6 +11,24 @@ xm1 vbn iref reference_mid vss sg13_lv_nmos w=128u l=1u ng=32 as=25.52p ad=24.32
 * 32 fingers of the unit device, so each unit carries iref / 32
 xm2 reference_mid vbn vss vss sg13_lv_nmos w=64u l=8u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
 
+* Base, 16 units always on, so that the 31 codes span the upper two thirds of the Q cell current
+xbase00 psum vdd vbn iref vdd vss idac_unit
+xbase01 psum vdd vbn iref vdd vss idac_unit
+xbase02 psum vdd vbn iref vdd vss idac_unit
+xbase03 psum vdd vbn iref vdd vss idac_unit
+xbase04 psum vdd vbn iref vdd vss idac_unit
+xbase05 psum vdd vbn iref vdd vss idac_unit
+xbase06 psum vdd vbn iref vdd vss idac_unit
+xbase07 psum vdd vbn iref vdd vss idac_unit
+xbase08 psum vdd vbn iref vdd vss idac_unit
+xbase09 psum vdd vbn iref vdd vss idac_unit
+xbase10 psum vdd vbn iref vdd vss idac_unit
+xbase11 psum vdd vbn iref vdd vss idac_unit
+xbase12 psum vdd vbn iref vdd vss idac_unit
+xbase13 psum vdd vbn iref vdd vss idac_unit
+xbase14 psum vdd vbn iref vdd vss idac_unit
+xbase15 psum vdd vbn iref vdd vss idac_unit
+
 * Bit 0, 1 unit
 xbit0_00 psum b0 vbn iref vdd vss idac_unit
 
@@ -53,10 +71,10 @@ xbit4_14 psum b4 vbn iref vdd vss idac_unit
 xbit4_15 psum b4 vbn iref vdd vss idac_unit
 
 * Output mirror
-* same PMOS as dac_f, 20 fingers of 10u x 5u
+* master of 20 fingers of 10u x 5u, outputs of 10 fingers, so each output carries half the sum
 xm3 psum psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xm4 outa psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xm5 outb psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xm4 outa psum vdd vdd sg13_lv_pmos w=100u l=5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+xm5 outb psum vdd vdd sg13_lv_pmos w=100u l=5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 
 * Wire loads
 xc1 psum vss cparasitic c=20f

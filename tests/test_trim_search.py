@@ -1,5 +1,6 @@
 """Trim search on a model filter"""
 
+import numpy as np
 import pytest
 
 import write_cases
@@ -76,7 +77,7 @@ def test_unequal_slopes_both_sides():
         assert result.code_f == nearer and result.measurements in (12, 13)
 
 
-@pytest.mark.parametrize("q_pull, direction", [(6.9e-4, -1), (-6.9e-4, 1)])
+@pytest.mark.parametrize("q_pull, direction", [(3.3e-4, -1), (-3.3e-4, 1)])
 def test_recheck_moves_one_code(q_pull, direction):
     model = ModelFilter(37.3, q_pull=q_pull)
     result = run(model)
@@ -86,9 +87,9 @@ def test_recheck_moves_one_code(q_pull, direction):
     assert model.calls[-1] == (result.code_f, result.code_q)
 
 
-@pytest.mark.parametrize("q_pull", [3.4e-3, -3.4e-3])
+@pytest.mark.parametrize("q_pull", [1.6e-3, -1.6e-3])
 def test_recheck_follows_a_large_pull(q_pull):
-    # a pull of 0.34 % per Q code moves the centre by about 4 codes between the starting and the trimmed Q code
+    # a pull of 0.16 % per Q code moves the centre by about 4 codes between the starting and the trimmed Q code
     model = ModelFilter(37.3, q_pull=q_pull)
     result = run(model)
     assert abs(result.code_f - 37) >= 3
@@ -99,7 +100,7 @@ def test_recheck_follows_a_large_pull(q_pull):
 def test_recheck_keeps_the_code_when_the_move_is_worse():
     # drop the centre by 1.2 % below code 37, so the step down from 37 is far larger than the slope
     # taken from codes 37 and 38
-    model = ModelFilter(37.3, q_pull=6.9e-4, glitch=(37, 0.012))
+    model = ModelFilter(37.3, q_pull=3.3e-4, glitch=(37, 0.012))
     result = run(model)
     assert model.calls[-1] == (36, result.code_q)
     assert result.code_f == 37 and result.measurements == 13
@@ -163,3 +164,35 @@ def test_doubled_response_stops_the_trim(measurement):
     with pytest.raises(TrimError, match=f"measurement {measurement} ") as refusal:
         trim(Doubled(ModelFilter(37.3), measurement), report=print)
     print(refusal.value)
+
+
+class NearOscillation(ModelFilter):
+    """Above Q code 27 one mode nears oscillation: a narrow peak 20 dB over the window."""
+
+    def response(self, code_f, code_q):
+        if code_q <= 27:
+            return super().response(code_f, code_q)
+        centre = self.centre_hz(code_f, code_q)
+        detuning = FREQUENCY / centre - centre / FREQUENCY
+        return analyse(FREQUENCY, 10 ** (25.0 / 20) / np.sqrt(1 + (200 * detuning) ** 2))
+
+
+def test_over_coupled_search_response_fails_the_q_rule_without_stopping_the_trim():
+    model = NearOscillation(37.3)
+    result = run(model)
+    visited = [code_q for _, code_q in model.calls[6:11]]
+    print(f"Q codes visited: {visited}")
+    assert any(code_q > 27 for code_q in visited)
+    assert result.code_q <= 27
+
+
+def test_doubled_response_under_critical_coupling_still_stops_the_search():
+    class Doubled(NearOscillation):
+        def response(self, code_f, code_q):
+            response = super().response(code_f, code_q)
+            if code_q > 27:
+                return response
+            return analyse(FREQUENCY, 2.0 * 10 ** (response.magnitude_db / 20))
+
+    with pytest.raises(TrimError):
+        run(Doubled(37.3))
