@@ -7,7 +7,10 @@ import sys
 from pathlib import Path
 
 UNIT_A = 0.5e-6
-BASE_UNITS = 64
+BASE_UNITS = 52
+Q_BASE_UNITS = 16
+Q_FIXED_A = 15e-6
+Q_OUTPUT_SHARE = 0.5
 CODES_F = (0, 32, 63)
 CODES_Q = (0, 31)
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
@@ -67,8 +70,9 @@ echo "g_node = $&g_node"
 
 
 def currents(code_f, code_q):
+    """Nominal DAC outputs: the Q DAC reference is the centre current plus the bias's fixed part."""
     ibf = UNIT_A * (BASE_UNITS + code_f)
-    return ibf, ibf * code_q / 32.0
+    return ibf, (ibf + Q_FIXED_A) * (Q_BASE_UNITS + code_q) / 32.0 * Q_OUTPUT_SHARE
 
 
 def run(deck, path):

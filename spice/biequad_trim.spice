@@ -15,8 +15,12 @@ xgm inp inn pa na ibin vdd vss gm_in
 xgmdummy vss vss pb nb ibind vdd vss gm_in
 
 * Output buffer on B, its dummy on A
-* The dummy buffer carries its full current so that its bootstrapped input load on A equals the real one on B.
+* The dummy buffer carries its full current and a copy of the 200 fF output load, so that its input
+* admittance on A equals the real one on B. A loaded follower shows a negative input conductance near
+* f0, and without the copy resonator B alone would take it.
 xbuf pb nb outp outn ibuf vdd vss buf
 xbufdummy pa na dummy_outp dummy_outn ibufd vdd vss buf
+xloaddummyp dummy_outp vss cap_cmim w=11.5u l=11.5u m=1
+xloaddummyn dummy_outn vss cap_cmim w=11.5u l=11.5u m=1
 
 .ends biequad_trim
