@@ -78,3 +78,38 @@ xschem wrote a commented subcircuit line
 ----------------------------------------
 ``set top_subckt 1`` is not an xschem 3.4 variable, and the netlist came out with ``**.subckt``.
 The Makefile passes ``set top_is_subckt 1``.
+
+Trim refused many mismatch samples
+----------------------------------
+With mismatch the two resonators are no longer equal, so a single hump tilts and the dip taken at
+the geometric centre reads 0.02 to 0.05 dB on a response that is not over-coupled. The search then
+refers the gain through that dip as if the pair were just over-coupled and refuses it, or the Q
+search stops early with a wide band and a low gain. In the sign-off run about half of the samples
+at each corner end with a refused response. A valley-based dip with a flatness rule (1 dB width
+over 3 dB width) was tried and dropped, because on this macro one mode of the pair takes off
+before the top ever flattens (flatness stays near 0.55 up to the highest Q codes). Not fixed yet:
+the rows on every sample stay pending.
+
+Q cell on port 2 makes the loss cancellation depend on frequency
+----------------------------------------------------------------
+Most of the loss sits on port 1, while the Q cell cancels it on port 2, where the gyrator turns a
+conductance into a series loss that grows with the square of frequency. The two modes of the pair
+then see different losses, and near the top Q codes the lower mode takes off alone. Moving the Q
+cell to port 1 removed the pull of the Q code on the centre but not the single-mode behaviour, so
+that change was not kept. Not fixed yet.
+
+Dynamic range far below the limit
+---------------------------------
+The dr bench reads 21 dB against 38 dB. The noise over the passband is about 1.1 mV rms at the
+output, near the plan, but IM3 reaches -40 dBc at only about 18 mV per tone. The Q cell cancels
+about 90 % of the raw loss (Q near 3 before cancellation), so any amplitude dependence of the
+loss or of the Q cell is multiplied about ten times in the resonator's Q. The remedy is a raw Q
+near 10 (lower output conductance at the nodes, mainly in the common-mode NMOS) so that the Q cell
+only trims. Not fixed yet.
+
+Resonator Q cell too strong at slow and cold
+--------------------------------------------
+Under the constant-gm bias the Q pair's gm stays nearly constant over the corners while the loss
+it cancels falls with the current, so at ss, 1.08 V and 0 C the highest Q code oscillates (the
+step bench reads late over early ringing up to about 50) while the typical corner needs that code
+to reach critical coupling. Not fixed yet.

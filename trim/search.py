@@ -8,7 +8,7 @@ from .response import Response, TrimError
 TARGET_HZ = 400e6
 CENTRE_BITS = 6
 Q_BITS = 5
-START_CODE_Q = 12
+START_CODE_Q = 14
 MIN_BANDWIDTH_HZ = 17e6
 DIP_DB = 0.05
 COUPLING = 0.035

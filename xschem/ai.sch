@@ -218,20 +218,20 @@ C {lab_pin.sym} 1880 480 0 0 {name=l122 lab=nbp}
 C {lab_pin.sym} 1920 450 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 1920 480 0 1 {name=l124 lab=vdd}
 T {Q cell on port 2, gates AC-coupled so the cross pair cannot latch at DC} 200 660 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 760 0 0 {name=MQ0 l=0.3u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=3.82p ad=2.74p ps=23.7u pd=15.9u
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 760 0 0 {name=MQ0 l=0.3u w=16.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.37p ad=3.14p ps=26.9u pd=18.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 730 0 1 {name=l125 lab=ibq}
 C {lab_pin.sym} 220 760 0 0 {name=l126 lab=ibq}
 C {lab_pin.sym} 260 790 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 260 760 0 1 {name=l128 lab=vss}
-T {ratio 0.42 keeps code 31 short of oscillation at centre code 63} 290 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 880 0 0 {name=MQ1 l=0.3u w=14.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=3.82p ad=2.74p ps=23.7u pd=15.9u
+T {ratio 0.36 keeps code 31 short of oscillation at tt and ff} 290 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 880 0 0 {name=MQ1 l=0.3u w=16.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.37p ad=3.14p ps=26.9u pd=18.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 850 0 1 {name=l129 lab=nqp}
 C {lab_pin.sym} 220 880 0 0 {name=l130 lab=ibq}
 C {lab_pin.sym} 260 910 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 260 880 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1000 0 0 {name=MQ2 l=0.5u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=10.9p ad=9.12p ps=63.6u pd=51.0u
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1000 0 0 {name=MQ2 l=0.5u w=55u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=12.5p ad=10.5p ps=72.4u pd=58.1u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 1030 0 1 {name=l133 lab=nqp}
 C {lab_pin.sym} 220 1000 0 0 {name=l134 lab=nqp}
