@@ -113,3 +113,10 @@ Under the constant-gm bias the Q pair's gm stays nearly constant over the corner
 it cancels falls with the current, so at ss, 1.08 V and 0 C the highest Q code oscillates (the
 step bench reads late over early ringing up to about 50) while the typical corner needs that code
 to reach critical coupling. Not fixed yet.
+
+Common-mode event during the supply ramp at ss
+----------------------------------------------
+At ss, 1.08 V and 0 C both port-1 nodes of resonator A jump together from 0.22 to 0.38 V when the
+ramp passes about 0.75 V, and the simulator then takes steps of under 0.1 ns for a while. The
+start-up bench still ends at the running state (iref_ratio 1.000), but its run at ss takes about
+five minutes against about one at tt. Not investigated further yet.

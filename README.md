@@ -26,13 +26,16 @@ it. The whole list of rows, with every corner and sample, is printed by `signoff
 
 | Figure | Limit | Value | Run |
 | --- | --- | --- | --- |
-| Centre after trim, tt 1.2 V 27 C | 400 MHz +-1.5 % | 399.10 MHz (0.23 %) | trim bench, `signoff sim ... trim --corner tt --samples 0` |
-| -3 dB bandwidth after trim, tt | 16 to 24 MHz | 21.50 MHz | same run |
-| Passband gain after trim, tt | 0 to 5 dB | 1.98 dB | same run |
+| Centre after trim, tt 1.2 V 27 C | 400 MHz +-1.5 % | 398.98 MHz (0.26 %) | trim bench, `signoff sim signoff/biequad_trim.toml trim --corner tt --samples 0` |
+| -3 dB bandwidth after trim, tt | 16 to 24 MHz | 21.21 MHz | same run |
+| Passband gain after trim, tt | 0 to 5 dB | 2.72 dB | same run |
 | AC measurements per trim, tt | 14 or fewer (stretch) | 13 | same run |
-| Centre and bandwidth after trim, ss 1.08 V 0 C / ff 1.32 V 0 C | as above | 399.11 MHz, 22.32 MHz / 401.53 MHz, 20.98 MHz | trim bench, `--corner ss` and `--corner ff`, nominal sample |
-| Power after trim, tt | 4 mW or less | see the datasheet | power bench |
+| Centre and bandwidth after trim, ss 1.08 V 0 C | as above | 400.66 MHz, 22.03 MHz | trim bench, `--corner ss --samples 0` |
+| Centre and bandwidth after trim, ff 1.32 V 0 C | as above | 401.21 MHz, 20.38 MHz | trim bench, `--corner ff --samples 0` |
+| Centre drift, codes held | 4 % or less | 4.09 % (tt), 4.35 % (ss), missed | drift bench, `--corner tt` and `--corner ss --samples 0` |
 
+Power, stability, start-up, dynamic range and the mismatch rows are printed by `signoff run`; see
+[doc/datasheet.rst](doc/datasheet.rst) for where to find them.
 The rows that are not met yet are listed with their best figure and reason in `signoff/pending`,
 which CI prints.
 
