@@ -9,6 +9,12 @@ from trim.response import SWEEP
 from trim.search import MIN_BANDWIDTH_HZ, START_CODE_Q
 
 FREQUENCY = SWEEP.frequencies()
+TRIMMED_Q = 27
+
+
+def pull(total):
+    """Centre pull per Q code that moves the centre by total between the starting and the trimmed Q code."""
+    return total / (TRIMMED_Q - START_CODE_Q)
 
 
 class ModelFilter:
@@ -77,9 +83,9 @@ def test_unequal_slopes_both_sides():
         assert result.code_f == nearer and result.measurements in (12, 13)
 
 
-@pytest.mark.parametrize("q_pull, direction", [(3.3e-4, -1), (-3.3e-4, 1)])
-def test_recheck_moves_one_code(q_pull, direction):
-    model = ModelFilter(37.3, q_pull=q_pull)
+@pytest.mark.parametrize("total, direction", [(5e-3, -1), (-5e-3, 1)])
+def test_recheck_moves_one_code(total, direction):
+    model = ModelFilter(37.3, q_pull=pull(total))
     result = run(model)
     chosen_at_start = 37
     assert result.measurements == 13
@@ -87,10 +93,10 @@ def test_recheck_moves_one_code(q_pull, direction):
     assert model.calls[-1] == (result.code_f, result.code_q)
 
 
-@pytest.mark.parametrize("q_pull", [1.6e-3, -1.6e-3])
-def test_recheck_follows_a_large_pull(q_pull):
-    # a pull of 0.16 % per Q code moves the centre by about 4 codes between the starting and the trimmed Q code
-    model = ModelFilter(37.3, q_pull=q_pull)
+@pytest.mark.parametrize("total", [0.024, -0.024])
+def test_recheck_follows_a_large_pull(total):
+    # a pull of 2.4 % moves the centre by about 4 codes between the starting and the trimmed Q code
+    model = ModelFilter(37.3, q_pull=pull(total))
     result = run(model)
     assert abs(result.code_f - 37) >= 3
     assert result.measurements == 13
@@ -100,7 +106,7 @@ def test_recheck_follows_a_large_pull(q_pull):
 def test_recheck_keeps_the_code_when_the_move_is_worse():
     # drop the centre by 1.2 % below code 37, so the step down from 37 is far larger than the slope
     # taken from codes 37 and 38
-    model = ModelFilter(37.3, q_pull=3.3e-4, glitch=(37, 0.012))
+    model = ModelFilter(37.3, q_pull=pull(5e-3), glitch=(37, 0.012))
     result = run(model)
     assert model.calls[-1] == (36, result.code_q)
     assert result.code_f == 37 and result.measurements == 13
