@@ -106,10 +106,78 @@ Nominal sample, one run per corner with ``signoff sim signoff/biequad_trim.toml 
      - 4
      - missed
 
-The rows over corners and mismatch, the step, start-up, power and dynamic-range benches are run
-by ``signoff run signoff/biequad_trim.toml``. Its table (``build/signoff/biequad_trim/spec/table.md``)
-is the reference for those figures, and ``signoff/pending`` lists every row that is not met with its
-best figure and reason.
+The whole sign-off run (``bash .ci/run`` in a clean clone, which runs ``signoff run
+signoff/biequad_trim.toml``; 1037 s on 8 cores) gave the figures below. Its table is written to
+``build/signoff/biequad_trim/spec/table.md``, and ``signoff/pending`` lists every row that is not met
+with its best figure and reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Limit
+     - Result
+     - Status
+   * - function_tt, function
+     - trim
+     - pass = 1
+     - 1 at tt, ss and ff (nominal sample)
+     - met
+   * - power
+     - power
+     - 4 mW or less at tt
+     - 3.45 mW (2.87 mA at 1.2 V)
+     - met
+   * - startup
+     - startup
+     - 0.95 to 1.05
+     - 1.000 at tt, ss and ff
+     - met
+   * - trim_count (stretch)
+     - trim
+     - 14 or fewer
+     - 12 to 13
+     - met
+   * - stability
+     - step
+     - 0.5 or less
+     - 0.0007 (ff), 0.006 (tt), 36 (ss, 0 C)
+     - missed
+   * - stability_slow
+     - step
+     - 0.5 or less, every sample
+     - 0.0017 to 122, 20 of 40 over (ss at 0 C)
+     - missed
+   * - fc_trimmed, bw_trimmed, yield_slow
+     - trim
+     - 1.5 %, 16 to 24 MHz, 90 %
+     - 30 to 39 of 60 runs (26 of 40 for yield) end with a refused response
+     - not measured
+   * - fc_drift
+     - drift
+     - 4 % or less
+     - 4.09 % (tt), 4.35 % (ss), ff refused at its first measurement
+     - not measured
+   * - dynamic_range
+     - dr
+     - 38 dB or more
+     - 20.5 to 22.4 dB (tt: 21.3 dB, -34.8 dBV per tone, 1117 uV rms noise, A/B swing 1.29)
+     - missed
+   * - dynamic_range_hot
+     - dr
+     - 38 dB or more at 70 C
+     - ss not met, ff refused at its first measurement
+     - not measured
+   * - model_fc
+     - model
+     - 2 % or less
+     - no model yet
+     - not measured
+
+The planted fault ``startup_open`` (start-up drain left open, ``tests/faults/startup_open.patch``)
+is caught by ``spec:startup`` in the same run. The two-tone run leaves the resonator nodes within
+0.01 mV of their quiet levels (``node_shift_mv``).
 
 Block figures
 -------------

@@ -33,9 +33,12 @@ it. The whole list of rows, with every corner and sample, is printed by `signoff
 | Centre and bandwidth after trim, ss 1.08 V 0 C | as above | 400.66 MHz, 22.03 MHz | trim bench, `--corner ss --samples 0` |
 | Centre and bandwidth after trim, ff 1.32 V 0 C | as above | 401.21 MHz, 20.38 MHz | trim bench, `--corner ff --samples 0` |
 | Centre drift, codes held | 4 % or less | 4.09 % (tt), 4.35 % (ss), missed | drift bench, `--corner tt` and `--corner ss --samples 0` |
+| Power after trim, tt | 4 mW or less | 3.45 mW | power bench, sign-off run of `.ci/run` |
+| Start-up, reference after a supply ramp | 0.95 to 1.05 | 1.000 at tt, ss and ff | startup bench, sign-off run of `.ci/run` |
+| Dynamic range after trim | 38 dB or more | 20.5 to 22.4 dB, missed | dr bench, sign-off run of `.ci/run` |
 
-Power, stability, start-up, dynamic range and the mismatch rows are printed by `signoff run`; see
-[doc/datasheet.rst](doc/datasheet.rst) for where to find them.
+Stability and the rows over mismatch are printed by `signoff run` and summarised in
+[doc/datasheet.rst](doc/datasheet.rst).
 The rows that are not met yet are listed with their best figure and reason in `signoff/pending`,
 which CI prints.
 
@@ -50,7 +53,7 @@ make trim
 ```
 
 It prints each AC measurement as the search goes and ends with the codes, centre and bandwidth.
-To run the unit tests, run:
+To run the unit tests (they need pytest, which `python3 -m pip install pytest` provides), run:
 
 ```
 make test
