@@ -21,7 +21,7 @@ A wide Q pair in weak inversion has a gm proportional to its current, which doub
 centre codes while the loss it cancels grows by only about 1.4. Code 31 then oscillated at centre
 code 63 and stayed near Q = 15 at code 0. The pair now runs in strong inversion (6u/0.3u), and
 the Q DAC reference is the centre DAC copy plus a fixed 15 uA from the bias (``ibq``), so that the
-Q current spans 0.6:1 where the centre current spans 0.5:1.
+Q current spans about 0.57:1 where the centre current spans 0.45:1.
 
 Centre drift over supply
 ------------------------
@@ -53,14 +53,15 @@ Trim started its Q search too far from critical coupling
 --------------------------------------------------------
 The centre code was first searched at Q code 8, where this design has a Q near 5 and a peak
 20 dB under the trimmed gain. The Q cell pulls the centre down by about 3 % between Q codes 8
-and 28, so the trimmed centre ended 2.5 % off. The search now starts at Q code 24, and the final
-re-check moves by as many codes as the measured slope predicts.
+and 28, so the trimmed centre ended 2.5 % off. The search now starts at Q code 14 (after the
+Q DAC gained its base of 16 units), and the final re-check moves by as many codes as the measured
+slope predicts.
 
 Search gain window refused healthy low-Q responses
 --------------------------------------------------
 The gain referred to critical coupling from the response shape read up to 8 dB high at Q code
 16, because the two resonators of the macro are not equally loaded. The allowance now grows with
-the square of the referral distance. A factor of 2 is still refused from x = 0.7 upward and at
+the square of the referral distance. A factor of 2 is still refused from x = 0.8 upward and at
 the final check, and the cases it now misses are listed as expected failures in the unit tests.
 
 Start-up file not read by libngspice

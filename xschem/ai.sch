@@ -5,9 +5,12 @@ V {}
 S {}
 E {}
 T {Floating class-AB active inductor} 0 -260 0 0 0.6 0.6 {}
-T {Cnode per node (tt, code 32), itemised from the operating point by the ai bench:
-gates of the driven pair through their coupling caps, pair and CM-cell drains,
-sense caps Cb to the midpoint, Q-cell drain and gate, C12 and wiring on port 1.
+T {Cnode per node, tt, centre code 32 (estimate from the operating-point Cgg, the drawn caps and the junction areas):
+  port 1 (p, n): driven gates through 0.3 pF coupling 47 fF, sense cap Cb 137 fF, drain junctions 12 fF,
+    drain overlaps 19 fF, rppd sense arm 4 fF, wiring 6 fF: 225 fF; measured by make ai-bench: 266 fF.
+    In the macro, C12 (11 fF), the gm_in or dummy drains and the buf or dummy input add about 20 fF.
+  port 2 (p2, n2): the same items plus the Q cell (drain 3 fF, opposite gate 6 fF, PMOS source 9 fF): 245 fF;
+    measured: 315 fF. The rest of each measured value is Miller charge of the pair overlaps.
 There is no added capacitor.} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} 20 -60 0 0 {name=p1 lab=p}
 C {iopin.sym} 20 -40 0 0 {name=p2 lab=n}
