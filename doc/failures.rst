@@ -101,7 +101,7 @@ that change was not kept. Not fixed yet.
 
 Dynamic range far below the limit
 ---------------------------------
-The dr bench reads 21 dB against 38 dB. The noise over the passband is about 1.1 mV rms at the
+The dr bench reads 20.5 to 22.4 dB against 38 dB (sign-off run, schematic). The noise over the passband is about 1.1 mV rms at the
 output, near the plan, but IM3 reaches -40 dBc at only about 18 mV per tone. The Q cell cancels
 about 90 % of the raw loss (Q near 3 before cancellation), so any amplitude dependence of the
 loss or of the Q cell is multiplied about ten times in the resonator's Q. The remedy is a raw Q

@@ -234,12 +234,14 @@ C {lab_pin.sym} 260 850 0 1 {name=l129 lab=nqp}
 C {lab_pin.sym} 220 880 0 0 {name=l130 lab=ibq}
 C {lab_pin.sym} 260 910 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 260 880 0 1 {name=l132 lab=vss}
+T {copy of the Q master current into the PMOS master} 290 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 1000 0 0 {name=MQ2 l=0.5u w=55u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=12.5p ad=10.5p ps=72.4u pd=58.1u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 1030 0 1 {name=l133 lab=nqp}
 C {lab_pin.sym} 220 1000 0 0 {name=l134 lab=nqp}
 C {lab_pin.sym} 260 970 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 260 1000 0 1 {name=l136 lab=vdd}
+T {PMOS master, 1:0.36 to each Q source so that it returns the Q pair current} 290 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 760 0 0 {name=MQp l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.7u pd=12.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 730 0 1 {name=l137 lab=p2}
