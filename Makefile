@@ -6,7 +6,7 @@ MODELS := $(KIT)/libs.tech/ngspice/models
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := ai gm_in buf bias idac_unit
+CELLS := ai cm_amp gm_in buf bias idac_unit
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists trim test ci ai-bench plots clean
@@ -18,7 +18,7 @@ netlists: $(NETLISTS) build/cells.spice
 # xschem needs its user folder, and an undo buffer in memory when several run at once
 build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 UNIT_A = 0.5e-6
 BASE_UNITS = 52
-Q_BASE_UNITS = 16
+Q_BASE_UNITS = 4
 Q_FIXED_A = 15e-6
 Q_OUTPUT_SHARE = 0.5
 CODES_F = (0, 32, 63)

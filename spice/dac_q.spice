@@ -11,23 +11,12 @@ xm1 vbn iref reference_mid vss sg13_lv_nmos w=128u l=1u ng=32 as=25.52p ad=24.32
 * 32 fingers of the unit device, so each unit carries iref / 32
 xm2 reference_mid vbn vss vss sg13_lv_nmos w=64u l=8u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
 
-* Base, 16 units always on, so that the 31 codes span the upper two thirds of the Q cell current
+* Base, 4 units always on
+* The cross pairs' excess loss is set by finger count, so the base only trims the loss left at code 0
 xbase00 psum vdd vbn iref vdd vss idac_unit
 xbase01 psum vdd vbn iref vdd vss idac_unit
 xbase02 psum vdd vbn iref vdd vss idac_unit
 xbase03 psum vdd vbn iref vdd vss idac_unit
-xbase04 psum vdd vbn iref vdd vss idac_unit
-xbase05 psum vdd vbn iref vdd vss idac_unit
-xbase06 psum vdd vbn iref vdd vss idac_unit
-xbase07 psum vdd vbn iref vdd vss idac_unit
-xbase08 psum vdd vbn iref vdd vss idac_unit
-xbase09 psum vdd vbn iref vdd vss idac_unit
-xbase10 psum vdd vbn iref vdd vss idac_unit
-xbase11 psum vdd vbn iref vdd vss idac_unit
-xbase12 psum vdd vbn iref vdd vss idac_unit
-xbase13 psum vdd vbn iref vdd vss idac_unit
-xbase14 psum vdd vbn iref vdd vss idac_unit
-xbase15 psum vdd vbn iref vdd vss idac_unit
 
 * Bit 0, 1 unit
 xbit0_00 psum b0 vbn iref vdd vss idac_unit

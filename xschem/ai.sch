@@ -5,293 +5,470 @@ V {}
 S {}
 E {}
 T {Floating class-AB active inductor} 0 -260 0 0 0.6 0.6 {}
-T {Cnode per node, tt, centre code 32 (estimate from the operating-point Cgg, the drawn caps and the junction areas):
-  port 1 (p, n): driven gates through 0.3 pF coupling 47 fF, sense cap Cb 137 fF, drain junctions 12 fF,
-    drain overlaps 19 fF, rppd sense arm 4 fF, wiring 6 fF: 225 fF; measured by make ai-bench: 266 fF.
-    In the macro, C12 (11 fF), the gm_in or dummy drains and the buf or dummy input add about 20 fF.
-  port 2 (p2, n2): the same items plus the Q cell (drain 3 fF, opposite gate 6 fF, PMOS source 9 fF): 245 fF;
-    measured: 315 fF. The rest of each measured value is Miller charge of the pair overlaps.
-There is no added capacitor.} 0 -200 0 0 0.3 0.3 {}
 C {iopin.sym} 20 -60 0 0 {name=p1 lab=p}
 C {iopin.sym} 20 -40 0 0 {name=p2 lab=n}
 C {iopin.sym} 20 -20 0 0 {name=p3 lab=ibf}
 C {iopin.sym} 20 0 0 0 {name=p4 lab=ibq}
 C {iopin.sym} 20 20 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 20 40 0 0 {name=p6 lab=vss}
+T {Every gm device is built from one finger (NMOS 0.7u, PMOS 2.1u, both L=0.62u, 6 uA at centre code 32),
+so the masters, the gyrator, the self and cross pairs and the common-mode amplifier outputs scale by finger count.
+L=0.62u puts centre code 32 near 400 MHz with no added capacitor.} 0 -200 0 0 0.3 0.3 {}
 T {bias masters} 200 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MB0 l=0.5u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MB0 l=0.62u w=4.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X as=0.952p ad=0.952p ps=8.32u pd=8.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=ibf}
+C {lab_pin.sym} 260 -30 0 0 {name=l1 lab=ibf}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=ibf}
-C {lab_pin.sym} 260 30 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vss}
-T {pair NMOS master, 1:1.67 to each pair NMOS} 290 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=0.5u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.612p ad=0.612p ps=4.28u pd=4.28u
+C {lab_pin.sym} 260 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 260 0 0 0 {name=l4 lab=vss}
+T {NMOS master, 7 fingers} 290 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=0.62u w=4.9u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X as=0.952p ad=0.952p ps=8.32u pd=8.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 90 0 1 {name=l5 lab=nbp}
+C {lab_pin.sym} 260 90 0 0 {name=l5 lab=nbp}
 C {lab_pin.sym} 220 120 0 0 {name=l6 lab=ibf}
-C {lab_pin.sym} 260 150 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 260 120 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 260 150 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 260 120 0 0 {name=l8 lab=vss}
 T {copies ibf into the PMOS master} 290 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=MB2 l=0.5u w=8.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.79p ad=1.56p ps=17.8u pd=9.0u
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=MB2 l=0.62u w=14.7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X as=2.86p ad=2.86p ps=19.5u pd=19.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 270 0 1 {name=l9 lab=nbp}
+C {lab_pin.sym} 260 210 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 220 240 0 0 {name=l10 lab=nbp}
-C {lab_pin.sym} 260 210 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 260 240 0 1 {name=l12 lab=vdd}
-T {pair PMOS master, 1:1.41 to each pair PMOS} 290 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 270 0 0 {name=l11 lab=nbp}
+C {lab_pin.sym} 260 240 0 0 {name=l12 lab=vdd}
+T {PMOS master, 7 fingers} 290 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 360 0 0 {name=MB3 l=0.62u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.43p ad=0.714p ps=9.76u pd=4.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 260 330 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 220 360 0 0 {name=l14 lab=nbp}
+C {lab_pin.sym} 260 390 0 0 {name=l15 lab=ibcm1}
+C {lab_pin.sym} 260 360 0 0 {name=l16 lab=vdd}
+T {12 uA tail of the port 1 amplifier} 290 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MB4 l=0.62u w=4.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.43p ad=0.714p ps=9.76u pd=4.88u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 260 450 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 220 480 0 0 {name=l18 lab=nbp}
+C {lab_pin.sym} 260 510 0 0 {name=l19 lab=ibcm2}
+C {lab_pin.sym} 260 480 0 0 {name=l20 lab=vdd}
+T {12 uA tail of the port 2 amplifier} 290 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 240 600 0 0 {name=RR1 w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 570 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 240 630 0 0 {name=l22 lab=vref}
+T {400k, vdd/2 reference} 160 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 340 600 0 0 {name=RR2 w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 340 570 0 0 {name=l23 lab=vref}
+C {lab_pin.sym} 340 630 0 0 {name=l24 lab=vss}
 T {gyrator, Gm1 from port 1 (p, n) to port 2 (p2, n2)} 600 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MN1p l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 -30 0 1 {name=l13 lab=p2}
-C {lab_pin.sym} 680 0 0 0 {name=l14 lab=g1np}
-C {lab_pin.sym} 720 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 720 0 0 1 {name=l16 lab=vss}
-T {L=0.5u keeps fT near 20 f0, so the excess phase stays small} 750 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 120 0 0 {name=MP1p l=0.5u w=11.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.94p ad=2.2p ps=24.6u pd=12.4u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 150 0 1 {name=l17 lab=p2}
-C {lab_pin.sym} 680 120 0 0 {name=l18 lab=g1pp}
-C {lab_pin.sym} 720 90 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 720 120 0 1 {name=l20 lab=vdd}
-T {W sized for the NMOS current} 750 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1np model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l21 lab=p}
-C {lab_pin.sym} 600 30 0 0 {name=l22 lab=g1np}
-C {sg13g2_pr/cap_cmim.sym} 600 120 0 0 {name=C1pp model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 90 0 0 {name=l23 lab=p}
-C {lab_pin.sym} 600 150 0 0 {name=l24 lab=g1pp}
-T {0.29 pF, ten times the gate} 520 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1np w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 500 0 0 0 {name=R1np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l25 lab=g1np}
 C {lab_pin.sym} 500 30 0 0 {name=l26 lab=ibf}
-C {sg13g2_pr/rppd.sym} 500 120 0 0 {name=R1pp w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 90 0 0 {name=l27 lab=g1pp}
-C {lab_pin.sym} 500 150 0 0 {name=l28 lab=nbp}
-T {130k with 0.3 pF, corner under f0/100} 420 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MN1n l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
+T {250k, with the coupling capacitor a corner near 3 MHz} 420 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1np model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l27 lab=p}
+C {lab_pin.sym} 600 30 0 0 {name=l28 lab=g1np}
+T {150 fF, 2.3 times the NMOS gate} 520 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MN1p l=0.62u w=9.1u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X as=1.67p ad=1.67p ps=14.6u pd=14.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 -30 0 1 {name=l29 lab=n2}
-C {lab_pin.sym} 1080 0 0 0 {name=l30 lab=g1nn}
-C {lab_pin.sym} 1120 30 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 1120 0 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 120 0 0 {name=MP1n l=0.5u w=11.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.94p ad=2.2p ps=24.6u pd=12.4u
+C {lab_pin.sym} 720 -30 0 0 {name=l29 lab=p2}
+C {lab_pin.sym} 680 0 0 0 {name=l30 lab=g1np}
+C {lab_pin.sym} 720 30 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 720 0 0 0 {name=l32 lab=vss}
+T {13 fingers, 78 uA at code 32} 750 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 500 160 0 0 {name=R1pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 130 0 0 {name=l33 lab=g1pp}
+C {lab_pin.sym} 500 190 0 0 {name=l34 lab=nbp}
+C {sg13g2_pr/cap_cmim.sym} 600 160 0 0 {name=C1pp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 130 0 0 {name=l35 lab=p}
+C {lab_pin.sym} 600 190 0 0 {name=l36 lab=g1pp}
+T {490 fF, 2.9 times the PMOS gate} 520 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 160 0 0 {name=MP1p l=0.62u w=27.3u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X as=5p ad=5p ps=34.2u pd=34.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 150 0 1 {name=l33 lab=n2}
-C {lab_pin.sym} 1080 120 0 0 {name=l34 lab=g1pn}
-C {lab_pin.sym} 1120 90 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1120 120 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1nn model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l37 lab=n}
-C {lab_pin.sym} 1000 30 0 0 {name=l38 lab=g1nn}
-C {sg13g2_pr/cap_cmim.sym} 1000 120 0 0 {name=C1pn model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 90 0 0 {name=l39 lab=n}
-C {lab_pin.sym} 1000 150 0 0 {name=l40 lab=g1pn}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R1nn w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 130 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 680 160 0 0 {name=l38 lab=g1pp}
+C {lab_pin.sym} 720 190 0 0 {name=l39 lab=p2}
+C {lab_pin.sym} 720 160 0 0 {name=l40 lab=vdd}
+T {13 fingers, returns the NMOS current} 750 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=R1nn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l41 lab=g1nn}
 C {lab_pin.sym} 900 30 0 0 {name=l42 lab=ibf}
-C {sg13g2_pr/rppd.sym} 900 120 0 0 {name=R1pn w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 90 0 0 {name=l43 lab=g1pn}
-C {lab_pin.sym} 900 150 0 0 {name=l44 lab=nbp}
-T {gyrator, Gm2 from port 2 back to port 1, outputs crossed} 600 260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 360 0 0 {name=MN2p l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1nn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l43 lab=n}
+C {lab_pin.sym} 1000 30 0 0 {name=l44 lab=g1nn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MN1n l=0.62u w=9.1u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X as=1.67p ad=1.67p ps=14.6u pd=14.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 330 0 1 {name=l45 lab=n}
-C {lab_pin.sym} 680 360 0 0 {name=l46 lab=g2np}
-C {lab_pin.sym} 720 390 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 720 360 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 480 0 0 {name=MP2p l=0.5u w=11.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.94p ad=2.2p ps=24.6u pd=12.4u
+C {lab_pin.sym} 1120 -30 0 0 {name=l45 lab=n2}
+C {lab_pin.sym} 1080 0 0 0 {name=l46 lab=g1nn}
+C {lab_pin.sym} 1120 30 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1120 0 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/rhigh.sym} 900 160 0 0 {name=R1pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 130 0 0 {name=l49 lab=g1pn}
+C {lab_pin.sym} 900 190 0 0 {name=l50 lab=nbp}
+C {sg13g2_pr/cap_cmim.sym} 1000 160 0 0 {name=C1pn model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 130 0 0 {name=l51 lab=n}
+C {lab_pin.sym} 1000 190 0 0 {name=l52 lab=g1pn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 160 0 0 {name=MP1n l=0.62u w=27.3u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X as=5p ad=5p ps=34.2u pd=34.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 510 0 1 {name=l49 lab=n}
-C {lab_pin.sym} 680 480 0 0 {name=l50 lab=g2pp}
-C {lab_pin.sym} 720 450 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 720 480 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 600 360 0 0 {name=C2np model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 330 0 0 {name=l53 lab=p2}
-C {lab_pin.sym} 600 390 0 0 {name=l54 lab=g2np}
-C {sg13g2_pr/cap_cmim.sym} 600 480 0 0 {name=C2pp model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 450 0 0 {name=l55 lab=p2}
-C {lab_pin.sym} 600 510 0 0 {name=l56 lab=g2pp}
-C {sg13g2_pr/rppd.sym} 500 360 0 0 {name=R2np w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 330 0 0 {name=l57 lab=g2np}
-C {lab_pin.sym} 500 390 0 0 {name=l58 lab=ibf}
-C {sg13g2_pr/rppd.sym} 500 480 0 0 {name=R2pp w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 450 0 0 {name=l59 lab=g2pp}
-C {lab_pin.sym} 500 510 0 0 {name=l60 lab=nbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 360 0 0 {name=MN2n l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {lab_pin.sym} 1120 130 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 1080 160 0 0 {name=l54 lab=g1pn}
+C {lab_pin.sym} 1120 190 0 0 {name=l55 lab=n2}
+C {lab_pin.sym} 1120 160 0 0 {name=l56 lab=vdd}
+T {gyrator, Gm2 from port 2 back to port 1, outputs crossed} 600 300 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 500 400 0 0 {name=R2np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 370 0 0 {name=l57 lab=g2np}
+C {lab_pin.sym} 500 430 0 0 {name=l58 lab=ibf}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C2np model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 0 {name=l59 lab=p2}
+C {lab_pin.sym} 600 430 0 0 {name=l60 lab=g2np}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MN2p l=0.62u w=9.1u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X as=1.67p ad=1.67p ps=14.6u pd=14.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 330 0 1 {name=l61 lab=p}
-C {lab_pin.sym} 1080 360 0 0 {name=l62 lab=g2nn}
-C {lab_pin.sym} 1120 390 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1120 360 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 480 0 0 {name=MP2n l=0.5u w=11.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=3.94p ad=2.2p ps=24.6u pd=12.4u
+C {lab_pin.sym} 720 370 0 0 {name=l61 lab=n}
+C {lab_pin.sym} 680 400 0 0 {name=l62 lab=g2np}
+C {lab_pin.sym} 720 430 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 720 400 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/rhigh.sym} 500 560 0 0 {name=R2pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 530 0 0 {name=l65 lab=g2pp}
+C {lab_pin.sym} 500 590 0 0 {name=l66 lab=nbp}
+C {sg13g2_pr/cap_cmim.sym} 600 560 0 0 {name=C2pp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 530 0 0 {name=l67 lab=p2}
+C {lab_pin.sym} 600 590 0 0 {name=l68 lab=g2pp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 560 0 0 {name=MP2p l=0.62u w=27.3u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X as=5p ad=5p ps=34.2u pd=34.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 510 0 1 {name=l65 lab=p}
-C {lab_pin.sym} 1080 480 0 0 {name=l66 lab=g2pn}
-C {lab_pin.sym} 1120 450 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1120 480 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1000 360 0 0 {name=C2nn model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 330 0 0 {name=l69 lab=n2}
-C {lab_pin.sym} 1000 390 0 0 {name=l70 lab=g2nn}
-C {sg13g2_pr/cap_cmim.sym} 1000 480 0 0 {name=C2pn model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 450 0 0 {name=l71 lab=n2}
-C {lab_pin.sym} 1000 510 0 0 {name=l72 lab=g2pn}
-C {sg13g2_pr/rppd.sym} 900 360 0 0 {name=R2nn w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 330 0 0 {name=l73 lab=g2nn}
-C {lab_pin.sym} 900 390 0 0 {name=l74 lab=ibf}
-C {sg13g2_pr/rppd.sym} 900 480 0 0 {name=R2pn w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 450 0 0 {name=l75 lab=g2pn}
-C {lab_pin.sym} 900 510 0 0 {name=l76 lab=nbp}
-T {common-mode cell, port 1} 1400 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=Rs1p w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 -30 0 0 {name=l77 lab=p}
-C {lab_pin.sym} 1400 30 0 0 {name=l78 lab=cm1}
-C {sg13g2_pr/rppd.sym} 1400 120 0 0 {name=Rs1n w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 90 0 0 {name=l79 lab=n}
-C {lab_pin.sym} 1400 150 0 0 {name=l80 lab=cm1}
-T {78k, 1/Q share about 0.01} 1320 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=Cb1p model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l81 lab=p}
-C {lab_pin.sym} 1500 30 0 0 {name=l82 lab=cm1}
-C {sg13g2_pr/cap_cmim.sym} 1500 120 0 0 {name=Cb1n model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 90 0 0 {name=l83 lab=n}
-C {lab_pin.sym} 1500 150 0 0 {name=l84 lab=cm1}
-T {0.14 pF, five times the midpoint gate load} 1460 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=Mc1p l=0.3u w=33u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=8.75p ad=6.27p ps=51.6u pd=34.5u
+C {lab_pin.sym} 720 530 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 680 560 0 0 {name=l70 lab=g2pp}
+C {lab_pin.sym} 720 590 0 0 {name=l71 lab=n}
+C {lab_pin.sym} 720 560 0 0 {name=l72 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 900 400 0 0 {name=R2nn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 370 0 0 {name=l73 lab=g2nn}
+C {lab_pin.sym} 900 430 0 0 {name=l74 lab=ibf}
+C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=C2nn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 370 0 0 {name=l75 lab=n2}
+C {lab_pin.sym} 1000 430 0 0 {name=l76 lab=g2nn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=MN2n l=0.62u w=9.1u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X as=1.67p ad=1.67p ps=14.6u pd=14.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1720 -30 0 1 {name=l85 lab=p}
-C {lab_pin.sym} 1680 0 0 0 {name=l86 lab=cm1}
-C {lab_pin.sym} 1720 30 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1720 0 0 1 {name=l88 lab=vss}
-T {moderate inversion, gm 1.7 times the pair} 1750 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 120 0 0 {name=Mc1n l=0.3u w=33u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=8.75p ad=6.27p ps=51.6u pd=34.5u
+C {lab_pin.sym} 1120 370 0 0 {name=l77 lab=p}
+C {lab_pin.sym} 1080 400 0 0 {name=l78 lab=g2nn}
+C {lab_pin.sym} 1120 430 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 1120 400 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/rhigh.sym} 900 560 0 0 {name=R2pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 530 0 0 {name=l81 lab=g2pn}
+C {lab_pin.sym} 900 590 0 0 {name=l82 lab=nbp}
+C {sg13g2_pr/cap_cmim.sym} 1000 560 0 0 {name=C2pn model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 530 0 0 {name=l83 lab=n2}
+C {lab_pin.sym} 1000 590 0 0 {name=l84 lab=g2pn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 560 0 0 {name=MP2n l=0.62u w=27.3u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X as=5p ad=5p ps=34.2u pd=34.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1720 90 0 1 {name=l89 lab=n}
-C {lab_pin.sym} 1680 120 0 0 {name=l90 lab=cm1}
-C {lab_pin.sym} 1720 150 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 1720 120 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 0 0 0 {name=Ms1p l=0.5u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1p ad=2.85p ps=31.4u pd=15.8u
+C {lab_pin.sym} 1120 530 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 1080 560 0 0 {name=l86 lab=g2pn}
+C {lab_pin.sym} 1120 590 0 0 {name=l87 lab=p}
+C {lab_pin.sym} 1120 560 0 0 {name=l88 lab=vdd}
+T {self and cross pairs, port 1} 1500 -100 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 1500 0 0 0 {name=RS1p w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -30 0 0 {name=l89 lab=p}
+C {lab_pin.sym} 1500 30 0 0 {name=l90 lab=sense1}
+T {500k each, common-mode sense} 1420 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=RS1n w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l91 lab=n}
+C {lab_pin.sym} 1600 30 0 0 {name=l92 lab=sense1}
+C {cm_amp.sym} 1760 0 0 0 {name=A1}
+C {lab_pin.sym} 1700 -20 0 0 {name=l93 lab=sense1}
+C {lab_pin.sym} 1700 0 0 0 {name=l94 lab=vref}
+C {lab_pin.sym} 1700 20 0 0 {name=l95 lab=ibcm1}
+C {lab_pin.sym} 1820 -20 0 0 {name=l96 lab=ctl1}
+C {lab_pin.sym} 1820 0 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 1820 20 0 0 {name=l98 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1900 0 0 0 {name=RH1np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -30 0 0 {name=l99 lab=h1np}
+C {lab_pin.sym} 1900 30 0 0 {name=l100 lab=ctl1}
+T {250k to the loop output, which sets the NMOS current} 1820 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CH1np model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l101 lab=p}
+C {lab_pin.sym} 2000 30 0 0 {name=l102 lab=h1np}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MS1np l=0.62u w=6.3u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=1.19p ad=1.19p ps=10.4u pd=10.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1920 30 0 1 {name=l93 lab=p}
-C {lab_pin.sym} 1880 0 0 0 {name=l94 lab=nbp}
-C {lab_pin.sym} 1920 -30 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1920 0 0 1 {name=l96 lab=vdd}
-T {1.3 times the pair current} 1950 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 120 0 0 {name=Ms1n l=0.5u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1p ad=2.85p ps=31.4u pd=15.8u
+C {lab_pin.sym} 2120 -30 0 0 {name=l103 lab=p}
+C {lab_pin.sym} 2080 0 0 0 {name=l104 lab=h1np}
+C {lab_pin.sym} 2120 30 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 2120 0 0 0 {name=l106 lab=vss}
+T {self, 9 fingers} 2150 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 0 0 0 {name=MX1np l=0.62u w=5.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=1.19p ad=0.952p ps=10.4u pd=8.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1920 150 0 1 {name=l97 lab=n}
-C {lab_pin.sym} 1880 120 0 0 {name=l98 lab=nbp}
-C {lab_pin.sym} 1920 90 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 1920 120 0 1 {name=l100 lab=vdd}
-T {common-mode cell, port 2} 1400 260 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 1400 360 0 0 {name=Rs2p w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 330 0 0 {name=l101 lab=p2}
-C {lab_pin.sym} 1400 390 0 0 {name=l102 lab=cm2}
-C {sg13g2_pr/rppd.sym} 1400 480 0 0 {name=Rs2n w=0.5u l=150u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 450 0 0 {name=l103 lab=n2}
-C {lab_pin.sym} 1400 510 0 0 {name=l104 lab=cm2}
-C {sg13g2_pr/cap_cmim.sym} 1500 360 0 0 {name=Cb2p model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 330 0 0 {name=l105 lab=p2}
-C {lab_pin.sym} 1500 390 0 0 {name=l106 lab=cm2}
-C {sg13g2_pr/cap_cmim.sym} 1500 480 0 0 {name=Cb2n model=cap_cmim w=9.5u l=9.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 450 0 0 {name=l107 lab=n2}
-C {lab_pin.sym} 1500 510 0 0 {name=l108 lab=cm2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 360 0 0 {name=Mc2p l=0.3u w=33u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=8.75p ad=6.27p ps=51.6u pd=34.5u
+C {lab_pin.sym} 2270 -30 0 0 {name=l107 lab=n}
+C {lab_pin.sym} 2230 0 0 0 {name=l108 lab=h1np}
+C {lab_pin.sym} 2270 30 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 2270 0 0 0 {name=l110 lab=vss}
+T {cross, 8 fingers: the one-finger excess sets most of the loss at the Q base} 2300 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1900 160 0 0 {name=RH1pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 130 0 0 {name=l111 lab=h1pp}
+C {lab_pin.sym} 1900 190 0 0 {name=l112 lab=nbp}
+C {sg13g2_pr/cap_cmim.sym} 2000 160 0 0 {name=CH1pp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 130 0 0 {name=l113 lab=p}
+C {lab_pin.sym} 2000 190 0 0 {name=l114 lab=h1pp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 160 0 0 {name=MS1pp l=0.62u w=18.9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X as=3.57p ad=3.57p ps=24.4u pd=24.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1720 330 0 1 {name=l109 lab=p2}
-C {lab_pin.sym} 1680 360 0 0 {name=l110 lab=cm2}
-C {lab_pin.sym} 1720 390 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1720 360 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 480 0 0 {name=Mc2n l=0.3u w=33u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=8.75p ad=6.27p ps=51.6u pd=34.5u
+C {lab_pin.sym} 2120 130 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 2080 160 0 0 {name=l116 lab=h1pp}
+C {lab_pin.sym} 2120 190 0 0 {name=l117 lab=p}
+C {lab_pin.sym} 2120 160 0 0 {name=l118 lab=vdd}
+T {self, 9 fingers} 2150 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 160 0 0 {name=MX1pp l=0.62u w=16.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.57p ad=2.86p ps=24.4u pd=19.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1720 450 0 1 {name=l113 lab=n2}
-C {lab_pin.sym} 1680 480 0 0 {name=l114 lab=cm2}
-C {lab_pin.sym} 1720 510 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1720 480 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 360 0 0 {name=Ms2p l=0.5u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1p ad=2.85p ps=31.4u pd=15.8u
+C {lab_pin.sym} 2270 130 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 2230 160 0 0 {name=l120 lab=h1pp}
+C {lab_pin.sym} 2270 190 0 0 {name=l121 lab=n}
+C {lab_pin.sym} 2270 160 0 0 {name=l122 lab=vdd}
+T {cross, 8 fingers} 2300 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2400 0 0 0 {name=RH1nn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -30 0 0 {name=l123 lab=h1nn}
+C {lab_pin.sym} 2400 30 0 0 {name=l124 lab=ctl1}
+C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=CH1nn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 -30 0 0 {name=l125 lab=n}
+C {lab_pin.sym} 2500 30 0 0 {name=l126 lab=h1nn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MS1nn l=0.62u w=6.3u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=1.19p ad=1.19p ps=10.4u pd=10.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1920 390 0 1 {name=l117 lab=p2}
-C {lab_pin.sym} 1880 360 0 0 {name=l118 lab=nbp}
-C {lab_pin.sym} 1920 330 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 1920 360 0 1 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 480 0 0 {name=Ms2n l=0.5u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.1p ad=2.85p ps=31.4u pd=15.8u
+C {lab_pin.sym} 2620 -30 0 0 {name=l127 lab=n}
+C {lab_pin.sym} 2580 0 0 0 {name=l128 lab=h1nn}
+C {lab_pin.sym} 2620 30 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} 2620 0 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 0 0 0 {name=MX1nn l=0.62u w=5.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=1.19p ad=0.952p ps=10.4u pd=8.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1920 510 0 1 {name=l121 lab=n2}
-C {lab_pin.sym} 1880 480 0 0 {name=l122 lab=nbp}
-C {lab_pin.sym} 1920 450 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 1920 480 0 1 {name=l124 lab=vdd}
-T {Q cell on port 2, gates AC-coupled so the cross pair cannot latch at DC} 200 660 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 760 0 0 {name=MQ0 l=0.3u w=16.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.37p ad=3.14p ps=26.9u pd=18.2u
+C {lab_pin.sym} 2770 -30 0 0 {name=l131 lab=p}
+C {lab_pin.sym} 2730 0 0 0 {name=l132 lab=h1nn}
+C {lab_pin.sym} 2770 30 0 0 {name=l133 lab=vss}
+C {lab_pin.sym} 2770 0 0 0 {name=l134 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2400 160 0 0 {name=RH1pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 130 0 0 {name=l135 lab=h1pn}
+C {lab_pin.sym} 2400 190 0 0 {name=l136 lab=nbp}
+C {sg13g2_pr/cap_cmim.sym} 2500 160 0 0 {name=CH1pn model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 130 0 0 {name=l137 lab=n}
+C {lab_pin.sym} 2500 190 0 0 {name=l138 lab=h1pn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 160 0 0 {name=MS1pn l=0.62u w=18.9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X as=3.57p ad=3.57p ps=24.4u pd=24.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 730 0 1 {name=l125 lab=ibq}
-C {lab_pin.sym} 220 760 0 0 {name=l126 lab=ibq}
-C {lab_pin.sym} 260 790 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 260 760 0 1 {name=l128 lab=vss}
-T {ratio 0.36 keeps code 31 short of oscillation at tt and ff} 290 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 880 0 0 {name=MQ1 l=0.3u w=16.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.37p ad=3.14p ps=26.9u pd=18.2u
+C {lab_pin.sym} 2620 130 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 2580 160 0 0 {name=l140 lab=h1pn}
+C {lab_pin.sym} 2620 190 0 0 {name=l141 lab=n}
+C {lab_pin.sym} 2620 160 0 0 {name=l142 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 160 0 0 {name=MX1pn l=0.62u w=16.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.57p ad=2.86p ps=24.4u pd=19.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 850 0 1 {name=l129 lab=nqp}
-C {lab_pin.sym} 220 880 0 0 {name=l130 lab=ibq}
-C {lab_pin.sym} 260 910 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 260 880 0 1 {name=l132 lab=vss}
-T {copy of the Q master current into the PMOS master} 290 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1000 0 0 {name=MQ2 l=0.5u w=55u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=12.5p ad=10.5p ps=72.4u pd=58.1u
+C {lab_pin.sym} 2770 130 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 2730 160 0 0 {name=l144 lab=h1pn}
+C {lab_pin.sym} 2770 190 0 0 {name=l145 lab=p}
+C {lab_pin.sym} 2770 160 0 0 {name=l146 lab=vdd}
+T {self and cross pairs, port 2} 1500 500 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 1500 600 0 0 {name=RS2p w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 570 0 0 {name=l147 lab=p2}
+C {lab_pin.sym} 1500 630 0 0 {name=l148 lab=sense2}
+C {sg13g2_pr/rhigh.sym} 1600 600 0 0 {name=RS2n w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 570 0 0 {name=l149 lab=n2}
+C {lab_pin.sym} 1600 630 0 0 {name=l150 lab=sense2}
+C {cm_amp.sym} 1760 600 0 0 {name=A2}
+C {lab_pin.sym} 1700 580 0 0 {name=l151 lab=sense2}
+C {lab_pin.sym} 1700 600 0 0 {name=l152 lab=vref}
+C {lab_pin.sym} 1700 620 0 0 {name=l153 lab=ibcm2}
+C {lab_pin.sym} 1820 580 0 0 {name=l154 lab=ctl2}
+C {lab_pin.sym} 1820 600 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 1820 620 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1900 600 0 0 {name=RH2np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 570 0 0 {name=l157 lab=h2np}
+C {lab_pin.sym} 1900 630 0 0 {name=l158 lab=ctl2}
+C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CH2np model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 570 0 0 {name=l159 lab=p2}
+C {lab_pin.sym} 2000 630 0 0 {name=l160 lab=h2np}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MS2np l=0.62u w=6.3u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=1.19p ad=1.19p ps=10.4u pd=10.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 1030 0 1 {name=l133 lab=nqp}
-C {lab_pin.sym} 220 1000 0 0 {name=l134 lab=nqp}
-C {lab_pin.sym} 260 970 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 260 1000 0 1 {name=l136 lab=vdd}
-T {PMOS master, 1:0.36 to each Q source so that it returns the Q pair current} 290 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 760 0 0 {name=MQp l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.7u pd=12.7u
+C {lab_pin.sym} 2120 570 0 0 {name=l161 lab=p2}
+C {lab_pin.sym} 2080 600 0 0 {name=l162 lab=h2np}
+C {lab_pin.sym} 2120 630 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 2120 600 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 600 0 0 {name=MX2np l=0.62u w=5.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=1.19p ad=0.952p ps=10.4u pd=8.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 730 0 1 {name=l137 lab=p2}
-C {lab_pin.sym} 680 760 0 0 {name=l138 lab=gqp}
-C {lab_pin.sym} 720 790 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 720 760 0 1 {name=l140 lab=vss}
-T {strong inversion, so its gm follows the loss over the centre code} 750 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 760 0 0 {name=MQn l=0.3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.7u pd=12.7u
+C {lab_pin.sym} 2270 570 0 0 {name=l165 lab=n2}
+C {lab_pin.sym} 2230 600 0 0 {name=l166 lab=h2np}
+C {lab_pin.sym} 2270 630 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 2270 600 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1900 760 0 0 {name=RH2pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 730 0 0 {name=l169 lab=h2pp}
+C {lab_pin.sym} 1900 790 0 0 {name=l170 lab=nbp}
+C {sg13g2_pr/cap_cmim.sym} 2000 760 0 0 {name=CH2pp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 730 0 0 {name=l171 lab=p2}
+C {lab_pin.sym} 2000 790 0 0 {name=l172 lab=h2pp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 760 0 0 {name=MS2pp l=0.62u w=18.9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X as=3.57p ad=3.57p ps=24.4u pd=24.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 730 0 1 {name=l141 lab=n2}
-C {lab_pin.sym} 1080 760 0 0 {name=l142 lab=gqn}
-C {lab_pin.sym} 1120 790 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 1120 760 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 760 0 0 {name=CQp model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 730 0 0 {name=l145 lab=n2}
-C {lab_pin.sym} 600 790 0 0 {name=l146 lab=gqp}
-C {sg13g2_pr/cap_cmim.sym} 1000 760 0 0 {name=CQn model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 730 0 0 {name=l147 lab=p2}
-C {lab_pin.sym} 1000 790 0 0 {name=l148 lab=gqn}
-C {sg13g2_pr/rppd.sym} 500 760 0 0 {name=RQp w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 730 0 0 {name=l149 lab=gqp}
-C {lab_pin.sym} 500 790 0 0 {name=l150 lab=ibq}
-C {sg13g2_pr/rppd.sym} 900 760 0 0 {name=RQn w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 730 0 0 {name=l151 lab=gqn}
-C {lab_pin.sym} 900 790 0 0 {name=l152 lab=ibq}
-T {156k with 0.25 pF, corner under f0/100} 420 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 900 0 0 {name=MQsp l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.3p ad=3.8p ps=32.1u pd=21.5u
+C {lab_pin.sym} 2120 730 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 2080 760 0 0 {name=l174 lab=h2pp}
+C {lab_pin.sym} 2120 790 0 0 {name=l175 lab=p2}
+C {lab_pin.sym} 2120 760 0 0 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 760 0 0 {name=MX2pp l=0.62u w=16.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.57p ad=2.86p ps=24.4u pd=19.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 720 930 0 1 {name=l153 lab=p2}
-C {lab_pin.sym} 680 900 0 0 {name=l154 lab=nqp}
-C {lab_pin.sym} 720 870 0 1 {name=l155 lab=vdd}
-C {lab_pin.sym} 720 900 0 1 {name=l156 lab=vdd}
-T {returns the Q pair current} 750 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 900 0 0 {name=MQsn l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=5.3p ad=3.8p ps=32.1u pd=21.5u
+C {lab_pin.sym} 2270 730 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 2230 760 0 0 {name=l178 lab=h2pp}
+C {lab_pin.sym} 2270 790 0 0 {name=l179 lab=n2}
+C {lab_pin.sym} 2270 760 0 0 {name=l180 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 2400 600 0 0 {name=RH2nn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 570 0 0 {name=l181 lab=h2nn}
+C {lab_pin.sym} 2400 630 0 0 {name=l182 lab=ctl2}
+C {sg13g2_pr/cap_cmim.sym} 2500 600 0 0 {name=CH2nn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 570 0 0 {name=l183 lab=n2}
+C {lab_pin.sym} 2500 630 0 0 {name=l184 lab=h2nn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MS2nn l=0.62u w=6.3u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=1.19p ad=1.19p ps=10.4u pd=10.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1120 930 0 1 {name=l157 lab=n2}
-C {lab_pin.sym} 1080 900 0 0 {name=l158 lab=nqp}
-C {lab_pin.sym} 1120 870 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 1120 900 0 1 {name=l160 lab=vdd}
-T {wire loads, estimated} 1400 660 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 760 0 0 {name=Cw1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1400 730 0 0 {name=l161 lab=p}
-C {lab_pin.sym} 1400 790 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 760 0 0 {name=Cw2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1500 730 0 0 {name=l163 lab=n}
-C {lab_pin.sym} 1500 790 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 760 0 0 {name=Cw3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1600 730 0 0 {name=l165 lab=p2}
-C {lab_pin.sym} 1600 790 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 760 0 0 {name=Cw4 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1700 730 0 0 {name=l167 lab=n2}
-C {lab_pin.sym} 1700 790 0 0 {name=l168 lab=vss}
-T {six fF per node for the wiring of about 60 um on Metal2} 1400 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 570 0 0 {name=l185 lab=n2}
+C {lab_pin.sym} 2580 600 0 0 {name=l186 lab=h2nn}
+C {lab_pin.sym} 2620 630 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 2620 600 0 0 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 600 0 0 {name=MX2nn l=0.62u w=5.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X as=1.19p ad=0.952p ps=10.4u pd=8.32u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2770 570 0 0 {name=l189 lab=p2}
+C {lab_pin.sym} 2730 600 0 0 {name=l190 lab=h2nn}
+C {lab_pin.sym} 2770 630 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 2770 600 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/rhigh.sym} 2400 760 0 0 {name=RH2pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 730 0 0 {name=l193 lab=h2pn}
+C {lab_pin.sym} 2400 790 0 0 {name=l194 lab=nbp}
+C {sg13g2_pr/cap_cmim.sym} 2500 760 0 0 {name=CH2pn model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 730 0 0 {name=l195 lab=n2}
+C {lab_pin.sym} 2500 790 0 0 {name=l196 lab=h2pn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 760 0 0 {name=MS2pn l=0.62u w=18.9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X as=3.57p ad=3.57p ps=24.4u pd=24.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2620 730 0 0 {name=l197 lab=vdd}
+C {lab_pin.sym} 2580 760 0 0 {name=l198 lab=h2pn}
+C {lab_pin.sym} 2620 790 0 0 {name=l199 lab=n2}
+C {lab_pin.sym} 2620 760 0 0 {name=l200 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 760 0 0 {name=MX2pn l=0.62u w=16.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=3.57p ad=2.86p ps=24.4u pd=19.5u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2770 730 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 2730 760 0 0 {name=l202 lab=h2pn}
+C {lab_pin.sym} 2770 790 0 0 {name=l203 lab=p2}
+C {lab_pin.sym} 2770 760 0 0 {name=l204 lab=vdd}
+T {Q cross pairs, biased from the Q DAC} 200 700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 800 0 0 {name=MQB0 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=1.36p ps=17.4u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 260 770 0 0 {name=l205 lab=ibq}
+C {lab_pin.sym} 220 800 0 0 {name=l206 lab=ibq}
+C {lab_pin.sym} 260 830 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 260 800 0 0 {name=l208 lab=vss}
+T {Q master} 290 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 920 0 0 {name=MQB1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=1.36p ps=17.4u pd=8.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 260 890 0 0 {name=l209 lab=nqp}
+C {lab_pin.sym} 220 920 0 0 {name=l210 lab=ibq}
+C {lab_pin.sym} 260 950 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 260 920 0 0 {name=l212 lab=vss}
+T {copies ibq into the PMOS Q master} 290 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1040 0 0 {name=MQB2 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=6.12p ad=4.08p ps=38u pd=25.4u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 260 1010 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 220 1040 0 0 {name=l214 lab=nqp}
+C {lab_pin.sym} 260 1070 0 0 {name=l215 lab=nqp}
+C {lab_pin.sym} 260 1040 0 0 {name=l216 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 500 800 0 0 {name=RQ1np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 770 0 0 {name=l217 lab=q1np}
+C {lab_pin.sym} 500 830 0 0 {name=l218 lab=ibq}
+C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CQ1np model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 770 0 0 {name=l219 lab=p}
+C {lab_pin.sym} 600 830 0 0 {name=l220 lab=q1np}
+T {38 fF} 520 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MQ1np l=0.5u w=1.06u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.36p ad=0.36p ps=2.8u pd=2.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 770 0 0 {name=l221 lab=n}
+C {lab_pin.sym} 680 800 0 0 {name=l222 lab=q1np}
+C {lab_pin.sym} 720 830 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 720 800 0 0 {name=l224 lab=vss}
+T {1:7.5 to the master, sets the 1/Q span over the Q codes} 750 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 500 960 0 0 {name=RQ1pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 930 0 0 {name=l225 lab=q1pp}
+C {lab_pin.sym} 500 990 0 0 {name=l226 lab=nqp}
+C {sg13g2_pr/cap_cmim.sym} 600 960 0 0 {name=CQ1pp model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 930 0 0 {name=l227 lab=p}
+C {lab_pin.sym} 600 990 0 0 {name=l228 lab=q1pp}
+T {96 fF} 520 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 960 0 0 {name=MQ1pp l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.09p ad=1.09p ps=7.08u pd=7.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 720 930 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 680 960 0 0 {name=l230 lab=q1pp}
+C {lab_pin.sym} 720 990 0 0 {name=l231 lab=n}
+C {lab_pin.sym} 720 960 0 0 {name=l232 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 900 800 0 0 {name=RQ1nn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 770 0 0 {name=l233 lab=q1nn}
+C {lab_pin.sym} 900 830 0 0 {name=l234 lab=ibq}
+C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CQ1nn model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 0 {name=l235 lab=n}
+C {lab_pin.sym} 1000 830 0 0 {name=l236 lab=q1nn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MQ1nn l=0.5u w=1.06u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.36p ad=0.36p ps=2.8u pd=2.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1120 770 0 0 {name=l237 lab=p}
+C {lab_pin.sym} 1080 800 0 0 {name=l238 lab=q1nn}
+C {lab_pin.sym} 1120 830 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 1120 800 0 0 {name=l240 lab=vss}
+C {sg13g2_pr/rhigh.sym} 900 960 0 0 {name=RQ1pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 930 0 0 {name=l241 lab=q1pn}
+C {lab_pin.sym} 900 990 0 0 {name=l242 lab=nqp}
+C {sg13g2_pr/cap_cmim.sym} 1000 960 0 0 {name=CQ1pn model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 930 0 0 {name=l243 lab=n}
+C {lab_pin.sym} 1000 990 0 0 {name=l244 lab=q1pn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=MQ1pn l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.09p ad=1.09p ps=7.08u pd=7.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1120 930 0 0 {name=l245 lab=vdd}
+C {lab_pin.sym} 1080 960 0 0 {name=l246 lab=q1pn}
+C {lab_pin.sym} 1120 990 0 0 {name=l247 lab=p}
+C {lab_pin.sym} 1120 960 0 0 {name=l248 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 1300 800 0 0 {name=RQ2np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 770 0 0 {name=l249 lab=q2np}
+C {lab_pin.sym} 1300 830 0 0 {name=l250 lab=ibq}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CQ2np model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 770 0 0 {name=l251 lab=p2}
+C {lab_pin.sym} 1400 830 0 0 {name=l252 lab=q2np}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MQ2np l=0.5u w=1.06u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.36p ad=0.36p ps=2.8u pd=2.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 770 0 0 {name=l253 lab=n2}
+C {lab_pin.sym} 1480 800 0 0 {name=l254 lab=q2np}
+C {lab_pin.sym} 1520 830 0 0 {name=l255 lab=vss}
+C {lab_pin.sym} 1520 800 0 0 {name=l256 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1300 960 0 0 {name=RQ2pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 930 0 0 {name=l257 lab=q2pp}
+C {lab_pin.sym} 1300 990 0 0 {name=l258 lab=nqp}
+C {sg13g2_pr/cap_cmim.sym} 1400 960 0 0 {name=CQ2pp model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 930 0 0 {name=l259 lab=p2}
+C {lab_pin.sym} 1400 990 0 0 {name=l260 lab=q2pp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 960 0 0 {name=MQ2pp l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.09p ad=1.09p ps=7.08u pd=7.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 930 0 0 {name=l261 lab=vdd}
+C {lab_pin.sym} 1480 960 0 0 {name=l262 lab=q2pp}
+C {lab_pin.sym} 1520 990 0 0 {name=l263 lab=n2}
+C {lab_pin.sym} 1520 960 0 0 {name=l264 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 1700 800 0 0 {name=RQ2nn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 770 0 0 {name=l265 lab=q2nn}
+C {lab_pin.sym} 1700 830 0 0 {name=l266 lab=ibq}
+C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=CQ2nn model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 770 0 0 {name=l267 lab=n2}
+C {lab_pin.sym} 1800 830 0 0 {name=l268 lab=q2nn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 800 0 0 {name=MQ2nn l=0.5u w=1.06u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.36p ad=0.36p ps=2.8u pd=2.8u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1920 770 0 0 {name=l269 lab=p2}
+C {lab_pin.sym} 1880 800 0 0 {name=l270 lab=q2nn}
+C {lab_pin.sym} 1920 830 0 0 {name=l271 lab=vss}
+C {lab_pin.sym} 1920 800 0 0 {name=l272 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1700 960 0 0 {name=RQ2pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 930 0 0 {name=l273 lab=q2pn}
+C {lab_pin.sym} 1700 990 0 0 {name=l274 lab=nqp}
+C {sg13g2_pr/cap_cmim.sym} 1800 960 0 0 {name=CQ2pn model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 930 0 0 {name=l275 lab=n2}
+C {lab_pin.sym} 1800 990 0 0 {name=l276 lab=q2pn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 960 0 0 {name=MQ2pn l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.09p ad=1.09p ps=7.08u pd=7.08u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1920 930 0 0 {name=l277 lab=vdd}
+C {lab_pin.sym} 1880 960 0 0 {name=l278 lab=q2pn}
+C {lab_pin.sym} 1920 990 0 0 {name=l279 lab=p2}
+C {lab_pin.sym} 1920 960 0 0 {name=l280 lab=vdd}
+T {wire loads, estimated} 2400 800 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 900 0 0 {name=CW1 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 2400 870 0 0 {name=l281 lab=p}
+C {lab_pin.sym} 2400 930 0 0 {name=l282 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2500 900 0 0 {name=CW2 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 2500 870 0 0 {name=l283 lab=n}
+C {lab_pin.sym} 2500 930 0 0 {name=l284 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 900 0 0 {name=CW3 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 2600 870 0 0 {name=l285 lab=p2}
+C {lab_pin.sym} 2600 930 0 0 {name=l286 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2700 900 0 0 {name=CW4 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 2700 870 0 0 {name=l287 lab=n2}
+C {lab_pin.sym} 2700 930 0 0 {name=l288 lab=vss}
+T {6 fF per node for about 60 um of Metal2} 2400 960 0 0 0.2 0.2 {}
