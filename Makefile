@@ -6,7 +6,7 @@ MODELS := $(KIT)/libs.tech/ngspice/models
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := ai cm_amp gm_in buf bias idac_unit
+CELLS := ai gm_in buf bias idac_unit
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists trim test ci ai-bench plots clean
@@ -21,6 +21,9 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ai carries its two cm_amp instances, whose subcircuit xschem writes into build/ai.spice
+build/ai.spice: xschem/cm_amp.sch xschem/cm_amp.sym
 
 build/cells.spice: $(NETLISTS)
 	@printf '* leaf cells\n' > $@

@@ -168,7 +168,7 @@ T {500k each, common-mode sense} 1420 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=RS1n w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l91 lab=n}
 C {lab_pin.sym} 1600 30 0 0 {name=l92 lab=sense1}
-C {cm_amp.sym} 1760 0 0 0 {name=A1}
+C {cm_amp.sym} 1760 0 0 0 {name=XA1}
 C {lab_pin.sym} 1700 -20 0 0 {name=l93 lab=sense1}
 C {lab_pin.sym} 1700 0 0 0 {name=l94 lab=vref}
 C {lab_pin.sym} 1700 20 0 0 {name=l95 lab=ibcm1}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 1500 630 0 0 {name=l148 lab=sense2}
 C {sg13g2_pr/rhigh.sym} 1600 600 0 0 {name=RS2n w=0.5u l=170u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l149 lab=n2}
 C {lab_pin.sym} 1600 630 0 0 {name=l150 lab=sense2}
-C {cm_amp.sym} 1760 600 0 0 {name=A2}
+C {cm_amp.sym} 1760 600 0 0 {name=XA2}
 C {lab_pin.sym} 1700 580 0 0 {name=l151 lab=sense2}
 C {lab_pin.sym} 1700 600 0 0 {name=l152 lab=vref}
 C {lab_pin.sym} 1700 620 0 0 {name=l153 lab=ibcm2}

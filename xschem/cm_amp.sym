@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
-K {type=primitive
-format="@spiceprefix@name @pinlist cm_amp"
-template="name=XA1 spiceprefix=X"}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=XA1"}
 V {}
 S {}
 E {}
