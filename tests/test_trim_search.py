@@ -4,12 +4,13 @@ import numpy as np
 import pytest
 
 import write_cases
-from trim import TrimError, analyse, trim
+from trim import GAIN_WINDOW_DB, GainError, analyse, trim
 from trim.response import SWEEP
-from trim.search import MIN_BANDWIDTH_HZ, START_CODE_Q
+from trim.search import MIN_BANDWIDTH_HZ, RIPPLE_DB, START_CODE_Q, search_q
 
 FREQUENCY = SWEEP.frequencies()
 TRIMMED_Q = 27
+MIDDLE_DB = sum(GAIN_WINDOW_DB) / 2
 
 
 def pull(total):
@@ -21,7 +22,7 @@ class ModelFilter:
     """Centre and Q against code, with a bowed centre law and a centre pull from the Q code."""
 
     def __init__(self, crossing_code, slope=0.0052, bow=-2e-5, q_pull=0.0, k=write_cases.COUPLING,
-                 critical_gain_db=2.5, glitch=None):
+                 critical_gain_db=MIDDLE_DB, glitch=None):
         self.crossing_code = crossing_code
         self.glitch = glitch
         self.slope, self.bow, self.q_pull = slope, bow, q_pull
@@ -31,8 +32,8 @@ class ModelFilter:
     def centre_hz(self, code_f, code_q):
         offset = code_f - self.crossing_code
         centre = 400e6 * (1 + self.slope * offset + self.bow * offset * offset) * (1 + self.q_pull * (code_q - START_CODE_Q))
-        if self.glitch and code_f < self.glitch[0]:
-            centre *= 1 - self.glitch[1]
+        if self.glitch and self.glitch[0] <= code_f <= self.glitch[1]:
+            centre *= self.glitch[2]
         return centre
 
     def quality(self, code_q):
@@ -48,8 +49,8 @@ class ModelFilter:
         return self.response(code_f, code_q)
 
 
-def meets_q_rule(response, dip_db=0.05):
-    return response.dip_db <= dip_db and response.bandwidth_hz >= MIN_BANDWIDTH_HZ
+def meets_q_rule(response, ripple_db=RIPPLE_DB):
+    return response.ripple_db <= ripple_db and response.bandwidth_hz >= MIN_BANDWIDTH_HZ
 
 
 def nearest_code(model, code_q):
@@ -57,9 +58,12 @@ def nearest_code(model, code_q):
 
 
 def run(model, **options):
-    result = trim(model, k_design=model.k, report=print, **options)
+    result = trim(model, report=print, **options)
     print(f"code_f={result.code_f} code_q={result.code_q} fc={result.centre_hz / 1e6:.3f} MHz "
           f"in {result.measurements} measurements")
+
+    # count every AC run, and never two at the same codes
+    assert result.measurements == len(model.calls) == len(set(model.calls))
     return result
 
 
@@ -69,18 +73,20 @@ def test_nearer_centre_code(crossing_code, nearer):
     result = run(model)
     assert all(code_q == START_CODE_Q for _, code_q in model.calls[:6])
     assert result.code_f == nearer == nearest_code(model, result.code_q)
-    assert result.measurements == 12
+    assert result.measurements == 11
     assert abs(result.centre_hz / 400e6 - 1) < 0.005
 
 
-def test_unequal_slopes_both_sides():
-    # bow the law so that the step three codes below the crossing is a quarter larger than three above
+@pytest.mark.parametrize("bow", [-1e-4, 1e-4])
+def test_unequal_slopes_both_sides(bow):
+    # bow the law so that the step three codes to one side of the crossing is a fifth larger than on the other
     for crossing_code, nearer in ((30.4, 30), (30.6, 31)):
-        model = ModelFilter(crossing_code, slope=0.0052, bow=-1e-4)
+        model = ModelFilter(crossing_code, slope=0.0052, bow=bow)
         steps = [model.centre_hz(c + 1, START_CODE_Q) - model.centre_hz(c, START_CODE_Q) for c in (27, 33)]
-        assert steps[0] > 1.2 * steps[1]
+        assert max(steps) > 1.2 * min(steps) and (steps[0] > steps[1]) == (bow < 0)
         result = run(model)
-        assert result.code_f == nearer and result.measurements in (12, 13)
+        assert result.code_f == nearer == nearest_code(model, result.code_q)
+        assert result.measurements in (11, 12)
 
 
 @pytest.mark.parametrize("total, direction", [(5e-3, -1), (-5e-3, 1)])
@@ -88,7 +94,7 @@ def test_recheck_moves_one_code(total, direction):
     model = ModelFilter(37.3, q_pull=pull(total))
     result = run(model)
     chosen_at_start = 37
-    assert result.measurements == 13
+    assert result.measurements == 12
     assert result.code_f == chosen_at_start + direction == nearest_code(model, result.code_q)
     assert model.calls[-1] == (result.code_f, result.code_q)
 
@@ -99,18 +105,52 @@ def test_recheck_follows_a_large_pull(total):
     model = ModelFilter(37.3, q_pull=pull(total))
     result = run(model)
     assert abs(result.code_f - 37) >= 3
-    assert result.measurements == 13
+    assert result.measurements == 12
     assert result.code_f == nearest_code(model, result.code_q)
 
 
-def test_recheck_keeps_the_code_when_the_move_is_worse():
-    # drop the centre by 1.2 % below code 37, so the step down from 37 is far larger than the slope
-    # taken from codes 37 and 38
-    model = ModelFilter(37.3, q_pull=pull(5e-3), glitch=(37, 0.012))
+@pytest.mark.parametrize("crossing_code, total, glitch, kept_code, worse_code", [
+    (37.3, 5e-3, (0, 36, 1 - 0.012), 37, 36),
+    (37.7, -5e-3, (39, 39, 1 + 0.012), 38, 39),
+])
+def test_recheck_keeps_the_code_when_the_move_is_worse(crossing_code, total, glitch, kept_code, worse_code):
+    # Shift the centre by 1.2 % at the code the re-check moves to, which is not one of the two
+    # that set the slope, so the step there is far larger than the slope predicts.
+    model = ModelFilter(crossing_code, q_pull=pull(total), glitch=glitch)
     result = run(model)
-    assert model.calls[-1] == (36, result.code_q)
-    assert result.code_f == 37 and result.measurements == 13
-    assert result.centre_hz == model.response(37, result.code_q).centre_hz
+    assert model.calls[-1] == (worse_code, result.code_q)
+    assert result.code_f == kept_code and result.measurements == 12
+    assert result.centre_hz == model.response(kept_code, result.code_q).centre_hz
+
+
+@pytest.mark.parametrize("k, trials", [(write_cases.COUPLING, [16, 24, 28, 26, 27]), (0.034, [16, 24, 28, 30, 29])])
+@pytest.mark.parametrize("total, moves", [(0.0, False), (5e-3, True)])
+def test_recheck_reuses_the_q_measurement(k, trials, total, moves):
+    # The final Q code is the last Q trial that passed, either the last trial itself (k = 0.035)
+    # or an earlier one (k = 0.034). Either way the re-check takes that measurement.
+    model = ModelFilter(37.3, q_pull=pull(total), k=k)
+    lines = []
+    result = trim(model, report=lambda line: (lines.append(line), print(line)))
+    code_q = result.code_q
+    assert [trial for _, trial in model.calls[6:11]] == trials
+    reused = 7 + trials.index(code_q)
+    assert lines[11] == f"reuse of measurement {reused}: code_f=37 code_q={code_q}"
+    assert model.calls[6 + trials.index(code_q)] == (37, code_q)
+    assert len(model.calls) == len(set(model.calls)) == result.measurements
+    if moves:
+        assert result.measurements == 12 and model.calls[-1] == (result.code_f, code_q) != (37, code_q)
+    else:
+        assert result.measurements == 11 and result.code_f == 37
+        assert result.response.centre_hz == model.response(37, code_q).centre_hz
+
+
+@pytest.mark.parametrize("total, count", [(0.0, 12), (5e-3, 13)])
+def test_recheck_measures_q_code_zero(total, count):
+    # k = 0.1 over-couples the pair at every Q code (x = 1.2 at code 0), so every Q trial fails
+    model = ModelFilter(37.3, q_pull=pull(total), k=0.1, critical_gain_db=MIDDLE_DB - 20 * np.log10(1.2))
+    result = run(model)
+    assert result.code_q == 0 and model.calls[11] == (model.calls[6][0], 0)
+    assert result.measurements == count
 
 
 def test_q_rule_takes_highest_code():
@@ -131,45 +171,91 @@ def test_bandwidth_bounds_the_q_code():
     result = run(model)
     assert result.response.bandwidth_hz >= MIN_BANDWIDTH_HZ
     assert not meets_q_rule(model.response(result.code_f, result.code_q + 1))
-    assert model.response(result.code_f, result.code_q + 1).dip_db <= 0.05
+    assert model.response(result.code_f, result.code_q + 1).ripple_db <= RIPPLE_DB
 
 
-def test_dip_option_raises_q():
-    # a lower gain keeps the flatter-topped filter inside the final window
-    assert run(ModelFilter(37.3, critical_gain_db=1.0), dip_db=0.5).code_q > run(ModelFilter(37.3)).code_q
+class TiltedFilter(ModelFilter):
+    """Resonator B 0.8 % above A with 1.4 times its loss, with the middle of the gain window at Q code 31."""
+
+    def response(self, code_f, code_q):
+        centre = self.centre_hz(code_f, code_q)
+        x = self.k * self.quality(code_q)
+        top = write_cases.pair_response(FREQUENCY, centre, 0.008, x=self.k * self.quality(31)).max()
+        magnitude = 10 ** (MIDDLE_DB / 20) / top * write_cases.pair_response(FREQUENCY, centre, 0.008, x=x)
+        return analyse(FREQUENCY, magnitude)
+
+
+def fall_to_centre(response):
+    return response.peak_db - np.interp(response.centre_hz, response.frequency_hz, response.magnitude_db)
+
+
+def test_tilted_pair_reaches_the_top_q_code():
+    # From Q code 28 up the tilt puts the geometric centre more than 0.05 dB under the peak, so a
+    # dip read at the centre would stop the search there. The pair has one maximum up to code 31.
+    model = TiltedFilter(37.3)
+    result = run(model)
+    print(f"code 28: {fall_to_centre(model.response(37, 28)):.3f} dB from peak to centre; trimmed: "
+          f"{fall_to_centre(result.response):.3f} dB, ripple {result.response.ripple_db:.3f} dB")
+    assert fall_to_centre(model.response(37, 28)) > RIPPLE_DB
+    assert result.code_q == 31 and result.response.ripple_db == 0.0
+    assert abs(result.centre_hz / 400e6 - 1) < 0.005
+
+
+def test_ripple_option_raises_q():
+    model = ModelFilter(37.3)
+    codes = {ripple_db: search_q(model, 37, ripple_db) for ripple_db in (RIPPLE_DB, 0.5)}
+    print(f"highest Q code by largest ripple: {codes}")
+    assert codes[0.5] > codes[RIPPLE_DB]
 
 
 def test_centre_out_of_range_takes_code_zero():
     result = run(ModelFilter(-3.0))
     assert result.code_f == 0
-    assert result.measurements in (12, 13)
+    assert result.measurements in (11, 12)
 
 
 def test_final_window_refuses_a_hot_trim():
-    # 3 dB at critical coupling passes the search, but a 0.5 dB dip lets the trim reach x = 1.4
-    with pytest.raises(TrimError, match="trimmed peak gain") as refusal:
-        run(ModelFilter(37.3, critical_gain_db=3.0), dip_db=0.5)
+    # 2 dB under the top of the window at critical coupling, but a ripple of 0.5 dB lets the trim
+    # reach x = 1.4, which is 2.9 dB over it
+    with pytest.raises(GainError, match="trimmed peak gain") as refusal:
+        run(ModelFilter(37.3, critical_gain_db=GAIN_WINDOW_DB[1] - 2.0), ripple_db=0.5)
     print(refusal.value)
 
 
-class Doubled:
-    def __init__(self, model, measurement):
-        self.model, self.measurement, self.count = model, measurement, 0
+class Scaled:
+    """Scale the responses at some codes, or at one measurement."""
+
+    def __init__(self, model, scale, codes=None, measurement=None):
+        self.model, self.scale, self.codes, self.measurement = model, scale, codes, measurement
+        self.count = 0
 
     def __call__(self, code_f, code_q):
         self.count += 1
         response = self.model.response(code_f, code_q)
-        if self.count != self.measurement:
+        if (code_f, code_q) != self.codes and self.count != self.measurement:
             return response
-        magnitude = 2.0 * 10 ** (response.magnitude_db / 20)
-        return analyse(response.frequency_hz, magnitude)
+        return analyse(response.frequency_hz, self.scale * 10 ** (response.magnitude_db / 20))
 
 
-@pytest.mark.parametrize("measurement", [1, 2, 8, 12])
-def test_doubled_response_stops_the_trim(measurement):
-    with pytest.raises(TrimError, match=f"measurement {measurement} ") as refusal:
-        trim(Doubled(ModelFilter(37.3), measurement), report=print)
-    print(refusal.value)
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+@pytest.mark.parametrize("total", [0.0, 5e-3])
+def test_scaled_trimmed_response_refused(scale, total):
+    healthy = run(ModelFilter(37.3, q_pull=pull(total)))
+    codes = (healthy.code_f, healthy.code_q)
+    with pytest.raises(GainError, match="trimmed peak gain") as refusal:
+        trim(Scaled(ModelFilter(37.3, q_pull=pull(total)), scale, codes=codes), report=print)
+    print(f"codes {codes}, gain {healthy.gain_db:.2f} dB: {refusal.value}")
+
+
+@pytest.mark.parametrize("measurement", [1, 2, 8])
+def test_scaled_search_response_judged_no_gain(measurement):
+    # the centre and the Q rule do not depend on scale, so the trim ends as it would unscaled
+    healthy = run(ModelFilter(37.3))
+    scaled = Scaled(ModelFilter(37.3), 2.0, measurement=measurement)
+    result = trim(scaled, report=print)
+    assert (result.code_f, result.code_q, result.measurements) == (healthy.code_f, healthy.code_q,
+                                                                   healthy.measurements)
+    assert result.gain_db == pytest.approx(healthy.gain_db)
 
 
 class NearOscillation(ModelFilter):
@@ -192,7 +278,7 @@ def test_over_coupled_search_response_fails_the_q_rule_without_stopping_the_trim
     assert result.code_q <= 27
 
 
-def test_doubled_response_under_critical_coupling_still_stops_the_search():
+def test_doubled_response_under_critical_coupling_still_stops_the_trim():
     class Doubled(NearOscillation):
         def response(self, code_f, code_q):
             response = super().response(code_f, code_q)
@@ -200,5 +286,6 @@ def test_doubled_response_under_critical_coupling_still_stops_the_search():
                 return response
             return analyse(FREQUENCY, 2.0 * 10 ** (response.magnitude_db / 20))
 
-    with pytest.raises(TrimError):
+    with pytest.raises(GainError, match="trimmed peak gain") as refusal:
         run(Doubled(37.3))
+    print(refusal.value)

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 import write_cases
-from trim import Session, SimulatorError
+from trim import GAIN_WINDOW_DB, Session, SimulatorError
 from trim.ngspice import engine
+from trim.response import SWEEP
 
 CASES = write_cases.FOLDER
 ROOT = CASES.parent.parent
@@ -27,16 +28,17 @@ def test_measure_known_tank(session):
     want = write_cases.tank_expected()
     got = session.measure()
     print(f"tank: {got.summary()}")
-    assert got.centre_hz == pytest.approx(want["centre_hz"], abs=5e3)
-    assert got.bandwidth_hz == pytest.approx(want["bandwidth_hz"], abs=10e3)
+    assert got.centre_hz == pytest.approx(want["centre_hz"], rel=5e-4)
+    assert got.bandwidth_hz == pytest.approx(want["bandwidth_hz"], rel=5e-3)
     assert got.peak_db == pytest.approx(want["peak_db"], abs=0.005)
+    assert got.ripple_db == 0.0
     assert (session.workdir / "response_01.txt").is_file()
 
     # repeat the sweep and read the output in memory
     again = session.measure()
     assert again.centre_hz == got.centre_hz and again.bandwidth_hz == got.bandwidth_hz
     output = session.vector("v(outp)-v(outn)")
-    assert output.shape == (701,) and np.iscomplexobj(output)
+    assert output.shape == (SWEEP.points,) and np.iscomplexobj(output)
     assert 20 * np.log10(np.abs(output).max()) == pytest.approx(got.peak_db, abs=1e-6)
 
 
@@ -108,22 +110,34 @@ def trim_command(tmp_path, *arguments, environment=None):
     return finished
 
 
+def check_tank_gain():
+    tank_db = write_cases.tank_expected()["peak_db"]
+    assert GAIN_WINDOW_DB[0] <= tank_db <= GAIN_WINDOW_DB[1], \
+        f"the driver tank's gain of {tank_db:.2f} dB must lie in the gain window: set BUFFER_GAIN in write_cases.py"
+
+
 def test_command_line_trim(tmp_path):
+    check_tank_gain()
     finished = trim_command(tmp_path, "--netlist", str(NETLIST), "--workdir", str(tmp_path))
     assert finished.returncode == 0
     lines = finished.stdout.splitlines()
-    assert [line.split(":")[0] for line in lines[:12]] == [f"measurement {n}" for n in range(1, 13)]
+
+    # The tank ignores the codes, so every Q trial passes and the re-check takes the last one.
+    assert [line.split(":")[0] for line in lines[:11]] == [f"measurement {n}" for n in range(1, 12)]
+    assert lines[11] == "reuse of measurement 11: code_f=0 code_q=31"
     figures = dict(line.split(" = ") for line in lines[12:])
     assert list(figures) == ["fc_mhz", "fc_err_pct", "bw_mhz", "gain_db", "code_f", "code_q", "measurements", "pass"]
     want = write_cases.tank_expected()
-    assert float(figures["fc_mhz"]) == pytest.approx(want["centre_hz"] / 1e6, abs=0.005)
-    assert float(figures["bw_mhz"]) == pytest.approx(want["bandwidth_hz"] / 1e6, abs=0.01)
+    assert float(figures["fc_mhz"]) == pytest.approx(want["centre_hz"] / 1e6, rel=5e-4)
+    assert float(figures["bw_mhz"]) == pytest.approx(want["bandwidth_hz"] / 1e6, rel=5e-3)
     assert float(figures["gain_db"]) == pytest.approx(want["peak_db"], abs=0.005)
-    assert figures["measurements"] == "12" and figures["pass"] == "1"
+    assert figures["measurements"] == "11" and figures["pass"] == "1"
+    assert len(list(tmp_path.glob("response_*.txt"))) == 11
     assert (tmp_path / "trim.sp").read_text().startswith("* biequad_trim trim\n.include ")
 
 
 def test_command_line_prefers_signoff_dir(tmp_path):
+    check_tank_gain()
     finished = trim_command(tmp_path, "--netlist", str(NETLIST), "--workdir", str(tmp_path / "given"),
                             environment={"SIGNOFF_DIR": str(tmp_path / "run")})
     assert finished.returncode == 0

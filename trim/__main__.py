@@ -19,14 +19,14 @@ def main(argv=None):
     parser.add_argument("--fixture", default=str(DEFAULT_FIXTURE), help="AC fixture (default %(default)s)")
     parser.add_argument("--workdir", help="work folder, used where $SIGNOFF_DIR is not set")
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD, else 1.2)")
-    parser.add_argument("--k", type=float, default=search.COUPLING, help="design coupling factor (default %(default)s)")
-    parser.add_argument("--dip-db", type=float, default=search.DIP_DB, help="largest centre dip in dB (default %(default)s)")
+    parser.add_argument("--ripple-db", type=float, default=search.RIPPLE_DB,
+                        help="largest passband ripple in dB (default %(default)s)")
     options = parser.parse_args(argv)
 
     try:
         session = open_session(options.header, options.netlist, options.fixture,
                                os.environ.get("SIGNOFF_DIR") or options.workdir, options.vdd)
-        result = session.trim(k_design=options.k, dip_db=options.dip_db, report=lambda line: print(line, flush=True))
+        result = session.trim(ripple_db=options.ripple_db, report=lambda line: print(line, flush=True))
     except (TrimError, OSError) as error:
         print(f"trim failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -18,12 +18,16 @@ class ResponseError(TrimError):
 HALF_POWER_DB = 10.0 * math.log10(2.0)
 END_MARGIN_DB = 20.0
 
+# A dip shallower than this is taken as no dip. It is a tenth of the Q rule's ripple limit and far
+# above the rounding of the response file, so a flat top or a shoulder cannot make a ripple.
+RIPPLE_FLOOR_DB = 0.005
+
 
 @dataclass(frozen=True)
 class Sweep:
-    start_hz: float = 250e6
-    stop_hz: float = 600e6
-    points: int = 701
+    start_hz: float = 200e6
+    stop_hz: float = 800e6
+    points: int = 601
 
     @property
     def step_hz(self):
@@ -46,17 +50,17 @@ class Response:
     low_hz: float
     high_hz: float
     peak_db: float
-    dip_db: float
+    ripple_db: float
     frequency_hz: np.ndarray
     magnitude_db: np.ndarray
 
     def summary(self):
         return (f"fc={self.centre_hz / 1e6:.2f} MHz bw={self.bandwidth_hz / 1e6:.2f} MHz "
-                f"peak={self.peak_db:.1f} dB dip={self.dip_db:.2f} dB")
+                f"peak={self.peak_db:.1f} dB ripple={self.ripple_db:.3f} dB")
 
 
 def read_response(path):
-    """Read a two-column text file (frequency in Hz, linear magnitude)."""
+    """Read a two-column text file (frequency in Hz, linear magnitude); lines starting with * are comments."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -68,7 +72,7 @@ def read_response(path):
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("*"):
             continue
         if len(fields) != 2:
             raise ResponseError(f"{path}, line {number}: expected 2 columns, found {len(fields)}")
@@ -110,12 +114,40 @@ def _crossing(frequency, level_db, inside, outside, target):
     return frequency[inside] + fraction * (frequency[outside] - frequency[inside])
 
 
-def _interpolate_db(frequency, level_db, at_hz):
-    return float(np.interp(at_hz, frequency, level_db))
+def _vertex_db(level_db, index):
+    """Level at the vertex of the parabola through a sample and its two neighbours."""
+    before, at, after = level_db[index - 1], level_db[index], level_db[index + 1]
+    curvature = after - 2.0 * at + before
+    if curvature == 0.0:
+        return float(at)
+    return float(at - (after - before) ** 2 / (8.0 * curvature))
+
+
+def ripple_db(level_db, first, last):
+    """Depth of the deepest local minimum between two local maxima in samples first to last.
+
+    The depth at each sample is how far it lies under the lower of the highest samples on its two
+    sides, so a tilt or a shoulder gives none. A dip under RIPPLE_FLOOR_DB on the samples counts
+    as none. The three samples that set the deepest dip are then refined by a parabola each,
+    because on the 1 MHz grid the samples alone read a dip of 0.05 dB up to 0.007 dB shallow.
+    """
+    band = np.asarray(level_db[first:last + 1], dtype=float)
+    rising = np.maximum.accumulate(band)
+    falling = np.maximum.accumulate(band[::-1])[::-1]
+    depth = np.minimum(rising, falling) - band
+    valley = int(np.argmax(depth))
+    if depth[valley] <= RIPPLE_FLOOR_DB:
+        return 0.0
+
+    # refine the valley and the highest sample on each side of it
+    left = int(np.argmax(band[:valley]))
+    right = valley + 1 + int(np.argmax(band[valley + 1:]))
+    lower_top = min(_vertex_db(level_db, first + left), _vertex_db(level_db, first + right))
+    return max(lower_top - _vertex_db(level_db, first + valley), 0.0)
 
 
 def analyse(frequency, magnitude, sweep=SWEEP):
-    """Check a sampled magnitude response and extract centre, bandwidth, peak and dip."""
+    """Check a sampled magnitude response and extract centre, bandwidth, peak and ripple."""
     frequency = np.asarray(frequency, dtype=float)
     magnitude = np.asarray(magnitude, dtype=float)
     check_sweep(frequency, sweep)
@@ -126,7 +158,8 @@ def analyse(frequency, magnitude, sweep=SWEEP):
     bad = ~np.isfinite(magnitude) | (magnitude <= 0.0)
     if np.any(bad):
         index = int(np.argmax(bad))
-        raise ResponseError(f"response value {magnitude[index]!r} at {frequency[index] / 1e6:.1f} MHz is not a finite positive magnitude")
+        raise ResponseError(f"response value {float(magnitude[index])!r} at {frequency[index] / 1e6:.1f} MHz "
+                            "is not a finite positive magnitude")
     level_db = 20.0 * np.log10(magnitude)
 
     # find the highest peak and require both ends well below it
@@ -149,9 +182,13 @@ def analyse(frequency, magnitude, sweep=SWEEP):
     high_hz = _crossing(frequency, level_db, high_outside - 1, high_outside, target)
 
     centre_hz = math.sqrt(low_hz * high_hz)
-    dip_db = peak_db - _interpolate_db(frequency, level_db, centre_hz)
+
+    # Take the ripple over every sample from the first to the last above the half-power level. A
+    # second hump beyond a dip of more than 3 dB then shows as ripple rather than being left out.
+    above_target = np.nonzero(level_db >= target)[0]
+    ripple = ripple_db(level_db, int(above_target[0]), int(above_target[-1]))
     return Response(centre_hz=centre_hz, bandwidth_hz=high_hz - low_hz, low_hz=low_hz, high_hz=high_hz,
-                    peak_db=peak_db, dip_db=dip_db, frequency_hz=frequency, magnitude_db=level_db)
+                    peak_db=peak_db, ripple_db=ripple, frequency_hz=frequency, magnitude_db=level_db)
 
 
 def load(path, sweep=SWEEP):

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from .gain import check_final_gain, check_search_gain
+from .gain import check_gain
 from .response import Response, TrimError
 
 TARGET_HZ = 400e6
@@ -10,8 +10,7 @@ CENTRE_BITS = 6
 Q_BITS = 5
 START_CODE_Q = 14
 MIN_BANDWIDTH_HZ = 17e6
-DIP_DB = 0.05
-COUPLING = 0.035
+RIPPLE_DB = 0.05
 
 
 @dataclass
@@ -35,34 +34,39 @@ class TrimResult:
         return self.response.peak_db
 
 
-class _Counter:
-    """Measure through the caller's function, check the gain and keep the log."""
+class _Measurements:
+    """Measure through the caller's function once per pair of codes and keep the log.
 
-    def __init__(self, measure, k_design, dip_db, report):
+    One session keeps its mismatch sample, so a second run at the same codes would give the same
+    response. A pair of codes already measured is taken from the log instead, and count stays the
+    number of AC runs.
+    """
+
+    def __init__(self, measure, report):
         self.measure_codes = measure
-        self.k_design = k_design
-        self.dip_db = dip_db
         self.report = report
         self.count = 0
         self.log = []
+        self.taken = {}
 
     def __call__(self, code_f, code_q):
+        if (code_f, code_q) in self.taken:
+            number, response = self.taken[code_f, code_q]
+            self._note(f"reuse of measurement {number}: code_f={code_f} code_q={code_q}")
+            return response
+
         self.count += 1
-        # An over-coupled response fails the Q rule anyway, and near oscillation its gain follows no
-        # model, so its gain is not judged here. The final window still judges the trimmed one.
         try:
             response = self.measure_codes(code_f, code_q)
-            over_coupled = not _meets_q_rule(response, self.dip_db)
-            if not over_coupled:
-                check_search_gain(response, self.k_design)
         except TrimError as error:
             raise TrimError(f"measurement {self.count} (code_f={code_f} code_q={code_q}): {error}") from error
-        line = f"measurement {self.count}: code_f={code_f} code_q={code_q} {response.summary()}"
-        if over_coupled:
-            line += " (over-coupled, gain not judged)"
+        self.taken[code_f, code_q] = (self.count, response)
+        self._note(f"measurement {self.count}: code_f={code_f} code_q={code_q} {response.summary()}")
+        return response
+
+    def _note(self, line):
         self.log.append(line)
         self.report(line)
-        return response
 
 
 def _nearer(code_low, centre_low, code_high, centre_high, target):
@@ -97,16 +101,16 @@ def search_centre(measure, code_q, target=TARGET_HZ):
     return _nearer(code, centres[code], code + 1, centres[code + 1], target), centres
 
 
-def _meets_q_rule(response, dip_db):
-    return response.dip_db <= dip_db and response.bandwidth_hz >= MIN_BANDWIDTH_HZ
+def meets_q_rule(response, ripple_db=RIPPLE_DB):
+    return response.ripple_db <= ripple_db and response.bandwidth_hz >= MIN_BANDWIDTH_HZ
 
 
-def search_q(measure, code_f, dip_db=DIP_DB):
-    """Highest Q code with a centre dip within dip_db and a bandwidth of at least 17 MHz."""
+def search_q(measure, code_f, ripple_db=RIPPLE_DB):
+    """Highest Q code with a passband ripple within ripple_db and a bandwidth of at least 17 MHz."""
     code = 0
     for bit in reversed(range(Q_BITS)):
         trial = code | (1 << bit)
-        if _meets_q_rule(measure(code_f, trial), dip_db):
+        if meets_q_rule(measure(code_f, trial), ripple_db):
             code = trial
     return code
 
@@ -125,22 +129,23 @@ def _slope(centres, code):
     return (centres[high] - centres[low]) / (high - low)
 
 
-def trim(measure, k_design=COUPLING, dip_db=DIP_DB, target=TARGET_HZ, report=print):
+def trim(measure, ripple_db=RIPPLE_DB, target=TARGET_HZ, report=print):
     """Run the whole trim through measure(code_f, code_q) -> Response.
 
     The last measurement can be at a centre code that was not kept, so the caller sets the codes
     that it returns.
     """
-    counter = _Counter(measure, k_design, dip_db, report)
+    measurements = _Measurements(measure, report)
 
     # set the centre code at the starting Q code
-    code_f, centres = search_centre(counter, START_CODE_Q, target)
+    code_f, centres = search_centre(measurements, START_CODE_Q, target)
 
     # set the Q code at that centre code
-    code_q = search_q(counter, code_f, dip_db)
+    code_q = search_q(measurements, code_f, ripple_db)
 
-    # re-check the centre at the final codes
-    response = counter(code_f, code_q)
+    # The final Q code is the last Q trial that passed, so the re-check at the final codes reuses
+    # that measurement. It needs an AC run only where every Q trial failed (Q code 0).
+    response = measurements(code_f, code_q)
     step = _slope(centres, code_f)
     error = response.centre_hz - target
 
@@ -150,10 +155,11 @@ def trim(measure, k_design=COUPLING, dip_db=DIP_DB, target=TARGET_HZ, report=pri
     moved_code = min(max(moved_code, 0), (1 << CENTRE_BITS) - 1)
     if moved_code != code_f:
         # keep the new code only if its measurement bears the slope out
-        moved = counter(moved_code, code_q)
+        moved = measurements(moved_code, code_q)
         if abs(moved.centre_hz - target) < abs(error):
             code_f, response = moved_code, moved
 
-    # hold the trimmed gain in the design window
-    check_final_gain(response)
-    return TrimResult(code_f=code_f, code_q=code_q, response=response, measurements=counter.count, log=counter.log)
+    # judge the gain of the trimmed response only
+    check_gain(response)
+    return TrimResult(code_f=code_f, code_q=code_q, response=response, measurements=measurements.count,
+                      log=measurements.log)

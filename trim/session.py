@@ -121,9 +121,9 @@ class Session:
         self.set_codes(code_f, code_q)
         return self.measure()
 
-    def trim(self, k_design=search.COUPLING, dip_db=search.DIP_DB, report=print):
+    def trim(self, ripple_db=search.RIPPLE_DB, report=print):
         """Run the whole trim and leave the trimmed codes set."""
-        result = search.trim(self.measure_codes, k_design=k_design, dip_db=dip_db, report=report)
+        result = search.trim(self.measure_codes, ripple_db=ripple_db, report=report)
         self.set_codes(result.code_f, result.code_q)
         return result
 

@@ -1,4 +1,5 @@
 * driver fixture without outputs
+* written by tests/cases/write_cases.py
 vsup vdd 0 dc {vdd}
 vf0 f0 0 dc 0
 rf0 f0 0 100k

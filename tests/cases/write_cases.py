@@ -1,11 +1,13 @@
 """Writes the test inputs in this folder (python3 tests/cases/write_cases.py).
 
-Every file here except this script is made by it. The responses are the two-resonator model
-H = jk / ((a + 2j delta)^2 + k^2), delta = (f - f0) / f0, a = k / x, scaled so that the peak at
-critical coupling (x = 1) is the given gain, on the 250 to 600 MHz sweep of the trim, written as
-ngspice's wrdata writes them (frequency in Hz, linear magnitude). The driver_* decks test the
-ngspice session. Their fixture has the source and output names of the AC fixture around a
-parallel RLC tank with a known centre and bandwidth, and no filter.
+Every file here except this script is made by it, and a comment line at its top says so. The
+responses are the two-resonator model H = jk / ((a + 2j delta)^2 + k^2), delta = (f - f0) / f0,
+a = k / x, scaled so that the peak at critical coupling (x = 1) is the given gain, on the 200 to
+800 MHz sweep of the trim, written as ngspice's wrdata writes them (frequency in Hz, linear
+magnitude). The tilted_* responses are a pair with unequal resonators, whose answers come from a
+fine search of the transfer function itself. The driver_* decks test the ngspice session. Their
+fixture has the source and output names of the AC fixture around a parallel RLC tank with a known
+centre and bandwidth, and no filter.
 """
 
 import math
@@ -15,8 +17,9 @@ from pathlib import Path
 import numpy as np
 
 FOLDER = Path(__file__).resolve().parent
-START_HZ, STOP_HZ, POINTS = 250e6, 600e6, 701
+START_HZ, STOP_HZ, POINTS = 200e6, 800e6, 601
 COUPLING = 0.035
+STATEMENT = "* written by tests/cases/write_cases.py\n"
 
 # driver tank: 2 nH with the capacitance that puts it at 400 MHz, damped by 10 k and the source
 TANK_HENRY = 2e-9
@@ -31,6 +34,15 @@ KNOWN = {
     "bandpass_403": dict(centre_hz=403e6, x=0.8, k=COUPLING, critical_gain_db=3.0),
     "bandpass_396": dict(centre_hz=396.3e6, x=0.5, k=COUPLING, critical_gain_db=3.0),
 }
+
+# tilted pairs: resonator B detuned by 0.8 % either way from A, with 1.4 times A's loss
+TILTED = {
+    "tilted_b_high": dict(a_hz=398.9e6, detuning=0.008),
+    "tilted_b_low": dict(a_hz=401.1e6, detuning=-0.008),
+}
+TILTED_X = 1.3
+TILTED_LOSS_RATIO = 1.4
+TILTED_PEAK_DB = 2.5
 
 
 def frequencies():
@@ -54,6 +66,67 @@ def expected(centre_hz, x, k=COUPLING, critical_gain_db=3.0):
                 peak_db=critical_gain_db + 20.0 * math.log10(2.0 * x * x / (1.0 + x * x)))
 
 
+def pair_response(frequency, a_hz, detuning, x=TILTED_X, loss_ratio=TILTED_LOSS_RATIO, k=COUPLING):
+    """Unscaled |H| of two coupled resonators, each with its own tuning and loss."""
+    frequency = np.asarray(frequency, dtype=float)
+    b_hz = a_hz * (1.0 + detuning)
+    loss = k / x
+    resonator_a = loss + 1j * (frequency / a_hz - a_hz / frequency)
+    resonator_b = loss_ratio * loss + 1j * (frequency / b_hz - b_hz / frequency)
+    return np.abs(1j * k / (resonator_a * resonator_b + k * k))
+
+
+def _golden_maximum(function, low, high, tolerance_hz=1e-3):
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    while high - low > tolerance_hz:
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if function(left) < function(right):
+            low = left
+        else:
+            high = right
+    return 0.5 * (low + high)
+
+
+def _bisect(function, low, high, tolerance_hz=1e-3):
+    sign_low = function(low) > 0.0
+    while high - low > tolerance_hz:
+        middle = 0.5 * (low + high)
+        if (function(middle) > 0.0) == sign_low:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def tilted_expected(a_hz, detuning):
+    """Peak, half-power crossings, centre and bandwidth of a tilted pair, by search and bisection."""
+    def level(frequency):
+        return float(pair_response([frequency], a_hz, detuning)[0])
+
+    # bracket the peak on a 1 kHz scan, then close in on it
+    scan = np.arange(300e6, 500e6, 1e3)
+    values = pair_response(scan, a_hz, detuning)
+    top = int(np.argmax(values))
+    peak_hz = _golden_maximum(level, scan[top - 1], scan[top + 1])
+    peak = level(peak_hz)
+
+    # find each half-power crossing between the peak and a scan point below it
+    half = peak / math.sqrt(2.0)
+    low_start = scan[np.nonzero(values[:top] < half)[0][-1]]
+    high_end = scan[top + np.nonzero(values[top:] < half)[0][0]]
+    low_hz = _bisect(lambda f: level(f) - half, low_start, peak_hz)
+    high_hz = _bisect(lambda f: level(f) - half, peak_hz, high_end)
+    return dict(peak_hz=peak_hz, peak=peak, low_hz=low_hz, high_hz=high_hz,
+                centre_hz=math.sqrt(low_hz * high_hz), bandwidth_hz=high_hz - low_hz, peak_db=TILTED_PEAK_DB)
+
+
+def tilted_response(frequency, a_hz, detuning):
+    """Tilted pair scaled so that its exact peak is TILTED_PEAK_DB."""
+    peak = tilted_expected(a_hz, detuning)["peak"]
+    return 10.0 ** (TILTED_PEAK_DB / 20.0) / peak * pair_response(frequency, a_hz, detuning)
+
+
 def tank_expected():
     """Centre, bandwidth and peak of the driver fixture's tank, an exact parallel RLC."""
     damping = 1.0 / (1.0 / TANK_OHM + 1.0 / SOURCE_OHM)
@@ -65,7 +138,7 @@ def tank_expected():
 def driver_decks():
     sources = "".join(f"v{name} {name} 0 dc 0\nr{name} {name} 0 100k\n"
                       for name in [f"f{bit}" for bit in range(6)] + [f"q{bit}" for bit in range(5)])
-    return {
+    decks = {
         "driver_header.spice": "* driver header\n.temp 27\n.param vdd=1.2\n",
         "driver_netlist.spice": "* driver netlist\n.subckt driver_probe vdd t\nrhot vdd t 1k tc1={:g}\n"
                                 "rcold t 0 1k\n.ends\n".format(HOT_TC1),
@@ -86,9 +159,12 @@ def driver_decks():
         "driver_floating.sp": "* driver deck with a node that only capacitors reach\nv1 a 0 1\nc1 a b 1p\nc2 b c 1p\n.end\n",
     }
 
+    # put the statement under each title line
+    return {name: text.replace("\n", "\n" + STATEMENT, 1) for name, text in decks.items()}
+
 
 def format_rows(frequency, magnitude):
-    return "".join(f" {f:.8e}  {m:.8e} \n" for f, m in zip(frequency, magnitude))
+    return STATEMENT + "".join(f" {f:.8e}  {m:.8e} \n" for f, m in zip(frequency, magnitude))
 
 
 def cases():
@@ -99,6 +175,8 @@ def cases():
     # write the known answers
     for name, parameters in KNOWN.items():
         texts[f"{name}.txt"] = format_rows(frequency, coupled_response(frequency, **parameters))
+    for name, parameters in TILTED.items():
+        texts[f"{name}.txt"] = format_rows(frequency, tilted_response(frequency, **parameters))
 
     healthy = coupled_response(frequency, 403e6, 0.8)
     passband = int(np.argmin(np.abs(frequency - 403e6)))
@@ -121,19 +199,16 @@ def cases():
     keep = np.arange(frequency.size) != passband
     texts["missing_row.txt"] = format_rows(frequency[keep], healthy[keep])
     rows = format_rows(frequency, healthy).splitlines(keepends=True)
-    rows[passband] = f" {frequency[passband]:.8e} \n"
+    row = passband + 1
+    rows[row] = f" {frequency[passband]:.8e} \n"
     texts["short_row.txt"] = "".join(rows)
-    rows[passband] = " 4.03000000e+08  1.2345e-0x1 \n"
+    rows[row] = " 4.03000000e+08  1.2345e-0x1 \n"
     texts["garbled.txt"] = "".join(rows)
 
     # raise the skirts to 15 dB under the peak
     floor = healthy.max() * 10.0 ** (-15.0 / 20.0)
     texts["shallow_skirts.txt"] = format_rows(frequency, healthy + floor)
 
-    # take a low Q code, healthy and doubled
-    low_q = coupled_response(frequency, 400e6, 0.45, critical_gain_db=2.0)
-    texts["low_q.txt"] = format_rows(frequency, low_q)
-    texts["low_q_doubled.txt"] = format_rows(frequency, 2.0 * low_q)
     texts.update(driver_decks())
     return texts
 
