@@ -18,7 +18,7 @@ C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vss}
-T {sink master, 1:20} 290 -20 0 0 0.2 0.2 {}
+T {sink master, 1:10} 290 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=Cp model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 500 30 0 0 {name=l6 lab=gp}
@@ -39,21 +39,21 @@ C {lab_pin.sym} 720 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 680 0 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} 720 30 0 1 {name=l15 lab=outp}
 C {lab_pin.sym} 720 0 0 1 {name=l16 lab=vss}
-T {gm 2 mS puts the output pole near 1.5 GHz with 200 fF} 750 -20 0 0 0.2 0.2 {}
+T {gm near 1.3 mS at 100 uA puts the output pole near 1 GHz with 200 fF} 750 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MFn l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X as=4.4p ad=3.8p ps=28.4u pd=23.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 90 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 680 120 0 0 {name=l18 lab=gn}
 C {lab_pin.sym} 720 150 0 1 {name=l19 lab=outn}
 C {lab_pin.sym} 720 120 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MSp l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.1u pd=21.5u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MSp l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=1.9p ps=22.7u pd=11.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 -30 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=ib}
 C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=vss}
-T {200 uA sink} 1050 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 120 0 0 {name=MSn l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.3p ad=3.8p ps=32.1u pd=21.5u
+T {100 uA sink, so the real and dummy buffers stay inside the power row} 1050 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 120 0 0 {name=MSn l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=1.9p ps=22.7u pd=11.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 90 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} 980 120 0 0 {name=l26 lab=ib}

@@ -19,8 +19,8 @@ C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vss}
-T {master, 1:2 to each input device} 290 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {master, 1:1.2 to each input device} 290 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 90 0 1 {name=l5 lab=nbp}
 C {lab_pin.sym} 220 120 0 0 {name=l6 lab=ib}
@@ -49,27 +49,27 @@ C {sg13g2_pr/rppd.sym} 400 120 0 0 {name=Rn w=0.5u l=190u model=rppd body=vss sp
 C {lab_pin.sym} 400 90 0 0 {name=l19 lab=gn}
 C {lab_pin.sym} 400 150 0 0 {name=l20 lab=ib}
 T {100k, input corner at 8 MHz} 320 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -30 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 680 0 0 0 {name=l22 lab=gp}
 C {lab_pin.sym} 720 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 720 0 0 1 {name=l24 lab=vss}
-T {2u, so the trimmed gain sits near 2.5 dB on the 0.45 pF resonator nodes} 750 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MN l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {1.2u, so the trimmed gain sits inside the 0 to 5 dB window} 750 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MN l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 90 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} 680 120 0 0 {name=l26 lab=gn}
 C {lab_pin.sym} 720 150 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 720 120 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MSp l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MSp l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.816p ad=0.816p ps=6.08u pd=6.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 30 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} 980 0 0 0 {name=l30 lab=nbp}
 C {lab_pin.sym} 1020 -30 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 0 0 1 {name=l32 lab=vdd}
 T {returns the drain current, so the resonator common-mode cell only trims the difference} 1050 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 0 {name=MSn l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 0 {name=MSn l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.816p ad=0.816p ps=6.08u pd=6.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 150 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 980 120 0 0 {name=l34 lab=nbp}
