@@ -58,3 +58,21 @@ clean:
 plots: netlists build/tt/header.spice build/tt/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) doc/plots.py --header build/tt/header.spice \
 	    --netlist build/cells.spice --workdir build/tt/plots --output doc/response_tt.png
+
+# Shortest bench of each block at the corner crossings, outside CI (logs in build/crossings)
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) benches/crossings.py --kit $(KIT) --netlist build/cells.spice --output build/crossings
+
+# Core layout, drawn by Magic into build/layout/core.gds
+.PHONY: layout layout-plot
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null
+	@test -s build/layout/core.gds || { echo "layout/core.tcl wrote no build/layout/core.gds"; exit 1; }
+
+# Picture of the core layout; the PNG is committed with this rule
+layout-plot: layout
+	$$PYTHON_EXE layout/plot.py build/layout/core.gds doc/core_layout.png

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT_A = 0.5e-6
-BASE_UNITS = 52
+BASE_UNITS = 63
 Q_BASE_UNITS = 4
 Q_FIXED_A = 15e-6
 Q_OUTPUT_SHARE = 0.5
@@ -19,11 +19,16 @@ BUFFER_BIAS_A = 10e-6
 CODES_F = (0, 32, 63)
 CODES_Q = (0, 16, 31)
 AMPLITUDES_V = (0.02, 0.1, 0.2, 0.3)
+RING_CODES = (32, 24)
+
+# Wiring of the drawn core on each resonator node, from its extraction (layout/core.tcl)
+WIRE_F = 100e-15
 NODES = ("p", "n", "xai.p2", "xai.n2")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
 # One ai with the loads it carries in the macro: the input transconductor (or its dummy), the buffer
-# (or its dummy) with 200 fF per side, and C12 to the other resonator, taken as AC ground.
+# (or its dummy) with 200 fF per side, C12 to the other resonator, taken as AC ground, and the
+# drawn core's wiring, which the schematic of ai leaves to the extraction.
 DECK = """* ai block bench
 .include {header}
 .include {netlist}
@@ -41,6 +46,10 @@ cloadp bufp 0 200f
 cloadn bufn 0 200f
 xc12p p 0 cap_cmim w={c12_w} l={c12_w}
 xc12n n 0 cap_cmim w={c12_w} l={c12_w}
+cwirep p 0 {wire}
+cwiren n 0 {wire}
+cwirep2 xai.p2 0 {wire}
+cwiren2 xai.n2 0 {wire}
 {extra}
 .option method=gear reltol=1e-4
 .control
@@ -157,7 +166,7 @@ def element_conductances(header, netlist, workdir, values):
         node = f"xai.{net}" if net in ("p2", "n2") else net
         lines.append(f"let g_{source} = real(i(v.xai.{source}) * conj(v({node}))) / mag(v({node}))^2")
         lines.append(f"echo \"g_{source} = $&g_{source}\"")
-    figures = run(DECK.format(header=header, netlist=path, cell="ai", extra=IMPEDANCE_EXTRA,
+    figures = run(DECK.format(header=header, netlist=path, cell="ai", wire=WIRE_F, extra=IMPEDANCE_EXTRA,
                               control="\n".join(lines), c12_w=values["c12_w"], **values["bias"]),
                   workdir / "elements.sp")
     return [(element, net, figures.get(f"g_{source}")) for source, element, net in probes]
@@ -209,8 +218,9 @@ def ring_down(path):
         peaks.append(np.abs(signal[inside]).max())
         peak_times.append(0.5 * (first + second))
     peaks, peak_times = np.array(peaks), np.array(peak_times)
-    frequency = 1.0 / (2.0 * np.diff(zeros))
-    frequency_at = 0.5 * (zeros[:-1] + zeros[1:])
+    # Take whole periods, so that a small DC offset of the record does not bias the centre.
+    frequency = 1.0 / (zeros[2:] - zeros[:-2])
+    frequency_at = zeros[1:-1]
     results = []
     for amplitude in AMPLITUDES_V:
         if not peaks.min() <= amplitude <= peaks.max():
@@ -238,7 +248,7 @@ def main():
     def deck(code_f, code_q, extra, control):
         ibf, ibq = currents(code_f, code_q)
         return DECK.format(header=header, netlist=netlist, cell="ai", ibf=ibf, ibq=ibq, ibin=INPUT_BIAS_A,
-                           ibuf=BUFFER_BIAS_A, c12_w=c12_w, extra=extra, control=control)
+                           ibuf=BUFFER_BIAS_A, c12_w=c12_w, wire=WIRE_F, extra=extra, control=control)
 
     # node levels at centre code 32, Q code 16
     operating = run(deck(32, 16, "", OPERATING_CONTROL), workdir / "operating.sp")
@@ -290,7 +300,8 @@ def main():
 
     # centre and loss against amplitude
     record = workdir / "ring.txt"
-    run(deck(32, 16, RING_EXTRA, RING_CONTROL.format(path=record)), workdir / "ring.sp")
+    run(deck(*RING_CODES, RING_EXTRA, RING_CONTROL.format(path=record)), workdir / "ring.sp")
+    print(f"ring-down at centre code {RING_CODES[0]}, Q code {RING_CODES[1]}:", flush=True)
     reference = None
     for amplitude, centre, inverse_q in ring_down(record):
         if centre is None:

@@ -13,7 +13,9 @@ from trim.session import open_session  # noqa: E402
 
 TONES_HZ = (398e6, 402e6)
 PRODUCTS_HZ = (394e6, 406e6)
-SETTLE_S = 100e-9
+# The trimmed pair rings for about 30 ns per neper near critical coupling, so its start-up transient
+# needs 300 ns to fall under the products in the 394 and 406 MHz bins.
+SETTLE_S = 300e-9
 WINDOW_S = 500e-9
 STEP_S = 50e-12
 TARGET_DBC = -40.0

@@ -11,7 +11,7 @@ xm1 vbn iref reference_mid vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p p
 * 20 fingers of the unit device, so 10 uA gives 0.5 uA per unit
 xm2 reference_mid vbn vss vss sg13_lv_nmos w=40u l=8u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
 
-* Base, 52 units always on
+* Base, 63 units always on, so that the 63 codes reach from the fast corner to the slow one
 xbase00 psum vdd vbn iref vdd vss idac_unit
 xbase01 psum vdd vbn iref vdd vss idac_unit
 xbase02 psum vdd vbn iref vdd vss idac_unit
@@ -64,6 +64,17 @@ xbase48 psum vdd vbn iref vdd vss idac_unit
 xbase49 psum vdd vbn iref vdd vss idac_unit
 xbase50 psum vdd vbn iref vdd vss idac_unit
 xbase51 psum vdd vbn iref vdd vss idac_unit
+xbase52 psum vdd vbn iref vdd vss idac_unit
+xbase53 psum vdd vbn iref vdd vss idac_unit
+xbase54 psum vdd vbn iref vdd vss idac_unit
+xbase55 psum vdd vbn iref vdd vss idac_unit
+xbase56 psum vdd vbn iref vdd vss idac_unit
+xbase57 psum vdd vbn iref vdd vss idac_unit
+xbase58 psum vdd vbn iref vdd vss idac_unit
+xbase59 psum vdd vbn iref vdd vss idac_unit
+xbase60 psum vdd vbn iref vdd vss idac_unit
+xbase61 psum vdd vbn iref vdd vss idac_unit
+xbase62 psum vdd vbn iref vdd vss idac_unit
 
 * Bit 0, 1 unit
 xbit0_00 psum b0 vbn iref vdd vss idac_unit

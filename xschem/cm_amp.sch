@@ -58,7 +58,7 @@ C {lab_pin.sym} 1180 200 0 0 {name=l26 lab=d1}
 C {lab_pin.sym} 1220 230 0 0 {name=l27 lab=out}
 C {lab_pin.sym} 1220 200 0 0 {name=l28 lab=vdd}
 T {1:1 copy of the inp side} 1250 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=0.62u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.238p ad=0.238p ps=2.08u pd=2.08u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=0.5u w=0.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.112p ad=0.112p ps=1.34u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=out}

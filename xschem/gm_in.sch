@@ -13,27 +13,27 @@ C {iopin.sym} 20 20 0 0 {name=p5 lab=ib}
 C {iopin.sym} 20 40 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 20 60 0 0 {name=p7 lab=vss}
 T {bias} 200 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MB0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MB0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vss}
-T {master, 1:1.2 to each input device} 290 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
+T {master, 1:2 to each input device, the same 2u length} 290 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 90 0 1 {name=l5 lab=nbp}
 C {lab_pin.sym} 220 120 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 260 150 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 260 120 0 1 {name=l8 lab=vss}
 T {copy of the input device current} 290 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=MB2 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=MB2 l=1u w=6.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.28p ad=2.28p ps=14.1u pd=14.1u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 270 0 1 {name=l9 lab=nbp}
 C {lab_pin.sym} 220 240 0 0 {name=l10 lab=nbp}
 C {lab_pin.sym} 260 210 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 260 240 0 1 {name=l12 lab=vdd}
-T {PMOS return master} 290 220 0 0 0.2 0.2 {}
+T {PMOS return master, 1:1 to each return, L=1u for a low drain conductance on the resonator node} 290 220 0 0 0.2 0.2 {}
 T {input pair and current returns} 600 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=Cp model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l13 lab=inp}
@@ -49,27 +49,27 @@ C {sg13g2_pr/rppd.sym} 400 120 0 0 {name=Rn w=0.5u l=190u model=rppd body=vss sp
 C {lab_pin.sym} 400 90 0 0 {name=l19 lab=gn}
 C {lab_pin.sym} 400 150 0 0 {name=l20 lab=ib}
 T {100k, input corner at 8 MHz} 320 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -30 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 680 0 0 0 {name=l22 lab=gp}
 C {lab_pin.sym} 720 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 720 0 0 1 {name=l24 lab=vss}
-T {1.2u, so the trimmed gain sits inside the 0 to 5 dB window} 750 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MN l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
+T {2u/2u at 20 uA: 0.3 V of overdrive keeps its own IM3 near -60 dBc at 50 mV per tone, and its 120 uS sets the trimmed gain} 750 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 90 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} 680 120 0 0 {name=l26 lab=gn}
 C {lab_pin.sym} 720 150 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 720 120 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MSp l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.816p ad=0.816p ps=6.08u pd=6.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MSp l=1u w=6.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.28p ad=2.28p ps=14.1u pd=14.1u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 30 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} 980 0 0 0 {name=l30 lab=nbp}
 C {lab_pin.sym} 1020 -30 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 0 0 1 {name=l32 lab=vdd}
 T {returns the drain current, so the resonator common-mode cell only trims the difference} 1050 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 0 {name=MSn l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.816p ad=0.816p ps=6.08u pd=6.08u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 0 {name=MSn l=1u w=6.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.28p ad=2.28p ps=14.1u pd=14.1u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 150 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 980 120 0 0 {name=l34 lab=nbp}

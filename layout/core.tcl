@@ -1,0 +1,763 @@
+# Resonator core layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+
+# Set the grid and wiring sizes (um)
+set trackPitch 0.6
+set trackWidth 0.3
+set riserPitch 0.8
+set cellGap 1.0
+set ringWidth 1.2
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# List the transistors of ai: name, kind, finger width, length, fingers, drain, gate, source
+set transistors {
+    MB0   n 0.33 0.5    7 ibf    ibf    vss
+    MB1   n 0.33 0.5    7 nbp    ibf    vss
+    MB2   p 1.41 0.5    7 nbp    nbp    vdd
+    MB3   p 1.41 0.5    2 ibcm1  nbp    vdd
+    MB4   p 1.41 0.5    2 ibcm2  nbp    vdd
+    MN1p  n 0.33 0.5   13 p2     g1np   vss
+    MP1p  p 1.41 0.5   13 p2     g1pp   vdd
+    MN1n  n 0.33 0.5   13 n2     g1nn   vss
+    MP1n  p 1.41 0.5   13 n2     g1pn   vdd
+    MN2p  n 0.33 0.5   13 n      g2np   vss
+    MP2p  p 1.41 0.5   13 n      g2pp   vdd
+    MN2n  n 0.33 0.5   13 p      g2nn   vss
+    MP2n  p 1.41 0.5   13 p      g2pn   vdd
+    MS1np n 0.33 0.5    9 p      h1np   vss
+    MX1np n 0.33 0.5    9 n      h1np   vss
+    MS1pp p 1.41 0.5    9 p      h1pp   vdd
+    MX1pp p 1.41 0.5    9 n      h1pp   vdd
+    MS1nn n 0.33 0.5    9 n      h1nn   vss
+    MX1nn n 0.33 0.5    9 p      h1nn   vss
+    MS1pn p 1.41 0.5    9 n      h1pn   vdd
+    MX1pn p 1.41 0.5    9 p      h1pn   vdd
+    MS2np n 0.33 0.5    9 p2     h2np   vss
+    MX2np n 0.33 0.5    9 n2     h2np   vss
+    MS2pp p 1.41 0.5    9 p2     h2pp   vdd
+    MX2pp p 1.41 0.5    9 n2     h2pp   vdd
+    MS2nn n 0.33 0.5    9 n2     h2nn   vss
+    MX2nn n 0.33 0.5    9 p2     h2nn   vss
+    MS2pn p 1.41 0.5    9 n2     h2pn   vdd
+    MX2pn p 1.41 0.5    9 p2     h2pn   vdd
+    MQB0  n 4.0  0.5    2 ibq    ibq    vss
+    MQB1  n 4.0  0.5    2 nqp    ibq    vss
+    MQB2  p 6.0  0.5    4 nqp    nqp    vdd
+    MQ1np n 0.63 0.5    1 n      q1np   vss
+    MQ1pp p 1.9  0.5    1 n      q1pp   vdd
+    MQ1nn n 0.63 0.5    1 p      q1nn   vss
+    MQ1pn p 1.9  0.5    1 p      q1pn   vdd
+    MQ2np n 0.63 0.5    1 n2     q2np   vss
+    MQ2pp p 1.9  0.5    1 n2     q2pp   vdd
+    MQ2nn n 0.63 0.5    1 p2     q2nn   vss
+    MQ2pn p 1.9  0.5    1 p2     q2pn   vdd
+    A1M0  n 2.0  2.0    1 ibcm1  ibcm1  vss
+    A1M5  n 2.0  2.0    1 a1tail ibcm1  vss
+    A1M1  n 4.0  1.0    1 a1d1   sense1 a1tail
+    A1M2  n 4.0  1.0    1 a1d2   vref   a1tail
+    A1M3  p 2.0  2.0    1 a1d1   a1d1   vdd
+    A1M4  p 2.0  2.0    1 a1d2   a1d2   vdd
+    A1M6  p 2.0  2.0    1 ctl1   a1d1   vdd
+    A1M7  n 0.33 0.5    1 ctl1   ctl1   vss
+    A2M0  n 2.0  2.0    1 ibcm2  ibcm2  vss
+    A2M5  n 2.0  2.0    1 a2tail ibcm2  vss
+    A2M1  n 4.0  1.0    1 a2d1   sense2 a2tail
+    A2M2  n 4.0  1.0    1 a2d2   vref   a2tail
+    A2M3  p 2.0  2.0    1 a2d1   a2d1   vdd
+    A2M4  p 2.0  2.0    1 a2d2   a2d2   vdd
+    A2M6  p 2.0  2.0    1 ctl2   a2d1   vdd
+    A2M7  n 0.33 0.5    1 ctl2   ctl2   vss
+    DN    n 0.33 0.5    1 vss    vss    vss
+    DP    p 1.41 0.5    1 vdd    vdd    vdd
+}
+foreach {name kind width length fingers drain gate source} $transistors {
+    set device($name) [list $kind $width $length $fingers $drain $gate $source]
+}
+
+# Arrange the columns of the left half from the outer end to the centre. The right half is the mirror
+# image: a pair joined by a colon puts its first member on the left and its partner on the
+# right, and a device named alone is split over both halves (common centroid).
+# Each gate's capacitor and bias resistor sit in the column of its transistors.
+set columns {
+    {nmos {A1M0:A2M0 A1M5:A2M5 A1M1:A2M1 A1M2:A2M2 A1M7:A2M7} pmos {A1M3:A2M3 A1M4:A2M4 A1M6:A2M6}
+     lowBars {RR1a:RR2a RR1b:RR2b}}
+    {nmos {MQB0 MQB1 DN:DN MB0 MB1} pmos {MQB2 DP:DP MB2 MB3 MB4}}
+    {nmos {MQ2np:MQ2nn} pmos {MQ2pp:MQ2pn} lowCaps {CQ2np:CQ2nn} highCaps {CQ2pp:CQ2pn}
+     lowBars {RQ2np:RQ2nn} highBars {RQ2pp:RQ2pn}}
+    {nmos {MS2np:MS2nn MX2np:MX2nn} pmos {MS2pp:MS2pn MX2pp:MX2pn} lowCaps {CH2np:CH2nn} highCaps {CH2pp:CH2pn}
+     lowBars {RH2npa:RH2nna RH2npb:RH2nnb RS2pa:RS2na RS2pb:RS2nb} highBars {RH2pp:RH2pn}}
+    {nmos {MN1p:MN1n} pmos {MP1p:MP1n} lowCaps {C1np:C1nn} highCaps {C1pp:C1pn}
+     lowBars {R1np:R1nn} highBars {R1pp:R1pn}}
+    {nmos {MN2p:MN2n} pmos {MP2p:MP2n} lowCaps {C2np:C2nn} highCaps {C2pp:C2pn}
+     lowBars {R2np:R2nn} highBars {R2pp:R2pn}}
+    {nmos {MS1np:MS1nn MX1np:MX1nn} pmos {MS1pp:MS1pn MX1pp:MX1pn} lowCaps {CH1np:CH1nn} highCaps {CH1pp:CH1pn}
+     lowBars {RH1npa:RH1nna RH1npb:RH1nnb RS1pa:RS1na RS1pb:RS1nb} highBars {RH1pp:RH1pn}}
+    {nmos {MQ1np:MQ1nn} pmos {MQ1pp:MQ1pn} lowCaps {CQ1np:CQ1nn} highCaps {CQ1pp:CQ1pn}
+     lowBars {RQ1np:RQ1nn} highBars {RQ1pp:RQ1pn}}
+}
+
+# List the bias resistors: name, length, net at the end near the transistors, net at the far end.
+# Long ones are two bars in series.
+set resistorTable {
+    R1np:R1nn   85   g1np:g1nn   ibf:ibf
+    R1pp:R1pn   85   g1pp:g1pn   nbp:nbp
+    R2np:R2nn   85   g2np:g2nn   ibf:ibf
+    R2pp:R2pn   85   g2pp:g2pn   nbp:nbp
+    RH1npa:RH1nna 85 h1np:h1nn rh1p:rh1n
+    RH1npb:RH1nnb 85 ctl1:ctl1 rh1p:rh1n
+    RH1pp:RH1pn 85   h1pp:h1pn   nbp:nbp
+    RH2npa:RH2nna 85 h2np:h2nn rh2p:rh2n
+    RH2npb:RH2nnb 85 ctl2:ctl2 rh2p:rh2n
+    RH2pp:RH2pn 85   h2pp:h2pn   nbp:nbp
+    RQ1np:RQ1nn 85   q1np:q1nn   ibq:ibq
+    RQ1pp:RQ1pn 85   q1pp:q1pn   nqp:nqp
+    RQ2np:RQ2nn 85   q2np:q2nn   ibq:ibq
+    RQ2pp:RQ2pn 85   q2pp:q2pn   nqp:nqp
+    RS1pa:RS1na 85   p:n         rs1p:rs1n
+    RS1pb:RS1nb 85   sense1:sense1 rs1p:rs1n
+    RS2pa:RS2na 85   p2:n2       rs2p:rs2n
+    RS2pb:RS2nb 85   sense2:sense2 rs2p:rs2n
+    RR1a:RR2a   67.5 vdd:vref    rr1:rr2
+    RR1b:RR2b   67.5 vref:vss    rr1:rr2
+}
+
+# List the gate capacitors: name, side, top plate net, bottom plate net
+set capacitorTable {
+    C1pp:C1pn   18 p:n   g1pp:g1pn
+    C2pp:C2pn   18 p2:n2 g2pp:g2pn
+    CH1pp:CH1pn 18 p:n   h1pp:h1pn
+    CH2pp:CH2pn 18 p2:n2 h2pp:h2pn
+    CQ1pp:CQ1pn 8  p:n   q1pp:q1pn
+    CQ2pp:CQ2pn 8  p2:n2 q2pp:q2pn
+    C1np:C1nn   10 p:n   g1np:g1nn
+    C2np:C2nn   10 p2:n2 g2np:g2nn
+    CH1np:CH1nn 10 p:n   h1np:h1nn
+    CH2np:CH2nn 10 p2:n2 h2np:h2nn
+    CQ1np:CQ1nn 5  p:n   q1np:q1nn
+    CQ2np:CQ2nn 5  p2:n2 q2np:q2nn
+}
+foreach {names length near far} $resistorTable {
+    foreach name [split $names :] n [split $near :] f [split $far :] {set bar($name) [list $length $n $f]}
+}
+foreach {names side top bottom} $capacitorTable {
+    foreach name [split $names :] t [split $top :] b [split $bottom :] {set capacitor($name) [list $side $t $b]}
+}
+
+# Generate each device once
+load devices
+array set cellOf {}
+array set cellInfo {}
+proc device_cell {kind width length fingers} {
+    global cellOf
+    set key "$kind/$width/$length/$fingers"
+    if {[info exists cellOf($key)]} {return $cellOf($key)}
+    box values 0 0 0 0
+    set instance "d[array size cellOf]"
+    if {$kind eq "n"} {
+        magic::gencell sg13g2::sg13_lv_nmos $instance w $width l $length nf $fingers topc 0 botc 1
+    } else {
+        magic::gencell sg13g2::sg13_lv_pmos $instance w $width l $length nf $fingers topc 1 botc 0
+    }
+    set cellOf($key) [instance list celldef $instance]
+    return $cellOf($key)
+}
+proc resistor_cell {length} {
+    global cellOf
+    set key "r/$length"
+    if {[info exists cellOf($key)]} {return $cellOf($key)}
+    box values 0 0 0 0
+    set instance "d[array size cellOf]"
+    magic::gencell sg13g2::rhigh $instance w 0.5 l $length bar 0 guard 0
+    set cellOf($key) [instance list celldef $instance]
+    return $cellOf($key)
+}
+proc cap_cell {width side} {
+    global cellOf
+    set key "c/$width/$side"
+    if {[info exists cellOf($key)]} {return $cellOf($key)}
+    box values 0 0 0 0
+    set instance "d[array size cellOf]"
+    magic::gencell sg13g2::cap_cmim $instance w $width l $side
+    set cellOf($key) [instance list celldef $instance]
+    return $cellOf($key)
+}
+
+# Read a generated cell's outline and terminal offsets (single fingers have no index)
+proc read_cell {cell labels} {
+    load $cell
+    select top cell
+    set info [list bbox [box values]]
+    foreach {key name} $labels {
+        findlabel $name
+        lappend info $key [lrange [box values] 0 1]
+    }
+    return $info
+}
+
+# Split a column's entries into its left and right halves, each from the outer end inwards
+proc halves {entries kind} {
+    global device
+    set left {}
+    set right {}
+    foreach entry $entries {
+        set pair [split $entry :]
+        if {[llength $pair] == 2} {
+            lassign $pair first second
+            set count [expr {$kind eq "mos" ? [lindex $device($first) 3] : 1}]
+            lappend left [list $first $count]
+            lappend right [list $second $count]
+        } else {
+            set fingers [lindex $device($entry) 3]
+            set outer [expr {($fingers + 1) / 2}]
+            lappend left [list $entry $outer]
+            lappend right [list $entry [expr {$fingers - $outer}]]
+        }
+    }
+    return [list $left $right]
+}
+
+# Build every column of both halves, left to right, as a dict of pieces and a flip flag
+set allColumns {}
+set rightColumns {}
+foreach column $columns {
+    set leftColumn [dict create flip 0]
+    set rightColumn [dict create flip 1]
+    foreach part {nmos pmos lowCaps highCaps lowBars highBars} {
+        set entries [expr {[dict exists $column $part] ? [dict get $column $part] : {}}]
+        lassign [halves $entries [expr {$part in {nmos pmos} ? "mos" : "other"}]] left right
+        dict set leftColumn $part $left
+        dict set rightColumn $part [lreverse $right]
+    }
+    lappend allColumns $leftColumn
+    set rightColumns [linsert $rightColumns 0 $rightColumn]
+}
+set allColumns [concat $allColumns $rightColumns]
+
+# Generate the cells
+foreach column $allColumns {
+    foreach part {nmos pmos} {
+        foreach piece [dict get $column $part] {
+            lassign $piece name fingers
+            lassign $device($name) kind width length
+            device_cell $kind $width $length $fingers
+        }
+    }
+    foreach part {lowCaps highCaps} {
+        foreach piece [dict get $column $part] {
+            set side [lindex $capacitor([lindex $piece 0]) 0]
+            cap_cell $side $side
+        }
+    }
+    foreach part {lowBars highBars} {
+        foreach piece [dict get $column $part] {resistor_cell [lindex $bar([lindex $piece 0]) 0]}
+    }
+}
+cap_cell 3.2 3.2
+foreach key [array names cellOf] {
+    switch -glob $key {
+        r/* {set labels {R1 R1 R2 R2}}
+        c/* {set labels {}}
+        */1 {set labels {D0 D S1 S G0 G}}
+        default {set labels {D0 D0 S1 S1 G0 G0}}
+    }
+    set cellInfo($key) [read_cell $cellOf($key) $labels]
+}
+proc cell_width {key} {
+    global cellInfo
+    lassign [dict get $cellInfo($key) bbox] llx lly urx ury
+    return [expr {$urx - $llx}]
+}
+proc mos_key {piece} {
+    global device
+    lassign $piece name fingers
+    lassign $device($name) kind width length
+    return $kind/$width/$length/$fingers
+}
+
+# Measure the parts of each column
+set barPitch 2.5
+set capGap 1.0
+proc part_width {column part} {
+    global capacitor barPitch cellGap capGap
+    set total 0
+    foreach piece [dict get $column $part] {
+        switch $part {
+            nmos - pmos {set total [expr {$total + [cell_width [mos_key $piece]] + $cellGap}]}
+            lowCaps - highCaps {
+                set total [expr {$total + [lindex $capacitor([lindex $piece 0]) 0] + 1.2 + $capGap}]
+            }
+            default {set total [expr {$total + $barPitch}]}
+        }
+    }
+    return $total
+}
+set columnWidths {}
+foreach column $allColumns {
+    set widest 0
+    foreach part {nmos pmos lowCaps highCaps lowBars highBars} {
+        set widest [expr {max($widest, [part_width $column $part])}]
+    }
+    lappend columnWidths [expr {$widest + 1.0}]
+}
+set coreWidth [tcl::mathop::+ {*}$columnWidths]
+set margin 8.0
+set left [expr {$ringWidth + $margin}]
+set width [snap [expr {$coreWidth + 2 * $left}]]
+
+# Place the pieces of one part of a column centred on xCentre, recording their terminals.
+# Each terminal is: net x y channel layer direction wire-width
+set terminals {}
+proc place {cell x y flip} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    getcell $cell
+    if {$flip} {sideways}
+}
+
+proc place_mos {pieces xCentre flip yCentre sdChannel gateChannel draw} {
+    global device cellOf cellInfo cellGap terminals
+    set total 0
+    foreach piece $pieces {set total [expr {$total + [cell_width [mos_key $piece]] + $cellGap}]}
+    set x [expr {$xCentre - ($total - $cellGap) / 2.0}]
+    foreach piece $pieces {
+        lassign $piece name fingers
+        lassign $device($name) kind width length count drain gate source
+        set key [mos_key $piece]
+        set info $cellInfo($key)
+        lassign [dict get $info bbox] llx lly urx ury
+        if {$draw} {place $cellOf($key) $x [expr {$yCentre + $lly}] $flip}
+        set centre [expr {$x + ($urx - $llx) / 2.0}]
+        set middle [expr {($llx + $urx) / 2.0}]
+        set sign [expr {$flip ? -1 : 1}]
+        lassign [dict get $info D0] xd yd
+        lassign [dict get $info G0] xg yg
+        set pitch [expr {[lindex [dict get $info S1] 0] - $xd}]
+        set direction [expr {$kind eq "n" ? 1 : -1}]
+        for {set i 0} {$i <= $fingers} {incr i} {
+            set net [expr {$i % 2 ? $source : $drain}]
+            set xc [expr {$centre + $sign * ($xd + $i * $pitch - $middle)}]
+            lappend terminals [list $net $xc [expr {$yCentre + $yd}] $sdChannel metal2 $direction 0.2]
+            # Lengthen the Metal1 of a narrow finger away from its gate contacts, for the M1.d area rule
+            if {$draw && $kind eq "n" && $width < 0.56} {
+                rect metal1 [expr {$xc - 0.08}] [expr {$yCentre - 0.12}] [expr {$xc + 0.08}] [expr {$yCentre + 0.48}]
+            }
+        }
+        # Strap the gate pads beyond the row, then leave the strap by one drop
+        set yPad [expr {$yCentre + $yg}]
+        set yStrap [expr {$yPad - $direction * 0.6}]
+        set xFirst [expr {$centre + $sign * ($xg - $middle)}]
+        set xLast [expr {$centre + $sign * ($xg + ($fingers - 1) * $pitch - $middle)}]
+        if {$draw} {
+            for {set i 0} {$i < $fingers} {incr i} {
+                set xc [expr {$centre + $sign * ($xg + $i * $pitch - $middle)}]
+                rect metal2 [expr {$xc - 0.15}] $yPad [expr {$xc + 0.15}] $yStrap
+            }
+            rect metal2 [expr {min($xFirst, $xLast) - 0.15}] [expr {$yStrap - 0.15}] [expr {max($xFirst, $xLast) + 0.15}] [expr {$yStrap + 0.15}]
+        }
+        set xMiddle [expr {$centre + $sign * ($xg + ($fingers / 2) * $pitch - $middle)}]
+        lappend terminals [list $gate $xMiddle $yStrap $gateChannel metal2 [expr {-$direction}] 0.3]
+        set x [expr {$x + $urx - $llx + $cellGap}]
+    }
+}
+
+# Find a row's extent below and above its centre line
+proc row_extent {kind} {
+    global allColumns cellInfo
+    set below 0
+    set above 0
+    foreach column $allColumns {
+        foreach piece [dict get $column $kind] {
+            lassign [dict get $cellInfo([mos_key $piece]) bbox] llx lly urx ury
+            set below [expr {max($below, -$lly)}]
+            set above [expr {max($above, $ury)}]
+        }
+    }
+    return [list $below $above]
+}
+
+# Place a capacitor with its bottom plate tab and its top plate landing each beside an edge
+# (below it, or above it where the flag is set), mirrored left to right where flip is set
+proc cap_drops {cell x y width height flip tabUp landingUp {turn 0}} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    getcell $cell
+    if {$turn} {clockwise 90}
+    set mirror [expr {$flip ? -1 : 1}]
+    set origin [expr {$flip ? $x + $width : $x}]
+    set landing [expr {$flip ? $x : $x + $width}]
+    set edge [expr {$tabUp ? $y + $height : $y}]
+    set sign [expr {$tabUp ? -1 : 1}]
+    rect metal5 [expr {$origin + $mirror * 0.6}] [expr {$edge - $sign * 2.0}] [expr {$origin + $mirror * 1.6}] [expr {$edge + $sign * 0.1}]
+    rect via4 [expr {$origin + $mirror * 1.0}] [expr {$edge - $sign * 1.8}] [expr {$origin + $mirror * 1.2}] [expr {$edge - $sign * 1.6}]
+    set edge [expr {$landingUp ? $y + $height : $y}]
+    set sign [expr {$landingUp ? -1 : 1}]
+    rect metal6 [expr {$landing - $mirror * 2.6}] [expr {$edge - $sign * 3.0}] [expr {$landing - $mirror * 0.6}] [expr {$edge + $sign * 2.0}]
+    rect metal5 [expr {$landing - $mirror * 2.05}] [expr {$edge - $sign * 3.4}] [expr {$landing - $mirror * 1.15}] [expr {$edge - $sign * 1.65}]
+    rect via5 [expr {$landing - $mirror * 2.05}] [expr {$edge - $sign * 2.55}] [expr {$landing - $mirror * 1.15}] [expr {$edge - $sign * 1.65}]
+    rect via4 [expr {$landing - $mirror * 1.7}] [expr {$edge - $sign * 3.3}] [expr {$landing - $mirror * 1.5}] [expr {$edge - $sign * 3.1}]
+}
+
+proc place_caps {pieces xCentre flip y tabUp bottomChannel topChannel draw} {
+    global capacitor cellOf capGap terminals
+    set total 0
+    foreach piece $pieces {set total [expr {$total + [lindex $capacitor([lindex $piece 0]) 0] + 1.2 + $capGap}]}
+    set x [expr {$xCentre - ($total - $capGap) / 2.0}]
+    foreach piece $pieces {
+        lassign $capacitor([lindex $piece 0]) side top bottom
+        set size [expr {$side + 1.2}]
+        set landingUp [expr {!$tabUp}]
+        if {$draw} {cap_drops $cellOf(c/$side/$side) $x $y $size $size $flip $tabUp $landingUp}
+        set tabX [expr {$flip ? $x + $size - 1.1 : $x + 1.1}]
+        set landingX [expr {$flip ? $x + 1.6 : $x + $size - 1.6}]
+        set tabY [expr {$tabUp ? $y + $size + 1.7 : $y - 1.7}]
+        set landingY [expr {$landingUp ? $y + $size + 3.2 : $y - 3.2}]
+        lappend terminals [list $bottom $tabX $tabY $bottomChannel metal4 [expr {$tabUp ? 1 : -1}] 0.3]
+        lappend terminals [list $top $landingX $landingY $topChannel metal4 [expr {$landingUp ? 1 : -1}] 0.3]
+        set x [expr {$x + $size + $capGap}]
+    }
+}
+
+# Place the bias resistor bars, with the end near the transistors up (low bank) or down (high bank)
+proc place_bars {pieces xCentre y up nearChannel farChannel draw} {
+    global bar cellOf cellInfo barPitch terminals
+    set x [expr {$xCentre - [llength $pieces] * $barPitch / 2.0}]
+    foreach piece $pieces {
+        lassign $bar([lindex $piece 0]) length near far
+        set info $cellInfo(r/$length)
+        lassign [dict get $info bbox] llx lly urx ury
+        set xc [expr {$x + $barPitch / 2.0}]
+        set yBar [expr {$up ? $y : $y - ($ury - $lly)}]
+        if {$draw} {place $cellOf(r/$length) [expr {$xc - ($urx - $llx) / 2.0}] $yBar 0}
+        set yTop [expr {$yBar - $lly + [lindex [dict get $info R1] 1]}]
+        set yBottom [expr {$yBar - $lly + [lindex [dict get $info R2] 1]}]
+        if {$up} {
+            lappend terminals [list $near $xc $yTop $nearChannel metal2 1 0.3] [list $far $xc $yBottom $farChannel metal2 -1 0.3]
+        } else {
+            lappend terminals [list $near $xc $yBottom $nearChannel metal2 -1 0.3] [list $far $xc $yTop $farChannel metal2 1 0.3]
+        }
+        set x [expr {$x + $barPitch}]
+    }
+}
+
+# Tie the substrate and well strips at their ends, outside the rows
+set tieLeft [expr {$left - 3.0}]
+set tieRight [expr {$width - $left + 3.0}]
+proc tie_terminals {} {
+    global terminals tieLeft tieRight y
+    lappend terminals [list vss $tieLeft $y(ptap) KNd metal2 -1 0.3] [list vss $tieRight $y(ptap) KNd metal2 -1 0.3]
+    lappend terminals [list vdd $tieLeft $y(ntap) KPd metal2 1 0.3] [list vdd $tieRight $y(ntap) KPd metal2 1 0.3]
+}
+
+proc place_all {draw} {
+    global allColumns columnWidths left y terminals
+    set terminals {}
+    set x $left
+    foreach column $allColumns columnWidth $columnWidths {
+        set xc [expr {$x + $columnWidth / 2.0}]
+        set flip [dict get $column flip]
+        place_mos [dict get $column nmos] $xc $flip $y(nmos) KDn KNd $draw
+        place_mos [dict get $column pmos] $xc $flip $y(pmos) KDp KPd $draw
+        place_caps [dict get $column lowCaps] $xc $flip $y(lowCaps) 0 KNd KDn $draw
+        place_caps [dict get $column highCaps] $xc $flip $y(highCaps) 1 KPd KDp $draw
+        place_bars [dict get $column lowBars] $xc $y(lowBars) 1 KNr KRn $draw
+        place_bars [dict get $column highBars] $xc $y(highBars) 0 KPr KRp $draw
+        set x [expr {$x + $columnWidth}]
+    }
+    tie_terminals
+}
+
+# Collect each channel's nets in a trial pass
+set channelOrder {KRn KNr KNd KDn KDp KPd KPr KRp}
+array set y {nmos 0 pmos 0 lowCaps 0 highCaps 0 lowBars 0 highBars 0 ptap 0 ntap 0}
+place_all 0
+set exits {p KDn n KDn ibf KDn ibq KDn vss KDn vdd KDp}
+foreach {net channel} $exits {lappend terminals [list $net $width 0 $channel none 0 0]}
+foreach channel $channelOrder {set nets($channel) {}}
+foreach terminal $terminals {
+    lassign $terminal net x yTerminal channel
+    if {[lsearch -exact $nets($channel) $net] < 0} {lappend nets($channel) $net}
+}
+
+# Put the supply next to each transistor row and the resonator nodes just beyond it, so
+# that few drops cross the nodes, and give the nodes a triple pitch against coupling
+proc reorder {channel first last} {
+    global nets
+    set middle {}
+    foreach net $nets($channel) {if {$net ni $first && $net ni $last} {lappend middle $net}}
+    set ordered {}
+    foreach net [concat $first $middle $last] {if {$net in $nets($channel)} {lappend ordered $net}}
+    set nets($channel) $ordered
+}
+reorder KDn {vss p n p2 n2} {}
+reorder KDp {} {n2 p2 n p vdd}
+reorder KNd {} {vss}
+reorder KPd {vdd} {}
+set wideNets {p n p2 n2}
+proc slots {net} {
+    global wideNets
+    return [expr {$net in $wideNets ? 3 : 1}]
+}
+proc channel_height {channel} {
+    global nets trackPitch
+    set count 0
+    foreach net $nets($channel) {incr count [slots $net]}
+    return [expr {$count * $trackPitch}]
+}
+proc track_y {net channel} {
+    global nets base trackPitch
+    set offset 0.0
+    foreach other $nets($channel) {
+        set slots [slots $other]
+        if {$other eq $net} {return [expr {$base($channel) + ($offset + $slots / 2.0) * $trackPitch}]}
+        set offset [expr {$offset + $slots}]
+    }
+    error "net $net has no track in $channel"
+}
+
+# Find the tallest bar and capacitor of each bank
+proc tallest {part} {
+    global allColumns bar capacitor
+    set size 0
+    foreach column $allColumns {
+        foreach piece [dict get $column $part] {
+            set name [lindex $piece 0]
+            set size [expr {max($size, [lindex [expr {[string match *Bars $part] ? $bar($name) : $capacitor($name)}] 0])}]
+        }
+    }
+    return $size
+}
+
+# Stack the blocks from the bottom up
+lassign [row_extent nmos] nmosBelow nmosAbove
+lassign [row_extent pmos] pmosBelow pmosAbove
+set level [expr {$ringWidth + 1.0}]
+set base(KRn) $level
+set level [expr {$level + [channel_height KRn] + 1.0}]
+set y(lowBars) $level
+set level [expr {$level + [tallest lowBars] + 2.0}]
+set base(KNr) $level
+set level [expr {$level + [channel_height KNr] + 0.6}]
+set base(KNd) $level
+set level [expr {$level + [channel_height KNd] + 1.0 + 3.6}]
+set y(lowCaps) $level
+set level [expr {$level + [tallest lowCaps] + 1.2 + 1.0}]
+set y(ptap) [expr {$level + 0.5}]
+set level [expr {$level + 2.0}]
+set y(nmos) [expr {$level + $nmosBelow + 1.0}]
+set level [expr {$y(nmos) + $nmosAbove + 1.0}]
+set base(KDn) $level
+set level [expr {$level + [channel_height KDn] + 0.6}]
+set base(KDp) $level
+set level [expr {$level + [channel_height KDp] + 1.0}]
+set wellBottom [expr {$level - 0.5}]
+set y(pmos) [expr {$level + $pmosBelow}]
+set level [expr {$y(pmos) + $pmosAbove + 2.0}]
+set y(ntap) [expr {$level + 0.5}]
+set wellTop [expr {$level + 1.5}]
+set level [expr {$level + 2.5}]
+set y(highCaps) $level
+set level [expr {$level + [tallest highCaps] + 1.2 + 3.6 + 1.0}]
+set base(KPd) $level
+set level [expr {$level + [channel_height KPd] + 0.6}]
+set base(KPr) $level
+set level [expr {$level + [channel_height KPr] + 1.0}]
+set y(highBars) [expr {$level + [tallest highBars]}]
+set level [expr {$y(highBars) + 2.0}]
+set base(KRp) $level
+set level [expr {$level + [channel_height KRp] + 1.0}]
+set height [snap [expr {$level + $ringWidth}]]
+
+# Place every block and record its terminals
+load ai
+place_all 1
+
+# Draw the guard ring, the substrate strip under the NMOS row and the well strip over the PMOS row
+proc tap_strip {x1 x2 yc diffusion contact {inset 0.2}} {
+    rect $diffusion $x1 [expr {$yc - 0.5}] $x2 [expr {$yc + 0.5}]
+    rect metal1 $x1 [expr {$yc - 0.3}] $x2 [expr {$yc + 0.3}]
+    rect $contact [expr {$x1 + $inset}] [expr {$yc - 0.15}] [expr {$x2 - $inset}] [expr {$yc + 0.15}]
+}
+proc ring {x1 y1 x2 y2 half} {
+    tap_strip $x1 $x2 [expr {$y1 + $half}] psd psc
+    tap_strip $x1 $x2 [expr {$y2 - $half}] psd psc
+    foreach x [list [expr {$x1 + $half}] [expr {$x2 - $half}]] {
+        rect psd [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
+        rect metal1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+        rect psc [expr {$x - 0.15}] [expr {$y1 + 0.2}] [expr {$x + 0.15}] [expr {$y2 - 0.2}]
+    }
+}
+ring 0 0 $width $height [expr {$ringWidth / 2.0}]
+tap_strip [expr {$ringWidth / 2.0}] [expr {$width - $ringWidth / 2.0}] $y(ptap) psd psc 1.0
+rect nwell [expr {$tieLeft - 1.5}] $wellBottom [expr {$tieRight + 1.5}] $wellTop
+tap_strip [expr {$tieLeft - 0.5}] [expr {$tieRight + 0.5}] $y(ntap) nsd nsc
+foreach x [list $tieLeft $tieRight] {
+    foreach yc [list $y(ptap) $y(ntap)] {
+        rect via1 [expr {$x - 0.1}] [expr {$yc - 0.1}] [expr {$x + 0.1}] [expr {$yc + 0.1}]
+        rect metal2 [expr {$x - 0.15}] [expr {$yc - 0.25}] [expr {$x + 0.15}] [expr {$yc + 0.25}]
+    }
+}
+
+# Draw each terminal's drop to its own track
+array set span {}
+proc extend {net channel x} {
+    global span
+    if {[info exists span($net/$channel)]} {
+        lassign $span($net/$channel) low high
+        set span($net/$channel) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($net/$channel) [list $x $x]
+    }
+}
+set occupied {}
+foreach terminal $terminals {
+    lassign $terminal net x yTerminal channel layer direction wire
+    set yTrack [track_y $net $channel]
+    set half [expr {$wire / 2.0}]
+    if {$layer eq "metal2"} {
+        rect metal2 [expr {$x - $half}] [expr {min($yTerminal, $yTrack - 0.15)}] [expr {$x + $half}] [expr {max($yTerminal, $yTrack + 0.15)}]
+        rect via2 [expr {$x - 0.1}] [expr {$yTrack - 0.1}] [expr {$x + 0.1}] [expr {$yTrack + 0.1}]
+    } else {
+        rect metal4 [expr {$x - $half}] [expr {min($yTerminal - 0.15, $yTrack - 0.15)}] [expr {$x + $half}] [expr {max($yTerminal + 0.15, $yTrack + 0.15)}]
+        rect via3 [expr {$x - 0.1}] [expr {$yTrack - 0.1}] [expr {$x + 0.1}] [expr {$yTrack + 0.1}]
+        lappend occupied [list $x [expr {min($yTerminal, $yTrack) - 0.5}] [expr {max($yTerminal, $yTrack) + 0.5}]]
+    }
+    extend $net $channel $x
+}
+foreach {net channel} $exits {extend $net $channel $width}
+
+# Join each net's tracks in different channels with a Metal4 riser
+proc free {x low high} {
+    global occupied riserPitch
+    foreach segment $occupied {
+        lassign $segment xs ys1 ys2
+        if {abs($x - $xs) < $riserPitch && $high > $ys1 && $low < $ys2} {return 0}
+    }
+    return 1
+}
+set channelsOf {}
+foreach name [array names span] {
+    lassign [split $name /] net channel
+    dict lappend channelsOf $net $channel
+}
+foreach net [lsort [dict keys $channelsOf]] {
+    set channels [dict get $channelsOf $net]
+    if {[llength $channels] < 2} {continue}
+    set ys {}
+    set xs {}
+    foreach channel $channels {
+        lappend ys [track_y $net $channel]
+        lassign $span($net/$channel) low high
+        lappend xs [expr {($low + $high) / 2.0}]
+    }
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    set start [snap [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+    # Search outwards from the middle of the net's tracks for a free column
+    set found 0
+    for {set step 0} {$step < 400 && !$found} {incr step} {
+        set x [expr {$start + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * $riserPitch}]
+        set found [expr {$x > $ringWidth + 2.0 && $x < $width - $ringWidth - 2.0 && [free $x $low $high]}]
+    }
+    if {!$found} {error "no free column for the riser of $net"}
+    rect metal4 [expr {$x - 0.15}] [expr {$low + 0.35}] [expr {$x + 0.15}] [expr {$high - 0.35}]
+    lappend occupied [list $x $low $high]
+    foreach channel $channels {
+        set yTrack [track_y $net $channel]
+        rect via3 [expr {$x - 0.1}] [expr {$yTrack - 0.1}] [expr {$x + 0.1}] [expr {$yTrack + 0.1}]
+        extend $net $channel $x
+    }
+}
+
+# Draw the tracks
+foreach name [array names span] {
+    lassign [split $name /] net channel
+    lassign $span($name) low high
+    if {$high - $low < 1.0} {set high [expr {$low + 1.0}]}
+    set yTrack [track_y $net $channel]
+    set half [expr {$trackWidth / 2.0}]
+    rect metal3 [expr {$low - 0.15}] [expr {$yTrack - $half}] [expr {$high + 0.15}] [expr {$yTrack + $half}]
+}
+puts "ai: [format %.1f $width] x [format %.1f $height] um, [llength $terminals] terminals"
+foreach channel $channelOrder {puts "  $channel: $nets($channel)"}
+
+# Place ai A, and ai B mirrored about the coupling capacitors
+load core
+set gap [expr {2 * (3.2 + 1.2) + 3.0 + 4.0}]
+box values 0 0 0 0
+getcell ai
+set bLeft [expr {$width + $gap}]
+box values [snap $bLeft] 0 [snap $bLeft] 0
+getcell ai
+sideways
+
+# Draw one C12 above its node tracks, the top plate landing towards A and the bottom plate tab
+# towards B. The cell is turned, so that its width runs up the page.
+proc coupling_cap {net capWidth x} {
+    global cellOf couplingY bLeft width
+    set size [expr {3.2 + 1.2}]
+    set height [expr {$capWidth + 1.2}]
+    cap_drops $cellOf(c/$capWidth/3.2) $x $couplingY $size $height 1 0 0 1
+    set yTrack [track_y $net KDn]
+    set topX [expr {$x + 1.6}]
+    set bottomX [expr {$x + $size - 1.1}]
+    rect metal4 [expr {$topX - 0.15}] [expr {$yTrack - 0.15}] [expr {$topX + 0.15}] [expr {$couplingY - 3.05}]
+    rect metal4 [expr {$bottomX - 0.15}] [expr {$yTrack - 0.15}] [expr {$bottomX + 0.15}] [expr {$couplingY - 1.55}]
+    foreach xv [list $topX $bottomX] {rect via3 [expr {$xv - 0.1}] [expr {$yTrack - 0.1}] [expr {$xv + 0.1}] [expr {$yTrack + 0.1}]}
+    rect metal3 [expr {$width - 1.0}] [expr {$yTrack - 0.15}] [expr {$topX + 0.15}] [expr {$yTrack + 0.15}]
+    rect metal3 [expr {$bottomX - 0.15}] [expr {$yTrack - 0.15}] [expr {$bLeft + 1.0}] [expr {$yTrack + 0.15}]
+    return [expr {$x + $size + 3.0}]
+}
+set couplingY [expr {$base(KDp) + [channel_height KDp] + 6.0}]
+set x [expr {$width + 2.0}]
+set x [coupling_cap p 3.2 $x]
+set x [coupling_cap n 3.2 $x]
+
+# Join the supplies of A and B across the gap
+foreach {net channel} {vdd KDp vss KDn} {
+    set yTrack [track_y $net $channel]
+    rect metal3 [expr {$width - 1.0}] [expr {$yTrack - 0.15}] [expr {$bLeft + 1.0}] [expr {$yTrack + 0.15}]
+}
+
+# Label the ports of core on Metal3
+proc port_label {name x yc} {
+    rect metal3 [expr {$x - 0.5}] [expr {$yc - 0.15}] [expr {$x + 0.5}] [expr {$yc + 0.15}]
+    box values [snap [expr {$x - 0.5}]] [snap [expr {$yc - 0.15}]] [snap [expr {$x + 0.5}]] [snap [expr {$yc + 0.15}]]
+    label $name c metal3
+}
+set index 1
+foreach {name net channel side} {
+    pa p KDn a  na n KDn a  pb p KDn b  nb n KDn b
+    ibfa ibf KDn a  ibfb ibf KDn b  ibqa ibq KDn a  ibqb ibq KDn b
+    vdd vdd KDp a  vss vss KDn a
+} {
+    set xPort [expr {$side eq "a" ? $width - 0.5 : $bLeft + 0.5}]
+    port_label $name $xPort [track_y $net $channel]
+}
+foreach name {pa na pb nb ibfa ibfb ibqa ibqb vdd vss} {
+    findlabel $name
+    port make $index
+    incr index
+}
+
+# Write the layout
+select top cell
+puts "core: [box values]"
+cd $out
+gds write core_magic.gds
+if {![info exists env(PYTHON_EXE)]} {
+    puts stderr "PYTHON_EXE (a Python with the klayout module) is not set"
+    exit 1
+}
+exec $env(PYTHON_EXE) [file join $root layout resistor_layers.py] core_magic.gds core.gds >@ stdout 2>@ stderr
+puts "wrote [file join $out core.gds]"
+quit -noprompt
