@@ -124,6 +124,115 @@ or a make target.
      - A 0 to 5 dB gain window on every measurement refuses the healthy low-Q responses of the
        search, and a wider window would pass a response scaled by 2.
      - medium
-     - The 0 to 5 dB window holds only at the trimmed codes. During the search the gain is
-       referred to critical coupling through the measured shape.
-     - ``tests/test_trim_gain.py`` (factor of 2 during the search and at the end)
+     - The window is judged once, on the trimmed response only. It is 5 dB wide, so a factor of
+       2 either way always leaves it.
+     - ``tests/test_trim_gain.py`` (a factor of 2 at every level in the window)
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was run at the typical corner (its own benches, a large-signal
+conductance run on one resonator, a DC sweep of one gyrator pair and two-tone runs at three tone
+spacings) and the changed plan was read again by hand. The faults found are listed below. The
+resonator of the second cut was built from these fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The common-mode sink is diode-like, so the nodes sit one VGS above ground (0.33 V at tt).
+       The gyrator NMOS is then near its triode edge, and the pair's a3/a1 is -0.14 /V^2 against
+       -0.04 /V^2 at 0.6 V.
+     - high
+     - A slow loop per port (``cm_amp``) holds the node DC level at vdd/2 within 50 mV.
+     - ``make ai-bench`` (node levels); rows ``cm_loop_margin`` and ``cm_loop_crossover``; the
+       step bench's node window
+   * - 18
+     - Per node at f0 the sink takes 78 uS, the gate-bias resistors 28 uS and the sense pair 13 uS
+       against a gm near 750 uS. The raw Q in the macro is about 3, and the Q cell cancels about
+       90 % of the loss.
+     - high
+     - The loss comes from self and cross pairs fed like the gyrator, and the bias resistors are
+       rhigh. Drains, resistors and excess phase must move 1/Q by 1/60 or less.
+     - ``make ai-bench`` (conductance of every element at f0); rows ``stability`` and
+       ``yield_slow``
+   * - 19
+     - The NMOS-only Q pair's large-signal conductance moves from -221 to -152 to -224 uS between
+       20 and 300 mV, against a net loss of about 30 uS.
+     - high
+     - The Q DAC feeds class-AB cross pairs of the gyrator's kind, whose odd terms cancel against
+       the self pairs.
+     - ``make ai-bench`` (ring-down: 1/Q against amplitude); row ``dynamic_range``
+   * - 20
+     - IM3 reaches -40 dBc at about 18 mV per tone, independent of the tone spacing and about
+       5 dB above what the gyrator pair's own a3/a1 predicts.
+     - high
+     - Nodes at vdd/2 and a loss and Q structure whose odd terms cancel. The ai bench names the
+       remaining terms before sizes change.
+     - rows ``dynamic_range`` and ``dynamic_range_hot``; ``make ai-bench``
+   * - 21
+     - The gain window referred to critical coupling during the search refused 10 of 20 healthy
+       mismatch samples at tt.
+     - high
+     - Gain is judged only on the trimmed response, in a window narrower than 6 dB.
+     - rows ``fc_trimmed``, ``bw_trimmed`` and ``yield_slow``; ``tests/test_trim_gain.py``
+   * - 22
+     - Peak minus the level at the geometric centre reads a response tilted by A/B detuning as
+       over-coupled.
+     - medium
+     - Ripple is the depth of a local minimum between two local maxima.
+     - ``tests/test_trim_response.py`` (B detuned by 0.8 % with 1.4 times A's loss, both ways)
+   * - 23
+     - At ff the 600 MHz end of the sweep lies only 18 dB under the peak, so the trim is refused
+       at its first measurement.
+     - high
+     - The sweep runs from 200 to 800 MHz.
+     - rows ``function`` and ``fc_trimmed`` at ff; ``dynamic_range_hot`` at ff and 70 C
+   * - 24
+     - The re-check measured the codes of the last Q measurement again.
+     - low
+     - A pair of codes already measured is taken from the session's record.
+     - row ``trim_count``; ``tests/test_trim_search.py`` (exact counts)
+   * - 25
+     - With the codes held, the centre drifts 4.09 % (tt) and 4.35 % (ss), about 1.5 % per 10 %
+       of supply, through PMOS sources whose drain voltage follows the supply.
+     - medium
+     - The resonator nodes are now held at vdd/2 by the slow loop, and the DAC output mirror is
+       long (L = 5 um).
+     - row ``fc_drift``
+   * - 26
+     - A capacitively sensed NMOS sink needs a sense capacitor near 0.2 pF per side and several
+       times the gyrator current to reach 1.3 gm, and its drain alone takes 8.6 % of gm.
+     - high
+     - Self and cross pairs of the gyrator's kind give the common-mode conductance.
+     - rows ``cm_loop_margin`` and ``stability``
+   * - 27
+     - A fixed loss resistor stops tracking gm once the trim has moved gm to 400 MHz, so the
+       window of 1/Q at Q code 31 cannot hold at both ends of the centre code.
+     - high
+     - Loss and cancellation both come from copies of the centre DAC output.
+     - ``make ai-bench`` (1/Q at centre codes 0, 32 and 63); row ``stability_slow``
+   * - 28
+     - The IM3 budget left out that the four transconductors of a resonator add in phase (IM3
+       about 1.5 Q (a3/a1) A^2).
+     - high
+     - The gyrator pair's a3/a1 is held at 0.016 /V^2 or less at the trimmed codes.
+     - ``make ai-bench`` (a3/a1 and the centre shift against amplitude); row ``dynamic_range``
+   * - 29
+     - A slow loop that drives a node pinned by the fast path crosses over near the coupling
+       corner with almost no margin.
+     - medium
+     - The loop sets the gate bias of the self and cross NMOS, crosses over under 1 MHz with at
+       least 60 degrees and is measured by voltage and current injection.
+     - rows ``cm_loop_margin`` and ``cm_loop_crossover``
+   * - 30
+     - The gm and current rows still belonged to a 0.5 pF node, where a 1 pF node needs 5 mW.
+     - medium
+     - The node is the smallest that meets the noise within 4 mW, and C12 is 0.035 of it.
+     - rows ``power`` and ``dynamic_range``

@@ -55,14 +55,14 @@ set transistors {
     MQB0  n 4.0  0.5    2 ibq    ibq    vss
     MQB1  n 4.0  0.5    2 nqp    ibq    vss
     MQB2  p 6.0  0.5    4 nqp    nqp    vdd
-    MQ1np n 0.63 0.5    1 n      q1np   vss
-    MQ1pp p 1.9  0.5    1 n      q1pp   vdd
-    MQ1nn n 0.63 0.5    1 p      q1nn   vss
-    MQ1pn p 1.9  0.5    1 p      q1pn   vdd
-    MQ2np n 0.63 0.5    1 n2     q2np   vss
-    MQ2pp p 1.9  0.5    1 n2     q2pp   vdd
-    MQ2nn n 0.63 0.5    1 p2     q2nn   vss
-    MQ2pn p 1.9  0.5    1 p2     q2pn   vdd
+    MQ1np n 0.69 0.5    1 n      q1np   vss
+    MQ1pp p 2.09 0.5    1 n      q1pp   vdd
+    MQ1nn n 0.69 0.5    1 p      q1nn   vss
+    MQ1pn p 2.09 0.5    1 p      q1pn   vdd
+    MQ2np n 0.69 0.5    1 n2     q2np   vss
+    MQ2pp p 2.09 0.5    1 n2     q2pp   vdd
+    MQ2nn n 0.69 0.5    1 p2     q2nn   vss
+    MQ2pn p 2.09 0.5    1 p2     q2pn   vdd
     A1M0  n 2.0  2.0    1 ibcm1  ibcm1  vss
     A1M5  n 2.0  2.0    1 a1tail ibcm1  vss
     A1M1  n 4.0  1.0    1 a1d1   sense1 a1tail

@@ -2,9 +2,10 @@
 
 from .response import TrimError
 
-# Passband gain window for the trimmed response, low and high in dB. It must stay narrower than
+# Passband gain window for the trimmed response, low and high in dB. It holds the trimmed gain
+# measured over the corners on the extracted core (about -1 to 4 dB) and must stay narrower than
 # 6 dB, so that a response scaled by 2 either way always leaves it.
-GAIN_WINDOW_DB = (0.0, 5.0)
+GAIN_WINDOW_DB = (-1.0, 4.8)
 
 
 class GainError(TrimError):

@@ -367,13 +367,13 @@ C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CQ1np model=cap_cmim w=5u l=5u m=1 
 C {lab_pin.sym} 600 770 0 0 {name=l219 lab=p}
 C {lab_pin.sym} 600 830 0 0 {name=l220 lab=q1np}
 T {38 fF} 520 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MQ1np l=0.5u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.214p ad=0.214p ps=1.94u pd=1.94u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=MQ1np l=0.5u w=0.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.235p ad=0.235p ps=2.06u pd=2.06u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 770 0 0 {name=l221 lab=n}
 C {lab_pin.sym} 680 800 0 0 {name=l222 lab=q1np}
 C {lab_pin.sym} 720 830 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 720 800 0 0 {name=l224 lab=vss}
-T {1:13 to the master, sets the 1/Q span over the Q codes} 750 780 0 0 0.2 0.2 {}
+T {1:11.6 to the master, sets the 1/Q span over the Q codes} 750 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 500 960 0 0 {name=RQ1pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 930 0 0 {name=l225 lab=q1pp}
 C {lab_pin.sym} 500 990 0 0 {name=l226 lab=nqp}
@@ -381,7 +381,7 @@ C {sg13g2_pr/cap_cmim.sym} 600 960 0 0 {name=CQ1pp model=cap_cmim w=8u l=8u m=1 
 C {lab_pin.sym} 600 930 0 0 {name=l227 lab=p}
 C {lab_pin.sym} 600 990 0 0 {name=l228 lab=q1pp}
 T {96 fF} 520 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 960 0 0 {name=MQ1pp l=0.5u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.646p ad=0.646p ps=4.48u pd=4.48u
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 960 0 0 {name=MQ1pp l=0.5u w=2.09u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.711p ad=0.711p ps=4.86u pd=4.86u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 930 0 0 {name=l229 lab=vdd}
 C {lab_pin.sym} 680 960 0 0 {name=l230 lab=q1pp}
@@ -393,7 +393,7 @@ C {lab_pin.sym} 900 830 0 0 {name=l234 lab=ibq}
 C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CQ1nn model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 0 {name=l235 lab=n}
 C {lab_pin.sym} 1000 830 0 0 {name=l236 lab=q1nn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MQ1nn l=0.5u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.214p ad=0.214p ps=1.94u pd=1.94u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MQ1nn l=0.5u w=0.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.235p ad=0.235p ps=2.06u pd=2.06u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 770 0 0 {name=l237 lab=p}
 C {lab_pin.sym} 1080 800 0 0 {name=l238 lab=q1nn}
@@ -405,7 +405,7 @@ C {lab_pin.sym} 900 990 0 0 {name=l242 lab=nqp}
 C {sg13g2_pr/cap_cmim.sym} 1000 960 0 0 {name=CQ1pn model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 930 0 0 {name=l243 lab=n}
 C {lab_pin.sym} 1000 990 0 0 {name=l244 lab=q1pn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=MQ1pn l=0.5u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.646p ad=0.646p ps=4.48u pd=4.48u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=MQ1pn l=0.5u w=2.09u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.711p ad=0.711p ps=4.86u pd=4.86u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 930 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 1080 960 0 0 {name=l246 lab=q1pn}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 1300 830 0 0 {name=l250 lab=ibq}
 C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CQ2np model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 770 0 0 {name=l251 lab=p2}
 C {lab_pin.sym} 1400 830 0 0 {name=l252 lab=q2np}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MQ2np l=0.5u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.214p ad=0.214p ps=1.94u pd=1.94u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MQ2np l=0.5u w=0.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.235p ad=0.235p ps=2.06u pd=2.06u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 770 0 0 {name=l253 lab=n2}
 C {lab_pin.sym} 1480 800 0 0 {name=l254 lab=q2np}
@@ -429,7 +429,7 @@ C {lab_pin.sym} 1300 990 0 0 {name=l258 lab=nqp}
 C {sg13g2_pr/cap_cmim.sym} 1400 960 0 0 {name=CQ2pp model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 930 0 0 {name=l259 lab=p2}
 C {lab_pin.sym} 1400 990 0 0 {name=l260 lab=q2pp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 960 0 0 {name=MQ2pp l=0.5u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.646p ad=0.646p ps=4.48u pd=4.48u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 960 0 0 {name=MQ2pp l=0.5u w=2.09u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.711p ad=0.711p ps=4.86u pd=4.86u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 930 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 1480 960 0 0 {name=l262 lab=q2pp}
@@ -441,7 +441,7 @@ C {lab_pin.sym} 1700 830 0 0 {name=l266 lab=ibq}
 C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=CQ2nn model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 770 0 0 {name=l267 lab=n2}
 C {lab_pin.sym} 1800 830 0 0 {name=l268 lab=q2nn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 800 0 0 {name=MQ2nn l=0.5u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.214p ad=0.214p ps=1.94u pd=1.94u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 800 0 0 {name=MQ2nn l=0.5u w=0.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.235p ad=0.235p ps=2.06u pd=2.06u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 770 0 0 {name=l269 lab=p2}
 C {lab_pin.sym} 1880 800 0 0 {name=l270 lab=q2nn}
@@ -453,7 +453,7 @@ C {lab_pin.sym} 1700 990 0 0 {name=l274 lab=nqp}
 C {sg13g2_pr/cap_cmim.sym} 1800 960 0 0 {name=CQ2pn model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 930 0 0 {name=l275 lab=n2}
 C {lab_pin.sym} 1800 990 0 0 {name=l276 lab=q2pn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 960 0 0 {name=MQ2pn l=0.5u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.646p ad=0.646p ps=4.48u pd=4.48u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 960 0 0 {name=MQ2pn l=0.5u w=2.09u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.711p ad=0.711p ps=4.86u pd=4.86u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1920 930 0 0 {name=l277 lab=vdd}
 C {lab_pin.sym} 1880 960 0 0 {name=l278 lab=q2pn}
