@@ -15,9 +15,9 @@ L 4 -60 20 -40 20 {}
 L 4 40 -20 60 -20 {}
 L 4 40 0 60 0 {}
 L 4 40 20 60 20 {}
-B 5 -62.5 -22.5 -57.5 -17.5 {name=inp dir=in sim_pinnumber=1}
-B 5 -62.5 -2.5 -57.5 2.5 {name=inn dir=in sim_pinnumber=2}
-B 5 57.5 -22.5 62.5 -17.5 {name=out dir=out sim_pinnumber=3}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=inp dir=inout sim_pinnumber=1}
+B 5 -62.5 -2.5 -57.5 2.5 {name=inn dir=inout sim_pinnumber=2}
+B 5 57.5 -22.5 62.5 -17.5 {name=out dir=inout sim_pinnumber=3}
 B 5 -62.5 17.5 -57.5 22.5 {name=ib dir=inout sim_pinnumber=4}
 B 5 57.5 -2.5 62.5 2.5 {name=vdd dir=inout sim_pinnumber=5}
 B 5 57.5 17.5 62.5 22.5 {name=vss dir=inout sim_pinnumber=6}
