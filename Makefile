@@ -41,9 +41,9 @@ trim: netlists build/tt/header.spice build/tt/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) -m trim --header build/tt/header.spice \
 	    --netlist build/cells.spice --workdir build/tt/trim --vdd 1.2
 
-ai-bench: netlists build/tt/header.spice build/tt/.spiceinit
+ai-bench: extracted build/tt/header.spice build/tt/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/ai_bench.py --header build/tt/header.spice \
-	    --netlist build/cells.spice --workdir build/tt/ai_bench
+	    --netlist build/cells.spice --extracted build/extracted/core.spice --workdir build/tt/ai_bench
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -54,15 +54,25 @@ ci:
 clean:
 	rm -rf build
 
-# Datasheet plot, made from the schematic at tt; the PNG is committed with this rule
-plots: netlists build/tt/header.spice build/tt/.spiceinit
+# Datasheet plot, made from the extracted core at tt; the PNG is committed with this rule
+plots: extracted build/tt/header.spice build/tt/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) doc/plots.py --header build/tt/header.spice \
-	    --netlist build/cells.spice --workdir build/tt/plots --output doc/response_tt.png
+	    --netlist build/extracted_cells.spice --source "extracted core" --workdir build/tt/plots \
+	    --output doc/response_tt.png
+
+# Cells with the extracted core first, so that the macro benches simulate it and not the
+# schematic core that the fixtures include after it
+.PHONY: extracted
+extracted: netlists layout
+	signoff extract signoff/core.toml core
+	@printf '* cells with the extracted core\n.include "%s"\n.include "%s"\n' \
+	    $(CURDIR)/build/extracted/core.spice $(CURDIR)/build/cells.spice > build/extracted_cells.spice
 
 # Shortest bench of each block at the corner crossings, outside CI (logs in build/crossings)
 .PHONY: crossings
-crossings: netlists
-	$(PYTHON) benches/crossings.py --kit $(KIT) --netlist build/cells.spice --output build/crossings
+crossings: extracted
+	$(PYTHON) benches/crossings.py --kit $(KIT) --netlist build/cells.spice \
+	    --trim-netlist build/extracted_cells.spice --output build/crossings
 
 # Core layout, drawn by Magic into build/layout/core.gds
 .PHONY: layout layout-plot

@@ -19,7 +19,7 @@ BUFFER_BIAS_A = 10e-6
 CODES_F = (0, 32, 63)
 CODES_Q = (0, 16, 31)
 AMPLITUDES_V = (0.02, 0.1, 0.2, 0.3)
-RING_CODES = (32, 24)
+RING_CODES = (32, 8)
 
 # Wiring of the drawn core on each resonator node, from its extraction (layout/core.tcl)
 WIRE_F = 100e-15
@@ -50,6 +50,35 @@ cwirep p 0 {wire}
 cwiren n 0 {wire}
 cwirep2 xai.p2 0 {wire}
 cwiren2 xai.n2 0 {wire}
+{extra}
+.option method=gear reltol=1e-4
+.control
+{control}
+.endc
+.end
+"""
+
+# Resonator A of the extracted core with the same loads, B's ports held at AC ground
+CORE_DECK = """* resonator A of the extracted core
+.include {header}
+.include {core}
+.include {netlist}
+vsup vdd 0 dc {{vdd}}
+iref_fa vdd ibfa dc {ibf}
+iref_fb vdd ibfb dc {ibf}
+iref_qa vdd ibqa dc {ibq}
+iref_qb vdd ibqb dc {ibq}
+iref_in vdd ibin dc {ibin}
+iref_buf vdd ibuf dc {ibuf}
+xcore p n pb nb ibfa ibfb ibqa ibqb vdd 0 core
+rsp sp 0 50
+rsn sn 0 50
+xgm sp sn p n ibin vdd 0 gm_in
+xbuf p n bufp bufn ibuf vdd 0 buf
+cloadp bufp 0 200f
+cloadn bufn 0 200f
+choldp pb 0 1
+choldn nb 0 1
 {extra}
 .option method=gear reltol=1e-4
 .control
@@ -239,6 +268,7 @@ def main():
     parser.add_argument("--header", required=True)
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--workdir", required=True)
+    parser.add_argument("--extracted", help="extracted core netlist, for the same figures on resonator A of the drawn core")
     options = parser.parse_args()
     workdir = Path(options.workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -299,9 +329,16 @@ def main():
     print(f"gyrator pair a3/a1 = {ratio:+.4f} /V^2 (differential gate volts, at its operating point)", flush=True)
 
     # centre and loss against amplitude
-    record = workdir / "ring.txt"
-    run(deck(*RING_CODES, RING_EXTRA, RING_CONTROL.format(path=record)), workdir / "ring.sp")
-    print(f"ring-down at centre code {RING_CODES[0]}, Q code {RING_CODES[1]}:", flush=True)
+    ring_down_report(deck, workdir, "schematic")
+    if options.extracted:
+        extracted_report(header, netlist, Path(options.extracted).resolve(), workdir)
+    return 0
+
+
+def ring_down_report(deck, workdir, source):
+    record = workdir / f"ring_{source.replace(' ', '_')}.txt"
+    run(deck(*RING_CODES, RING_EXTRA, RING_CONTROL.format(path=record)), workdir / f"ring_{source.replace(' ', '_')}.sp")
+    print(f"ring-down at centre code {RING_CODES[0]}, Q code {RING_CODES[1]} ({source}):", flush=True)
     reference = None
     for amplitude, centre, inverse_q in ring_down(record):
         if centre is None:
@@ -312,7 +349,27 @@ def main():
         print(f"ring-down at {amplitude * 1e3:3.0f} mV differential: f0={centre / 1e6:.2f} MHz "
               f"shift={(centre - reference[0]) / 1e3:+.0f} kHz 1/Q={inverse_q:+.4f} change={inverse_q - reference[1]:+.4f}",
               flush=True)
-    return 0
+
+
+def extracted_report(header, netlist, core, workdir):
+    """Centre, 1/Q and ring-down of resonator A in the extracted core."""
+    if not core.is_file():
+        raise RuntimeError(f"no extracted core {core}; run make extracted")
+
+    def deck(code_f, code_q, extra, control):
+        ibf, ibq = currents(code_f, code_q)
+        return CORE_DECK.format(header=header, core=core, netlist=netlist, ibf=ibf, ibq=ibq, ibin=INPUT_BIAS_A,
+                                ibuf=BUFFER_BIAS_A, extra=extra, control=control)
+
+    for code_f in CODES_F:
+        for code_q in CODES_Q:
+            figures = run(deck(code_f, code_q, IMPEDANCE_EXTRA, IMPEDANCE_CONTROL), workdir / f"core_{code_f}_{code_q}.sp")
+            if "f_peak" not in figures or "q" not in figures or "r_peak" not in figures:
+                raise RuntimeError(f"extracted core, centre code {code_f}, Q code {code_q}: no resonance found")
+            inverse_q = (1.0 if figures["r_peak"] < 0.0 else -1.0) / figures["q"]
+            print(f"extracted core, centre code {code_f:2d}, Q code {code_q:2d}: f0={figures['f_peak'] / 1e6:.1f} MHz "
+                  f"1/Q={inverse_q:+.4f}{' (negative loss, grows)' if inverse_q < 0 else ''}", flush=True)
+    ring_down_report(deck, workdir, "extracted core")
 
 
 if __name__ == "__main__":

@@ -164,19 +164,23 @@ def run(job):
 def main():
     parser = argparse.ArgumentParser(description="Run each block's shortest bench at the corner crossings.")
     parser.add_argument("--kit", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2"))
-    parser.add_argument("--netlist", default=str(PROJECT_ROOT / "build" / "cells.spice"))
+    parser.add_argument("--netlist", default=str(PROJECT_ROOT / "build" / "cells.spice"),
+                        help="cells with the schematic core, for the block benches")
+    parser.add_argument("--trim-netlist", help="cells for the trim, for example with the extracted core first")
     parser.add_argument("--output", default=str(PROJECT_ROOT / "build" / "crossings"))
     options = parser.parse_args()
     kit = Path(options.kit).resolve()
     models = kit / "libs.tech" / "ngspice" / "models"
     netlist = Path(options.netlist).resolve()
+    trim_netlist = Path(options.trim_netlist or options.netlist).resolve()
     output = Path(options.output).resolve()
     if not models.is_dir():
         print(f"crossings: no model folder {models}", file=sys.stderr)
         return 1
-    if not netlist.is_file():
-        print(f"crossings: no netlist {netlist}; run make netlists", file=sys.stderr)
-        return 1
+    for path in (netlist, trim_netlist):
+        if not path.is_file():
+            print(f"crossings: no netlist {path}; run make netlists", file=sys.stderr)
+            return 1
 
     # write the headers and the start-up file
     write_init(kit, output / "init")
@@ -189,13 +193,14 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         write_header(crossing, models, header)
-        jobs += [(crossing, bench, header, netlist, folder, environment) for bench in BENCHES]
+        jobs += [(crossing, bench, header, trim_netlist if bench == "trim" else netlist, folder, environment)
+                 for bench in BENCHES]
 
     # run the trims first, since they take longest
     jobs.sort(key=lambda job: job[1] != "trim")
     revision = subprocess.run(["git", "-C", str(PROJECT_ROOT), "describe", "--always", "--dirty"],
                               capture_output=True, text=True).stdout.strip() or "unknown"
-    opening = f"{datetime.date.today()}, revision {revision}, netlist {netlist}"
+    opening = f"{datetime.date.today()}, revision {revision}, netlist {netlist}, trim netlist {trim_netlist}"
     print(f"{opening}: {len(jobs)} runs on {PARALLEL} processes, logs in {output}", flush=True)
     results = {}
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:

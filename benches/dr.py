@@ -109,6 +109,10 @@ def main():
         first = two_tone(session, FIRST_TONE_V, workdir)
         print(f"input {FIRST_TONE_V * 1e3:.1f} mV per tone: output {first[0] * 1e3:.2f} mV, IM3 {first[1]:.1f} dBc", flush=True)
         factor = min(max(10 ** ((TARGET_DBC - first[1]) / 40.0), 0.5), 4.0)
+        # Keep the two levels at least 3 dB apart, so that the slope between them is well defined
+        # when the first level already lies near -40 dBc.
+        if abs(20 * math.log10(factor)) < 3.0:
+            factor = 10 ** (-3.0 / 20) if first[1] > TARGET_DBC else 10 ** (3.0 / 20)
         second_amplitude = FIRST_TONE_V * factor
         second = two_tone(session, second_amplitude, workdir)
         print(f"input {second_amplitude * 1e3:.1f} mV per tone: output {second[0] * 1e3:.2f} mV, IM3 {second[1]:.1f} dBc", flush=True)

@@ -6,13 +6,6 @@ with best-case passives at 1.32 V, both at 0 C. The specification's ranges (1.08
 70 C) also allow other combinations, and the corners do not count as closed until each block's
 shortest bench has run once at these crossings. The runs are made outside CI.
 
-.. note::
-
-   The results below were made on revision 516c183, an earlier state of the second cut (L = 0.62 um,
-   fingers of 0.7 and 2.1 um, core simulated from its schematic). The resonator has changed since
-   then, and ``make crossings`` has not been run again on the present revision, so these figures
-   do not describe it. The item stays open in ``signoff/pending``.
-
 .. list-table:: Crossings
    :header-rows: 1
 
@@ -64,31 +57,34 @@ printed as ``fail`` and does not change the exit status.
      - What runs
      - Judged against
    * - startup
-     - ``benches/startup.sp`` with the crossing's header and the cells in front
+     - ``benches/startup.sp`` with the crossing's header and the schematic cells in front
      - iref_ratio within 0.95 to 1.05
    * - ai
-     - ``benches/ai_bench.py``, one ai with ideal DAC currents and the macro's loads
+     - ``benches/ai_bench.py``, one ai (schematic, 100 fF of wiring per node) with ideal DAC
+       currents and the macro's loads
      - nothing (printed)
    * - cm_loop
-     - ``benches/cm_loop.py``, the common-mode loop of resonator A port 1 in the macro
+     - ``benches/cm_loop.py``, the common-mode loop of resonator A port 1 in the macro, schematic
+       core
      - phase margin at least 60 deg, crossover at most 1 MHz
    * - trim
-     - ``python3 -m trim`` at the crossing's supply
+     - ``python3 -m trim`` at the crossing's supply, on the extracted core
      - pass (centre within 1.5 %, bandwidth 16 to 24 MHz)
 
-The trim also refuses a trimmed response whose peak gain leaves its 0 to 5 dB window. The script
+The trim also refuses a trimmed response whose peak gain leaves its -1 to 4.8 dB window. The script
 counts that refusal as a miss, because the search has run to its end, and any other non-zero exit
 of the trim as a run that could not complete.
 
 Results
 -------
 
-The figures come from the schematic netlists (transistors with junction areas and estimated wire
-loads) of revision 516c183, nominal sample, made by ``make crossings`` on 2026-12-23. The run
-reported the revision as modified, because changes to the trim program and the ai bench were not
-committed yet, and those uncommitted versions ran. The ai
-figures are the centre frequency at centre codes 0, 32 and 63 (Q code 0) and 1/Q at centre code
-32 and Q codes 0, 16 and 31.
+The figures come from ``make crossings`` on 2026-12-23 at revision b508cd3 with the changes to
+the Makefile and ``benches/crossings.py`` that let the trim use the extracted core (committed
+with this page), nominal sample. The trim runs on the extracted core, the other benches on the
+schematic. The ai figures are the centre frequency at centre codes 0, 32 and 63 (Q code 16) and
+1/Q at centre code 32 and Q codes 0, 16 and 31. The schematic ai reads about 16 % higher in
+centre and lower in loss than the extracted core (see the datasheet), so its negative 1/Q at
+Q code 31 does not hold for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -103,16 +99,15 @@ figures are the centre frequency at centre codes 0, 32 and 63 (Q code 0) and 1/Q
      - pass
    * - ss_cold
      - ai
-     - f0 341.0, 430.5, 499.5 MHz; 1/Q 0.124, 0.045, -0.003; nodes at 0.556 V (port 1) and
-       0.559 V (port 2)
+     - f0 387.5, 472.5, 538.0 MHz; 1/Q 0.057, 0.007, -0.025; nodes at 0.565 V (vdd/2 is 0.540 V)
      - printed
    * - ss_cold
      - cm_loop
-     - margin 123.8 deg, crossover 0.574 MHz, loop gain 17.9 dB at 1 Hz
+     - margin 109.2 deg, crossover 0.415 MHz, loop gain 18.9 dB at 1 Hz
      - pass
    * - ss_cold
      - trim
-     - fc 399.72 MHz (0.07 %), bw 17.36 MHz, codes 49 and 24, 12 measurements
+     - fc 400.26 MHz (0.07 %), bw 21.21 MHz, codes 60 and 23, 12 measurements
      - pass
    * - ff_hot_low
      - startup
@@ -120,16 +115,16 @@ figures are the centre frequency at centre codes 0, 32 and 63 (Q code 0) and 1/Q
      - pass
    * - ff_hot_low
      - ai
-     - f0 308.0, 385.0, 444.5 MHz; 1/Q 0.180, 0.097, 0.047; nodes at 0.542 V and 0.545 V
+     - f0 354.5, 430.5, 489.0 MHz; 1/Q 0.112, 0.057, 0.025; nodes at 0.551 V
      - printed
    * - ff_hot_low
      - cm_loop
-     - margin 125.5 deg, crossover 0.523 MHz, loop gain 11.3 dB at 1 Hz
+     - margin 125.2 deg, crossover 0.236 MHz, loop gain 6.8 dB at 1 Hz
      - pass
    * - ff_hot_low
      - trim
-     - refused: trimmed peak gain -0.21 dB; last measurement at codes 12 and 30 gave fc
-       400.59 MHz, bw 17.26 MHz
+     - refused: trimmed peak gain -8.11 dB; last measurement at codes 10 and 31 gave fc
+       398.93 MHz, bw 22.79 MHz
      - fail
    * - ss_bcs
      - startup
@@ -137,31 +132,32 @@ figures are the centre frequency at centre codes 0, 32 and 63 (Q code 0) and 1/Q
      - pass
    * - ss_bcs
      - ai
-     - f0 333.0, 418.0, 484.5 MHz; 1/Q 0.156, 0.075, 0.027; nodes at 0.608 V and 0.611 V
+     - f0 376.0, 457.5, 521.0 MHz; 1/Q 0.086, 0.034, 0.003; nodes at 0.616 V
      - printed
    * - ss_bcs
      - cm_loop
-     - margin 121.6 deg, crossover 1.218 MHz, loop gain 18.0 dB at 1 Hz
-     - fail
+     - margin 108.3 deg, crossover 0.872 MHz, loop gain 18.5 dB at 1 Hz
+     - pass
    * - ss_bcs
      - trim
-     - fc 400.76 MHz (0.19 %), bw 17.16 MHz, codes 14 and 27, 12 measurements
-     - pass
+     - refused: trimmed peak gain -2.09 dB; last measurement at codes 18 and 31 gave fc
+       400.46 MHz, bw 19.90 MHz
+     - fail
    * - ff_wcs
      - startup
      - iref_ratio 1.0000
      - pass
    * - ff_wcs
      - ai
-     - f0 339.5, 424.5, 490.5 MHz; 1/Q 0.118, 0.035, -0.014; nodes at 0.598 V and 0.600 V
+     - f0 392.0, 476.5, 542.5 MHz; 1/Q 0.045, -0.010, -0.042; nodes at 0.604 V
      - printed
    * - ff_wcs
      - cm_loop
-     - margin 122.2 deg, crossover 0.648 MHz, loop gain 18.6 dB at 1 Hz
+     - margin 108.2 deg, crossover 0.457 MHz, loop gain 19.3 dB at 1 Hz
      - pass
    * - ff_wcs
      - trim
-     - fc 400.96 MHz (0.24 %), bw 17.32 MHz, codes 35 and 19, 12 measurements
+     - fc 400.09 MHz (0.02 %), bw 20.76 MHz, codes 36 and 15, 10 measurements
      - pass
 
 Every bench ran at every crossing. Two runs missed a limit.
@@ -169,33 +165,14 @@ Every bench ran at every crossing. Two runs missed a limit.
 Misses
 ------
 
-**Common-mode loop crossover at ss_bcs (1.218 MHz).** The loop crosses unity where its gain is
-nearly flat. Up to 3 MHz the loop gain at the ff corner follows, within 7 %, a gain of about 9
-with a pole near 0.1 MHz (the node's DC conductance against the AC-coupled self and cross pairs),
-a zero near 0.8 MHz (where those pairs take over the common mode) and a pole near 2 MHz (the gate
-bias of the NMOS halves, 250 kohm of rhigh against the cap_cmim coupling capacitor and the gates).
-The crossover therefore follows the rhigh and cap_cmim corners. With bcs passives it reaches
-1.218 MHz here and 1.30 MHz at the locked ff corner (``signoff sim signoff/biequad_trim.toml
-cm_loop --corner ff``), while ff_hot_low passes at 0.523 MHz only because its loop gain is about
-7 dB lower. The wcs cases reach 0.57 to 0.65 MHz. The phase margin stays above 119 deg
-everywhere. Not fixed yet.
+**Trim refused at ff_hot_low and ss_bcs.** Both searches ran to Q code 31 with the centre within
+0.3 % and the bandwidth within 16 to 24 MHz, but the pair was still under-coupled, so the trimmed
+gain (-8.1 and -2.1 dB) fell under the trim's -1 dB floor. Both crossings have more loss at the
+Q base than tt (the ai bench's 1/Q at Q code 0 is 0.112 and 0.086 against 0.063), and hot the
+drain conductance grows with the constant-gm bias current while the Q cross pairs' gm does not.
+This is the same shortfall as the rows ``yield_slow`` and ``dynamic_range_hot`` at 70 C, and it
+stays listed there. Not fixed yet.
 
-**Trim refused at ff_hot_low.** The search ran to its end at codes 12 and 30 with the centre
-0.15 % off and a 17.26 MHz bandwidth, and the trimmed peak gain of -0.21 dB fell under the trim's
-0 dB floor. The trimmed Q code is one under the top of its range, and the ai bench gives this
-crossing the highest raw loss of the four (1/Q = 0.180 at the Q base). The cause of the low gain
-has not been isolated by a run. Not fixed yet.
-
-Figures worth watching
-----------------------
-
-The ai bench judges nothing, but its figures at the crossings leave the resonator budgets in
-three places:
-
-- At Q code 31 the lone resonator shows negative loss at ss_cold (1/Q = -0.003) and ff_wcs
-  (-0.014), at every centre code, so it would grow without the coupled load of the macro. The
-  macro's stability at the highest Q code is judged by the step bench at the slow corner.
-- At the Q base, 1/Q reaches 0.180 at ff_hot_low and 0.156 at ss_bcs, over the 1/8 of the raw
-  loss budget.
-- The common-mode loop at ff_hot_low holds the node within 22 mV of vdd/2, but with 11.3 dB of
-  loop gain against about 18 dB at the other crossings.
+**Node level at ss_cold.** The ai bench puts the nodes 25 mV above vdd/2 at ss_cold, inside the
+50 mV budget. The common-mode loop gain falls to 6.8 dB at ff_hot_low, where the nodes still sit
+within 11 mV of vdd/2.

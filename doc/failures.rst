@@ -89,7 +89,8 @@ search stops early with a wide band and a low gain. In the sign-off run about ha
 at each corner end with a refused response. A valley-based dip with a flatness rule (1 dB width
 over 3 dB width) was tried and dropped, because on this macro one mode of the pair takes off
 before the top ever flattens (flatness stays near 0.55 up to the highest Q codes). Not fixed yet:
-the rows on every sample stay pending.
+the rows on every sample stay pending. In the second cut the search no longer judges gain, and
+ripple is a local minimum between two local maxima, so a tilted single hump reads no ripple.
 
 Q cell on port 2 makes the loss cancellation depend on frequency
 ----------------------------------------------------------------
@@ -121,3 +122,130 @@ At ss, 1.08 V and 0 C both port-1 nodes of resonator A jump together from 0.22 t
 ramp passes about 0.75 V, and the simulator then takes steps of under 0.1 ns for a while. The
 start-up bench still ends at the running state (iref_ratio 1.000), but its run at ss takes about
 five minutes against about one at tt. Not investigated further yet.
+
+Second cut of the resonator
+---------------------------
+The entries below come from the second cut (self and cross pairs, a slow common-mode loop per
+port and Q cross pairs on both ports). Each names the bench that showed it. ``make ai-bench``
+runs one resonator with the loads it carries in the macro and, since the core is drawn, 100 fF
+of wiring per node taken from the extraction.
+
+Nested cm_amp not seen by the deck benches
+------------------------------------------
+With ``cm_amp`` as a cell of its own, the start-up and step decks stopped with "unknown subckt
+cm_amp", because a deck's cells are the ones it instantiates. xschem now writes the ``cm_amp``
+subcircuit into ``build/ai.spice``. Its symbol's pins must carry the same direction (inout) as the
+schematic's pins, or xschem exits with code 10 after writing a good netlist.
+
+Node level 27 mV low from unequal fingers
+-----------------------------------------
+The loop output device had one 0.83 um finger while the self and cross NMOS had 0.7 um fingers,
+so their current ratio at equal gate voltage was 1.38 times the width ratio (narrow-width effect),
+and the loop had to pull the nodes 27 mV under vdd/2 (op at tt, ss and ff). Every gm device
+(masters, gyrator, self and cross pairs, loop output) is now built from one unit finger, and the
+nodes sit within 5 mV at tt and 20 mV at ss.
+
+Q range ended short of critical coupling
+----------------------------------------
+The trim measured bandwidths falling below 17 MHz and a gain of 6 dB before any ripple showed.
+Capacitive coupling tilts the output by about 0.4 dB over the passband (its admittance rises with
+frequency), which hides a 0.05 dB dip until the pair is well over-coupled. The trim now stops on
+the bandwidth floor or on ripple, whichever comes first, and the input gain was set for that
+point. The Q cross pairs were then resized until 1/Q at Q code 31 lay near 0.02 (ai bench).
+
+Centre moved with amplitude: gyrator pair in moderate inversion
+---------------------------------------------------------------
+At 6 uA on 0.7 um NMOS and 2.1 um PMOS fingers (L = 0.62 um) the gyrator pair's a3/a1 measured
++0.13 /V^2 (ai bench DC sweep). The ring-down at Q code 24 showed a centre shift of +770 kHz at
+100 mV against a 1/Q change of 0.0006, so the reactive term set IM3 (2Q df/f0 = 0.15 against
+Q d(1/Q) = 0.02). A DC sweep of single fingers at 6 uA placed the zero of a3 at 0.42 um (NMOS)
+and 1.75 um (PMOS). With fingers at those widths, scaled to L = 0.5 um (0.33 and 1.41 um), a3/a1
+reads -0.014 /V^2 and the shift at 100 mV is 27 kHz.
+
+Input transconductor in moderate inversion
+------------------------------------------
+The 1.2u/0.5u input device at 12 uA had a3/a1 = +0.99 /V^2 (DC sweep), about -55 dBc of IM3 at
+50 mV per tone on its own. It is now 2u/2u at 20 uA (a3/a1 = -0.24 /V^2, under -65 dBc), with
+1 um PMOS returns for a lower drain conductance on resonator A.
+
+Products in the IM3 bins from the start-up transient
+----------------------------------------------------
+The dr bench read -34 dBc at 30 mV and at 21 mV per tone, so the products did not grow as third
+order. Near critical coupling the pair rings for about 30 ns per neper, and 100 ns of settling
+left its start-up transient in the 394 and 406 MHz bins. The bench now settles for 300 ns.
+
+Extracted core 26 % slow and lossier
+------------------------------------
+The first drawn core resonated at 319 MHz against 432 MHz from the schematic (core_ab bench at
+tt): the extraction added 96 to 104 fF on each resonator node and 7 to 23 fF on each gate net,
+against the 6 fF estimate. With the resonator rescaled for 100 fF of wiring, the extraction still
+read 359 MHz and a base loss 0.03 higher in 1/Q, because the gate nets' parasitics divide the
+gate swing. The devices now use L = 0.5 um, the centre DAC base is 63 units, the self and cross
+pairs have equal finger counts (9 and 9) and the Q cross pairs were resized on the extraction.
+The schematic of ai no longer carries wire loads, because the drawn core takes them from its
+extraction. Schematic-only runs of the resonator (``make ai-bench``) add 100 fF per node instead
+and still read higher than the extraction.
+
+Metal1 area on narrow fingers
+-----------------------------
+The 0.33 um NMOS fingers left each source and drain strip under the 0.09 um2 Metal1 area rule
+(KLayout M1.d, 324 places). ``layout/core.tcl`` lengthens each such strip away from the gate
+contacts.
+
+Operating point failed at ss
+----------------------------
+With the DAC base raised, the AC fixture's operating point at ss fell through gmin and source
+stepping to a transient operating point, which the trim refuses. The fixture now sets nodesets
+at the running state of the bias loop, which the start-up bench shows the loop reaches from a
+supply ramp.
+
+Common-mode loop crossed over 1 MHz with bcs passives
+-----------------------------------------------------
+The loop crosses where its gain falls slowly, between the node's zero near 0.8 MHz and the pole
+of the NMOS gate-bias network near 2 MHz (250 kohm rhigh on the coupling capacitor). At ff with
+bcs passives it crossed at 1.30 MHz (cm_loop bench). The bias resistors of the self and cross
+NMOS gates are now 500 kohm, and the loop crosses at 0.42 to 0.91 MHz with 106 to 109 degrees.
+
+Q range too short hot
+---------------------
+At ss and 70 C, and at tt and 70 C, the trim reaches Q code 31 still under-coupled, with a trimmed
+gain of -4.3 dB (ss) and -2.9 dB (tt) that leaves the gain window, so the trim refuses. At 0 C the
+same code leaves 1/Q near 0.018 (step bench), so the span cannot simply grow. The ai bench's
+element conductances at the trimmed codes of ss at 0 and 70 C (schematic) show the change in the
+gyrator pair's excess-phase term (about +28 uS per node) as the largest part of the 1/Q rise. An
+operating point of the macro at ss and Q code 31 at the trimmed centre codes (60 at 0 C, 49 at
+70 C) reads 29 % more master current hot under the constant-gm bias, with the gyrator gm within
+3 % and the Q cross pairs' gm up only 4 %, so the drain conductance, which follows the current,
+grows while the cancellation does not. Not fixed yet: the Q cancellation needs a temperature slope
+of its own.
+
+Node DC spread with mismatch
+----------------------------
+The common-mode loop holds the mean of each port, but nothing holds the difference at DC, since
+the gyrator and the self and cross pairs are AC-coupled. In the step bench at ss the single-node
+levels spread by 0.52 to 0.60 V at 0 C and 0.53 to 0.66 V at 70 C over 20 samples (an earlier
+state of the second cut). Not fixed yet.
+
+Q range spread by mismatch
+--------------------------
+In the sign-off run on the extracted core, 15 of 60 samples of ``fc_trimmed`` end under-coupled at
+Q code 31 and are refused on their gain, while 4 of 40 samples of ``stability_slow`` (ss, 0 C)
+still ring at Q code 31. The spread of 1/Q over the samples is therefore wider than the window
+between zero and critical coupling (about 0 to 0.03). The ai bench on three mismatch seeds at tt
+(centre code 32, Q code 31, schematic) shows what sets it: the excess of the self over the cross
+pairs per node moves by 42 to 52 uS, the gyrator term by 4 uS and the Q cross pairs by 3 uS, and
+1/Q moves by 0.009 with them. The self and cross devices are 9 unit fingers of 0.33 x 0.5 um, so
+their gm mismatch is a few percent of about 400 uS each. Halving it needs four times their gate
+area, which the node capacitance and the power row do not leave room for. Not fixed yet.
+
+Dynamic range set by the resonator's loss against amplitude
+-----------------------------------------------------------
+The dr bench reads 24.7 to 25.1 dB (IM3 -40 dBc at about 29 mV per tone at the output, 1.13 mV rms
+of noise). What-if runs at tt, with ideal elements used only to find the term, moved IM3 by under
+1 dB when the input transconductor was made linear (-34.5 dBc at 40.7 mV against -38.3 dBc at
+32.1 mV, the same at equal level) and by under 1 dB when the buffer was made linear (-37.4 dBc
+at 37.9 mV). The ring-down of resonator A on the extracted core (``make ai-bench``) reads a 1/Q
+rise of 0.0025 and a centre shift of -192 kHz at 100 mV, 1/Q = 0.067, which predicts about
+-40 dBc at 40 mV per tone on the nodes, as measured. The schematic resonator with the estimated
+wiring shows a fifth of that 1/Q rise. Not fixed yet: the term that grows with amplitude on the
+drawn core is not yet separated between the drain conductances and the gate networks.

@@ -22,6 +22,7 @@ def main():
     parser.add_argument("--header", required=True)
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--workdir", required=True)
+    parser.add_argument("--source", default="schematic", help="netlist source named in the title")
     parser.add_argument("--output", required=True)
     options = parser.parse_args()
 
@@ -49,7 +50,7 @@ def main():
     axes.set_ylim(-30, 15)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title(f"tt, 1.2 V, 27 C, centre code {result.code_f}, schematic", fontsize=10)
+    axes.set_title(f"tt, 1.2 V, 27 C, centre code {result.code_f}, {options.source}", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

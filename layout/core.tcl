@@ -350,7 +350,7 @@ proc place_mos {pieces xCentre flip yCentre sdChannel gateChannel draw} {
             lappend terminals [list $net $xc [expr {$yCentre + $yd}] $sdChannel metal2 $direction 0.2]
             # Lengthen the Metal1 of a narrow finger away from its gate contacts, for the M1.d area rule
             if {$draw && $kind eq "n" && $width < 0.56} {
-                rect metal1 [expr {$xc - 0.08}] [expr {$yCentre - 0.12}] [expr {$xc + 0.08}] [expr {$yCentre + 0.48}]
+                rect metal1 [expr {$xc - 0.15}] [expr {$yCentre + $yd - 0.1}] [expr {$xc + 0.15}] [expr {$yCentre + $yd + 0.4}]
             }
         }
         # Strap the gate pads beyond the row, then leave the strap by one drop

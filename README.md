@@ -17,50 +17,58 @@ centre frequency and Q from the AC response in production.
   bias (constant gm, rppd, start-up) --> dac_f, dac_q, gm_in, buf (and their dummies)
 ```
 
+Each resonator carries, at every node, the gyrator's class-AB pairs (split gates coupled through
+cap_cmim), a self pair and a cross pair of the same kind for the common-mode conductance, and a
+Q cross pair fed by the Q DAC. A slow loop per port (`cm_amp`) holds the node DC level at vdd/2.
+
 ## Results
 
-Every figure below comes from the schematic netlists (transistors, junction areas and estimated
-wire loads), none yet from an extracted layout or from the model. Each names the run that made
-it. The whole list of rows, with every corner and sample, is printed by `signoff run` and kept in
-[doc/datasheet.rst](doc/datasheet.rst).
+The resonator core (both resonators and C12) is drawn, and the macro rows simulate its
+extraction (C only) with the other blocks as schematic netlists. Every figure below names its
+source and the run that made it. The whole list of rows, with every corner and sample, is printed
+by `signoff run` and kept in [doc/datasheet.rst](doc/datasheet.rst).
 
-| Figure | Limit | Value | Run |
-| --- | --- | --- | --- |
-| Centre after trim, tt 1.2 V 27 C | 400 MHz +-1.5 % | 398.98 MHz (0.26 %) | trim bench, `signoff sim signoff/biequad_trim.toml trim --corner tt --samples 0` |
-| -3 dB bandwidth after trim, tt | 16 to 24 MHz | 21.21 MHz | same run |
-| Passband gain after trim, tt | 0 to 5 dB | 2.72 dB | same run |
-| AC measurements per trim, tt | 14 or fewer (stretch) | 13 | same run |
-| Centre and bandwidth after trim, ss 1.08 V 0 C | as above | 400.66 MHz, 22.03 MHz | trim bench, `--corner ss --samples 0` |
-| Centre and bandwidth after trim, ff 1.32 V 0 C | as above | 401.21 MHz, 20.38 MHz | trim bench, `--corner ff --samples 0` |
-| Centre drift, codes held | 4 % or less | 4.09 % (tt), 4.35 % (ss), missed | drift bench, `--corner tt` and `--corner ss --samples 0` |
-| Power after trim, tt | 4 mW or less | 3.45 mW | power bench, sign-off run of `.ci/run` |
-| Start-up, reference after a supply ramp | 0.95 to 1.05 | 1.000 at tt, ss and ff | startup bench, sign-off run of `.ci/run` |
-| Dynamic range after trim | 38 dB or more | 20.5 to 22.4 dB, missed | dr bench, sign-off run of `.ci/run` |
+| Figure | Limit | Value | Source | Run |
+| --- | --- | --- | --- | --- |
+| Centre after trim, nominal, tt / ss / ff | 400 MHz +-1.5 % | 0.15 % / 0.03 % / 0.32 % | extracted core | `signoff run signoff/biequad_trim.toml` in `.ci/run` |
+| -3 dB bandwidth after trim, nominal, tt / ss / ff | 16 to 24 MHz | 19.8 / 21.2 / 18.3 MHz | extracted core | same run |
+| Centre and bandwidth, 20 mismatch samples per corner | every sample | 4 to 7 of 20 refused per corner, all at ss and 70 C: missed | extracted core | same run |
+| Centre drift, codes held | 4 % or less | 4.20 % (tt), 4.34 % (ss), 4.37 % (ff): missed | extracted core | same run |
+| Step at Q code 31, ss, 0 and 70 C, 20 samples | late/early 0.5 or less | 0.009 to 1.14, 4 of 40 over: missed | extracted core | same run |
+| Dynamic range | 38 dB or more | about 25 dB: missed | extracted core | same run |
+| Power after trim, tt | 4 mW or less | 3.64 mW | extracted core | same run |
+| Start-up, reference after a supply ramp | 0.95 to 1.05 | 1.000 at tt, ss and ff | schematic | same run |
+| Common-mode loop, phase margin and crossover | 60 deg or more, under 1 MHz | 106 to 109 deg, 0.42 to 0.91 MHz | schematic | same run |
+| Core A/B centre difference at code 32 | 0.5 % or less | 0.02 % | extracted core | `signoff run signoff/core.toml` in `.ci/run` |
+| AC measurements per trim | 14 or fewer (stretch) | 10 to 12 | extracted core | `signoff run signoff/biequad_trim.toml` |
 
-Stability and the rows over mismatch are printed by `signoff run` and summarised in
-[doc/datasheet.rst](doc/datasheet.rst).
 The rows that are not met yet are listed with their best figure and reason in `signoff/pending`,
-which CI prints.
+which CI prints. The Verilog-A model is not built yet.
 
 ## Getting started
 
 You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45 (its shared library
-`libngspice.so` as well), xschem, Python 3 with NumPy, GNU make and the `signoff` command. To
-netlist the cells and trim the macro at the typical corner, run:
+`libngspice.so` as well), xschem, Magic, KLayout's Python module (in `$PYTHON_EXE`), Python 3
+with NumPy, GNU make and the `signoff` command. To netlist the cells and trim the macro at the
+typical corner on the schematic, run:
 
 ```
 make trim
 ```
 
 It prints each AC measurement as the search goes and ends with the codes, centre and bandwidth.
-To run the unit tests (they need pytest, which `python3 -m pip install pytest` provides), run:
+Note that the schematic of the core carries no wiring, so its centre reads about 25 % higher than
+the drawn core's at the same code. To draw the core and extract it, run `make layout` and
+`make extracted`. To run the unit tests (they need pytest, which `python3 -m pip install pytest`
+provides), run:
 
 ```
 make test
 ```
 
 `.ci/run` installs what it needs (pytest and the Debian packages), builds every netlist from the
-schematics, runs `make test` and then `signoff run` on every configuration in `signoff/`.
+schematics, draws the core, runs `make test` and then `signoff run` on every configuration in
+`signoff/`.
 
 ## Sign-off
 
@@ -68,6 +76,7 @@ schematics, runs `make test` and then `signoff run` on every configuration in `s
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is
 on the pending list in `signoff/pending`, so the macro is not signed off yet. The locked limits in
 `signoff/biequad_trim.limits.toml` are a copy of the specification's and are never edited here.
+`signoff/core.toml` judges the drawn core: DRC, LVS, extraction and one row on the core alone.
 
 ## Ports
 
@@ -83,10 +92,11 @@ on the pending list in `signoff/pending`, so the macro is not signed off yet. Th
 
 | Folder | Contents |
 | --- | --- |
-| `xschem/` | leaf cells: `ai`, `gm_in`, `buf`, `bias`, `idac_unit` |
+| `xschem/` | leaf cells: `ai` (with its two `cm_amp`), `cm_amp`, `gm_in`, `buf`, `bias`, `idac_unit` |
 | `spice/` | levels above the leaves: `dac_f`, `dac_q`, `core`, `biequad_trim` |
+| `layout/` | the Magic script that draws the core, and its GDS fix-up and plot |
 | `trim/` | the production trim (`python3 -m trim`) |
-| `benches/` | sign-off benches (`trim`, `drift`, `step`, `startup`, `dr`, `power`) and the `ai` block bench (`make ai-bench`) |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `benches/` | sign-off benches (`trim`, `drift`, `step`, `startup`, `dr`, `power`, `cm_loop`, `core_ab`), the `ai` block bench (`make ai-bench`) and the crossings run (`make crossings`) |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design failures, plots and their generator |
+| `doc/` | datasheet, design review, design failures, corner crossings, plots and their generator |
