@@ -32,10 +32,11 @@ by `signoff run` and kept in [doc/datasheet.rst](doc/datasheet.rst).
 | --- | --- | --- | --- | --- |
 | Centre after trim, nominal, tt / ss / ff | 400 MHz +-1.5 % | 0.15 % / 0.03 % / 0.32 % | extracted core | `signoff run signoff/biequad_trim.toml` in `.ci/run` |
 | -3 dB bandwidth after trim, nominal, tt / ss / ff | 16 to 24 MHz | 19.8 / 21.2 / 18.3 MHz | extracted core | same run |
-| Centre and bandwidth, 20 mismatch samples per corner | every sample | 4 to 7 of 20 refused per corner, all at ss and 70 C: missed | extracted core | same run |
+| Centre and bandwidth, 20 mismatch samples per corner | every sample | every trimmed sample meets both, but 15 of 60 are refused on their gain (Q range short): missed | extracted core | same run |
+| Yield at ss, 1.08 V, 0 and 70 C | 90 % | 60 % at 0 C, 0 % at 70 C: missed | extracted core | same run |
 | Centre drift, codes held | 4 % or less | 4.20 % (tt), 4.34 % (ss), 4.37 % (ff): missed | extracted core | same run |
 | Step at Q code 31, ss, 0 and 70 C, 20 samples | late/early 0.5 or less | 0.009 to 1.14, 4 of 40 over: missed | extracted core | same run |
-| Dynamic range | 38 dB or more | about 25 dB: missed | extracted core | same run |
+| Dynamic range | 38 dB or more | 24.0 to 25.1 dB: missed | extracted core | same run |
 | Power after trim, tt | 4 mW or less | 3.64 mW | extracted core | same run |
 | Start-up, reference after a supply ramp | 0.95 to 1.05 | 1.000 at tt, ss and ff | schematic | same run |
 | Common-mode loop, phase margin and crossover | 60 deg or more, under 1 MHz | 106 to 109 deg, 0.42 to 0.91 MHz | schematic | same run |
