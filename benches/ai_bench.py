@@ -26,37 +26,41 @@ WIRE_F = 100e-15
 NODES = ("p", "n", "xai.p2", "xai.n2")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
-# One ai with the loads it carries in the macro: the input transconductor (or its dummy), the buffer
-# (or its dummy) with 200 fF per side, C12 to the other resonator, taken as AC ground, and the
-# drawn core's wiring, which the schematic of ai leaves to the extraction.
-DECK = """* ai block bench
-.include {header}
-.include {netlist}
-vsup vdd 0 dc {{vdd}}
-iref_f vdd ibf dc {ibf}
-iref_q vdd ibq dc {ibq}
-iref_in vdd ibin dc {ibin}
+# Input transconductor (or its dummy) and buffer (or its dummy) on the port, as in the macro
+LOADS = """iref_in vdd ibin dc {ibin}
 iref_buf vdd ibuf dc {ibuf}
-xai p n ibf ibq vdd 0 {cell}
 rsp sp 0 50
 rsn sn 0 50
 xgm sp sn p n ibin vdd 0 gm_in
 xbuf p n bufp bufn ibuf vdd 0 buf
 cloadp bufp 0 200f
-cloadn bufn 0 200f
-xc12p p 0 cap_cmim w={c12_w} l={c12_w}
-xc12n n 0 cap_cmim w={c12_w} l={c12_w}
-cwirep p 0 {wire}
-cwiren n 0 {wire}
-cwirep2 xai.p2 0 {wire}
-cwiren2 xai.n2 0 {wire}
-{extra}
+cloadn bufn 0 200f"""
+
+CONTROL = """{extra}
 .option method=gear reltol=1e-4
 .control
 {control}
 .endc
 .end
 """
+
+# One ai with the loads it carries in the macro, C12 to the other resonator taken as AC ground, and
+# the drawn core's wiring, which the schematic of ai leaves to the extraction
+DECK = """* ai block bench
+.include {header}
+.include {netlist}
+vsup vdd 0 dc {{vdd}}
+iref_f vdd ibf dc {ibf}
+iref_q vdd ibq dc {ibq}
+xai p n ibf ibq vdd 0 {cell}
+""" + LOADS + """
+xc12p p 0 cap_cmim w={c12_w} l={c12_w}
+xc12n n 0 cap_cmim w={c12_w} l={c12_w}
+cwirep p 0 {wire}
+cwiren n 0 {wire}
+cwirep2 xai.p2 0 {wire}
+cwiren2 xai.n2 0 {wire}
+""" + CONTROL
 
 # Resonator A of the extracted core with the same loads, B's ports held at AC ground
 CORE_DECK = """* resonator A of the extracted core
@@ -68,24 +72,11 @@ iref_fa vdd ibfa dc {ibf}
 iref_fb vdd ibfb dc {ibf}
 iref_qa vdd ibqa dc {ibq}
 iref_qb vdd ibqb dc {ibq}
-iref_in vdd ibin dc {ibin}
-iref_buf vdd ibuf dc {ibuf}
 xcore p n pb nb ibfa ibfb ibqa ibqb vdd 0 core
-rsp sp 0 50
-rsn sn 0 50
-xgm sp sn p n ibin vdd 0 gm_in
-xbuf p n bufp bufn ibuf vdd 0 buf
-cloadp bufp 0 200f
-cloadn bufn 0 200f
+""" + LOADS + """
 choldp pb 0 1
 choldn nb 0 1
-{extra}
-.option method=gear reltol=1e-4
-.control
-{control}
-.endc
-.end
-"""
+""" + CONTROL
 
 OPERATING_CONTROL = """op
 echo "dc_p = $&v(p)"
