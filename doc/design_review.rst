@@ -203,8 +203,9 @@ resonator of the second cut was built from these fixes.
      - With the codes held, the centre drifts 4.09 % (tt) and 4.35 % (ss), about 1.5 % per 10 %
        of supply, through PMOS sources whose drain voltage follows the supply.
      - medium
-     - The resonator nodes are now held at vdd/2 by the slow loop, and the DAC output mirror is
-       long (L = 5 um).
+     - Not fixed yet. The resonator's PMOS sources are neither cascoded nor long, because their
+       gates set the node capacitance at L = 0.5 um. The row reads 4.20 to 4.37 % on the drawn
+       core and stays open.
      - row ``fc_drift``
    * - 26
      - A capacitively sensed NMOS sink needs a sense capacitor near 0.2 pF per side and several
