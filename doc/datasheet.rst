@@ -65,8 +65,8 @@ floor, slightly over-coupled (``doc/response_tt.png``).
 Results from the extracted core
 -------------------------------
 
-The sign-off run of ``.ci/run`` in a clean clone (``signoff run signoff/biequad_trim.toml``, 3806 s
-on 8 cores for the whole of ``.ci/run``) gave the figures below. Its table is written to
+The sign-off run of ``.ci/run`` in a clean clone (revision eb31565, ``signoff run signoff/biequad_trim.toml``,
+2677 s on 8 cores for the whole of ``.ci/run``) gave the figures below. Its table is written to
 ``build/signoff/biequad_trim/spec/table.md``, and ``signoff/pending`` lists every row that is not
 met, with its best figure and reason.
 
@@ -94,7 +94,7 @@ met, with its best figure and reason.
      - 1.2 V, 27 C, 20 samples per corner
      - 0.004 %
      - 0.05 to 0.23 %
-     - 0.92 %
+     - 0.88 %
      - 1.5 %
      - missed: 15 of 60 samples refused on gain
    * - bw_trimmed
@@ -104,13 +104,13 @@ met, with its best figure and reason.
      - 17.3 to 22.1 MHz
      - 22.9 MHz
      - 16 to 24 MHz
-     - missed: 14 of 60 samples refused on gain
+     - missed: 13 of 60 samples refused on gain
    * - yield_slow
      - trim
      - ss, 1.08 V, 0 and 70 C, 20 samples
      - 0 % (70 C)
      -
-     - 60 % (0 C)
+     - 50 % (0 C)
      - 90 %
      - missed
    * - fc_drift
@@ -126,7 +126,7 @@ met, with its best figure and reason.
      - nominal sample, each corner
      - 0.11 (tt)
      - 0.11
-     - 0.31 (ff)
+     - 0.32 (ff)
      - 0.5
      - met
    * - stability_slow
@@ -134,37 +134,37 @@ met, with its best figure and reason.
      - ss, 1.08 V, 0 and 70 C, 20 samples
      - 0.002
      -
-     - 1.14 (0 C)
+     - 1.16 (0 C)
      - 0.5
      - missed: 4 of 40
    * - dynamic_range
      - dr
      - nominal sample, each corner
-     - 24.7 dB (ff)
+     - 24.1 dB (ff)
      - 25.1 dB
-     - 25.1 dB
+     - 25.6 dB (ss)
      - 38 dB
      - missed
    * - dynamic_range_hot
      - dr
      - ss and ff at 70 C
-     - 24.0 dB (ff)
+     - 24.4 dB (ff)
      -
-     - 24.0 dB
+     - 24.4 dB
      - 38 dB
      - missed: ss refused on gain
    * - power
      - power
      - tt, after trim
      -
-     - 3.64 mW
+     - 3.63 mW
      -
      - 4 mW
      - met
    * - trim_count (stretch)
      - trim
      - tt
-     - 12
+     - 11
      - 12
      - 12
      - 14
@@ -179,8 +179,9 @@ met, with its best figure and reason.
      - not built
 
 At tt the dynamic-range bench reads 1.13 mV rms of noise between the trimmed -3 dB edges and IM3
-of -40 dBc at -30.8 dBV (29 mV) per tone at the output. The trimmed gain over the nominal samples
-and corners lies within -0.96 to 4.13 dB. The planted fault ``startup_open`` is caught by
+of -40 dBc at -30.8 dBV (29 mV) per tone at the output. The gain of the trimmed samples lies
+within -0.9 to 4.2 dB. At ss, 1.08 V and 0 C, four samples need a centre code beyond 63 and end
+2.0 to 6.2 % low. The planted fault ``startup_open`` is caught by
 ``spec:startup`` in the same run.
 
 The drawn core passes its own configuration (``signoff run signoff/core.toml``): zero DRC errors,

@@ -25,7 +25,8 @@ Q cross pair fed by the Q DAC. A slow loop per port (`cm_amp`) holds the node DC
 
 The resonator core (both resonators and C12) is drawn, and the macro rows simulate its
 extraction (C only) with the other blocks as schematic netlists. Every figure below names its
-source and the run that made it. The whole list of rows, with every corner and sample, is printed
+source and the run that made it: the sign-off run of `.ci/run` in a clean clone of revision
+eb31565 (2677 s on 8 cores). The whole list of rows, with every corner and sample, is printed
 by `signoff run` and kept in [doc/datasheet.rst](doc/datasheet.rst).
 
 | Figure | Limit | Value | Source | Run |
@@ -33,15 +34,15 @@ by `signoff run` and kept in [doc/datasheet.rst](doc/datasheet.rst).
 | Centre after trim, nominal, tt / ss / ff | 400 MHz +-1.5 % | 0.15 % / 0.03 % / 0.32 % | extracted core | `signoff run signoff/biequad_trim.toml` in `.ci/run` |
 | -3 dB bandwidth after trim, nominal, tt / ss / ff | 16 to 24 MHz | 19.8 / 21.2 / 18.3 MHz | extracted core | same run |
 | Centre and bandwidth, 20 mismatch samples per corner | every sample | every trimmed sample meets both, but 15 of 60 are refused on their gain (Q range short): missed | extracted core | same run |
-| Yield at ss, 1.08 V, 0 and 70 C | 90 % | 60 % at 0 C, 0 % at 70 C: missed | extracted core | same run |
+| Yield at ss, 1.08 V, 0 and 70 C | 90 % | 50 % at 0 C, 0 % at 70 C: missed | extracted core | same run |
 | Centre drift, codes held | 4 % or less | 4.20 % (tt), 4.34 % (ss), 4.37 % (ff): missed | extracted core | same run |
-| Step at Q code 31, ss, 0 and 70 C, 20 samples | late/early 0.5 or less | 0.009 to 1.14, 4 of 40 over: missed | extracted core | same run |
-| Dynamic range | 38 dB or more | 24.0 to 25.1 dB: missed | extracted core | same run |
-| Power after trim, tt | 4 mW or less | 3.64 mW | extracted core | same run |
+| Step at Q code 31, ss, 0 and 70 C, 20 samples | late/early 0.5 or less | 0.002 to 1.16, 4 of 40 over: missed | extracted core | same run |
+| Dynamic range | 38 dB or more | 24.1 to 25.6 dB: missed | extracted core | same run |
+| Power after trim, tt | 4 mW or less | 3.63 mW | extracted core | same run |
 | Start-up, reference after a supply ramp | 0.95 to 1.05 | 1.000 at tt, ss and ff | schematic | same run |
 | Common-mode loop, phase margin and crossover | 60 deg or more, under 1 MHz | 106 to 109 deg, 0.42 to 0.91 MHz | schematic | same run |
 | Core A/B centre difference at code 32 | 0.5 % or less | 0.02 % | extracted core | `signoff run signoff/core.toml` in `.ci/run` |
-| AC measurements per trim | 14 or fewer (stretch) | 10 to 12 | extracted core | `signoff run signoff/biequad_trim.toml` |
+| AC measurements per trim | 14 or fewer (stretch) | 11 to 12 | extracted core | `signoff run signoff/biequad_trim.toml` |
 
 The rows that are not met yet are listed with their best figure and reason in `signoff/pending`,
 which CI prints. The Verilog-A model is not built yet.
