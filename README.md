@@ -31,8 +31,8 @@ by `signoff run` and kept in [doc/datasheet.rst](doc/datasheet.rst).
 
 | Figure | Limit | Value | Source | Run |
 | --- | --- | --- | --- | --- |
-| Centre after trim, nominal, tt / ss / ff | 400 MHz +-1.5 % | 0.15 % / 0.03 % / 0.32 % | extracted core | `signoff run signoff/biequad_trim.toml` in `.ci/run` |
-| -3 dB bandwidth after trim, nominal, tt / ss / ff | 16 to 24 MHz | 19.8 / 21.2 / 18.3 MHz | extracted core | same run |
+| Centre after trim, nominal, tt / ss / ff | 400 MHz +-1.5 % | 0.19 % / 0.07 % / 0.33 % | extracted core | `signoff run signoff/biequad_trim.toml` in `.ci/run` |
+| -3 dB bandwidth after trim, nominal, tt / ss / ff | 16 to 24 MHz | 19.8 / 21.2 / 18.2 MHz | extracted core | same run |
 | Centre and bandwidth, 20 mismatch samples per corner | every sample | every trimmed sample meets both, but 15 of 60 are refused on their gain (Q range short): missed | extracted core | same run |
 | Yield at ss, 1.08 V, 0 and 70 C | 90 % | 50 % at 0 C, 0 % at 70 C: missed | extracted core | same run |
 | Centre drift, codes held | 4 % or less | 4.20 % (tt), 4.34 % (ss), 4.37 % (ff): missed | extracted core | same run |
