@@ -11,7 +11,7 @@ C {iopin.sym} 20 -20 0 0 {name=p3 lab=ibf}
 C {iopin.sym} 20 0 0 0 {name=p4 lab=ibq}
 C {iopin.sym} 20 20 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 20 40 0 0 {name=p6 lab=vss}
-T {Every gm device is built from one finger (NMOS 0.33u, PMOS 1.41u, both L=0.5u, 6 uA at centre code 32),
+T {Every gm device is built from one finger (NMOS 0.33u, PMOS 1.41u, both L=0.5u, about 7 uA at centre code 32),
 so the masters, the gyrator, the self and cross pairs and the common-mode amplifier outputs scale by finger count.
 L=0.5u puts centre code 32 near 400 MHz on the extracted core
 and no added capacitor. The finger widths put each device where its a3 crosses zero at 6 uA.} 0 -200 0 0 0.3 0.3 {}
@@ -43,14 +43,14 @@ C {lab_pin.sym} 260 330 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 220 360 0 0 {name=l14 lab=nbp}
 C {lab_pin.sym} 260 390 0 0 {name=l15 lab=ibcm1}
 C {lab_pin.sym} 260 360 0 0 {name=l16 lab=vdd}
-T {12 uA tail of the port 1 amplifier} 290 340 0 0 0.2 0.2 {}
+T {about 13 uA tail of the port 1 amplifier} 290 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MB4 l=0.5u w=2.82u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=0.959p ad=0.479p ps=7u pd=3.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 450 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 220 480 0 0 {name=l18 lab=nbp}
 C {lab_pin.sym} 260 510 0 0 {name=l19 lab=ibcm2}
 C {lab_pin.sym} 260 480 0 0 {name=l20 lab=vdd}
-T {12 uA tail of the port 2 amplifier} 290 460 0 0 0.2 0.2 {}
+T {about 13 uA tail of the port 2 amplifier} 290 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 240 600 0 0 {name=RR1 w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 570 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 240 630 0 0 {name=l22 lab=vref}
@@ -62,25 +62,25 @@ T {gyrator, Gm1 from port 1 (p, n) to port 2 (p2, n2)} 600 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 500 0 0 0 {name=R1np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l25 lab=g1np}
 C {lab_pin.sym} 500 30 0 0 {name=l26 lab=ibf}
-T {250k, with the coupling capacitor a corner near 3 MHz} 420 60 0 0 0.2 0.2 {}
+T {250k, with the coupling capacitor a corner near 4 MHz} 420 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1np model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l27 lab=p}
 C {lab_pin.sym} 600 30 0 0 {name=l28 lab=g1np}
-T {150 fF, 2.3 times the NMOS gate} 520 60 0 0 0.2 0.2 {}
+T {150 fF, about ten times the NMOS gate} 520 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MN1p l=0.5u w=4.29u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X as=0.785p ad=0.785p ps=9.38u pd=9.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -30 0 0 {name=l29 lab=p2}
 C {lab_pin.sym} 680 0 0 0 {name=l30 lab=g1np}
 C {lab_pin.sym} 720 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 720 0 0 0 {name=l32 lab=vss}
-T {13 fingers, 78 uA at code 32} 750 -20 0 0 0.2 0.2 {}
+T {13 fingers, 88 uA at code 32} 750 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 500 160 0 0 {name=R1pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 130 0 0 {name=l33 lab=g1pp}
 C {lab_pin.sym} 500 190 0 0 {name=l34 lab=nbp}
 C {sg13g2_pr/cap_cmim.sym} 600 160 0 0 {name=C1pp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 130 0 0 {name=l35 lab=p}
 C {lab_pin.sym} 600 190 0 0 {name=l36 lab=g1pp}
-T {490 fF, 2.9 times the PMOS gate} 520 220 0 0 0.2 0.2 {}
+T {490 fF, about eight times the PMOS gate} 520 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 160 0 0 {name=MP1p l=0.5u w=18.33u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X as=3.36p ad=3.36p ps=24.5u pd=24.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 130 0 0 {name=l37 lab=vdd}
