@@ -188,9 +188,22 @@ and still read higher than the extraction.
 
 Metal1 area on narrow fingers
 -----------------------------
-The 0.33 um NMOS fingers left each source and drain strip under the 0.09 um2 Metal1 area rule
+The narrow NMOS fingers left each source and drain strip under the 0.09 um2 Metal1 area rule
 (KLayout M1.d, 324 places). ``layout/core.tcl`` lengthens each such strip away from the gate
-contacts.
+contacts. The first patch was placed from the finger's centre line and, at 0.33 um, reached
+within 0.07 um of the gate contact pads (M1.b, 1136 places in the sign-off run). It now starts at
+the strip's own bottom edge, taken from the generator's terminal label, and is as wide as the
+strip.
+
+Layout faults met while drawing the core
+----------------------------------------
+The first extraction shorted every net, because single-finger generator cells label their
+terminals D, S and G instead of D0, S1 and G0, so the script read wrong positions; it now reads
+both spellings. LVS saw no rhigh devices until ``layout/resistor_layers.py`` added the nSD and
+EXTBlock layers that Magic leaves out. DRC found Metal2 too narrow at the tap vias (M2.c1) and
+contacts too close where the substrate strip meets the guard ring (Cnt.b); a Metal2 pad and a
+set-back of the strip's contacts mend them. The cap_cmim generator refuses a width under 2 um
+unless its minimum width is lowered with it, which the ``c12_half`` patch does and says.
 
 Operating point failed at ss
 ----------------------------

@@ -61,7 +61,8 @@ make trim
 It prints each AC measurement as the search goes and ends with the codes, centre and bandwidth.
 Note that the schematic of the core carries no wiring, so its centre reads about 25 % higher than
 the drawn core's at the same code. To draw the core and extract it, run `make layout` and
-`make extracted`. To run the unit tests (they need pytest, which `python3 -m pip install pytest`
+`make extracted`. `make plots` redraws `doc/response_tt.png` and needs matplotlib
+(`python3 -m pip install matplotlib`). To run the unit tests (they need pytest, which `python3 -m pip install pytest`
 provides), run:
 
 ```
