@@ -9,9 +9,9 @@ PYTHON ?= python3
 CELLS := ai gm_in buf bias idac_unit
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists trim test ci ai-bench plots clean
+.PHONY: all netlists model trim test ci ai-bench plots clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS) build/cells.spice
 
@@ -24,6 +24,13 @@ build/%.spice: xschem/%.sch
 
 # ai carries its two cm_amp instances, whose subcircuit xschem writes into build/ai.spice
 build/ai.spice: xschem/cm_amp.sch xschem/cm_amp.sym
+
+# Verilog-A model of ai
+model: build/model/ai.osdi
+
+build/model/ai.osdi: model/ai.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/cells.spice: $(NETLISTS)
 	@printf '* leaf cells\n' > $@

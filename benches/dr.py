@@ -73,6 +73,35 @@ def two_tone(session, amplitude, workdir):
     return tone, 20.0 * math.log10(product / tone), swing_ratio, levels
 
 
+def hold_codes(session):
+    """Hold every code bit and the supply at their DC levels during the transients."""
+    for source in CODE_SOURCES:
+        level = session.vector(f"@{source}[dc]")[0]
+        session.command(f"alter @{source}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+    session.command(f"alter @vsup[pwl] = [ 0 {session.vdd:g} 1 {session.vdd:g} ]")
+
+
+def band_noise(session, response):
+    """Output noise in V rms between the -3 dB edges of a response at the present codes."""
+    # ngspice's own total reads NaN on this netlist, so the density is integrated here
+    def spectra():
+        return {line.split()[0] for line in session.command("setplot") if "Noise Spectral Density" in line}
+
+    # take the density plot that this analysis adds, since a session may hold earlier ones
+    earlier = spectra()
+    session.analyse(f"noise v(outp,outn) vsp lin 201 {response.low_hz:g} {response.high_hz:g}")
+    added = spectra() - earlier
+    if len(added) != 1:
+        raise BenchError(f"the noise analysis left {len(added)} new spectral density plots, not one")
+    session.command(f"setplot {added.pop()}")
+    frequency = session.vector("frequency").real
+    density = session.vector("onoise_spectrum").real
+    if frequency.size != 201 or not np.all(np.isfinite(density)) or not np.all(density > 0.0):
+        raise BenchError("the output noise density is missing, not finite or not positive")
+    power = density ** 2
+    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+
+
 def main():
     try:
         session = open_session()
@@ -81,29 +110,14 @@ def main():
 
         # noise between the trimmed -3 dB edges
         response = session.measure()
-        # ngspice's own total reads NaN on this netlist, so the density is integrated here
-        session.analyse(f"noise v(outp,outn) vsp lin 201 {response.low_hz:g} {response.high_hz:g}")
-        spectra = [line.split()[0] for line in session.command("setplot") if "Noise Spectral Density" in line]
-        if not spectra:
-            raise BenchError("the noise analysis left no spectral density plot")
-        session.command(f"setplot {spectra[0]}")
-        frequency = session.vector("frequency").real
-        density = session.vector("onoise_spectrum").real
-        if frequency.size != 201 or not np.all(np.isfinite(density)) or not np.all(density > 0.0):
-            raise BenchError("the output noise density is missing, not finite or not positive")
-        power = density ** 2
-        noise_v = math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+        noise_v = band_noise(session, response)
         print(f"noise between {response.low_hz / 1e6:.2f} and {response.high_hz / 1e6:.2f} MHz: {noise_v * 1e6:.2f} uV rms", flush=True)
 
         # operating levels of the resonator nodes
         session.analyse("op")
         quiet = (session.vector("v(xdut.pa)")[0], session.vector("v(xdut.pb)")[0])
 
-        # hold every code bit at its level during the transients
-        for source in CODE_SOURCES:
-            level = session.vector(f"@{source}[dc]")[0]
-            session.command(f"alter @{source}[pwl] = [ 0 {level:g} 1 {level:g} ]")
-        session.command(f"alter @vsup[pwl] = [ 0 {session.vdd:g} 1 {session.vdd:g} ]")
+        hold_codes(session)
 
         # two levels, the second aimed at -40 dBc
         first = two_tone(session, FIRST_TONE_V, workdir)

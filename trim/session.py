@@ -108,7 +108,7 @@ class Session:
     def measure(self):
         """Run the AC sweep at the present codes; return the checked response."""
         self.measurements += 1
-        path = self.workdir / f"response_{self.measurements:02d}.txt"
+        path = self.response_path()
 
         # remove an old file so that a write that fails cannot pass it on
         if path.exists():
@@ -116,6 +116,10 @@ class Session:
         self.analyse(SWEEP.command())
         self.ngspice.command(f"wrdata {path} {OUTPUT}")
         return load(path)
+
+    def response_path(self):
+        """File of the present measurement, one per measurement so that a trim leaves its record."""
+        return self.workdir / f"response_{self.measurements:02d}.txt"
 
     def measure_codes(self, code_f, code_q):
         self.set_codes(code_f, code_q)
