@@ -90,8 +90,9 @@ def code_sources(code_f, code_q, vdd):
 
 
 # Resonator A as the macro drives it, with resonator B's ports held at AC ground and the other
-# bias outputs sunk to vss. A lone C12 in the same deck gives the coupling admittance that the
-# fit takes off, since the model filter adds C12 itself.
+# bias outputs sunk to vss. The current into the holds gives the coupling of the drawn core, C12
+# and its wiring, which the fit takes off, since the model filter adds the coupling itself. A lone
+# C12 in the same deck tells the device from its wiring.
 BLOCK_DECK = """* resonator A through the macro's bias and DACs
 .include {header}
 .include {netlist}
@@ -105,8 +106,10 @@ vsink_in ibin vss dc 0
 vsink_ind ibind vss dc 0
 vsink_buf ibuf vss dc 0
 vsink_bufd ibufd vss dc 0
-choldp pb vss 1
-choldn nb vss 1
+vholdp pb holdp dc 0
+vholdn nb holdn dc 0
+choldp holdp vss 1
+choldn holdn vss 1
 {extra}
 {nodesets}
 .option method=gear reltol=1e-4
@@ -124,7 +127,7 @@ PORT_EXTRA = """iport pa na dc 0 ac 1
 vcoupling coupling vss dc 0 ac 1
 {coupling}"""
 PORT_CONTROL = """ac lin {points} {start:g} {stop:g}
-wrdata {record} v(pa)-v(na) i(vcoupling)"""
+wrdata {record} v(pa)-v(na) i(vcoupling) i(vholdp) i(vholdn)"""
 NOISE_CONTROL = """noise v(pa, na) iport lin 21 390meg 410meg
 setplot noise1
 let noise_density = mean(inoise_spectrum^2)
@@ -148,12 +151,13 @@ def port_fit(path):
     in Y (b0 + s) = a0 + a1 s + a2 s^2, scaled to 400 MHz and 100 uS so that it is well posed.
     """
     data = np.loadtxt(path, ndmin=2)
-    if data.shape != (FIT_POINTS, 6) or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name} holds {data.shape} values, not {FIT_POINTS} rows of 6")
+    if data.shape != (FIT_POINTS, 12) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} holds {data.shape} values, not {FIT_POINTS} rows of 12")
     frequency = data[:, 0]
-    impedance = -(data[:, 1] + 1j * data[:, 2])
-    coupling = -(data[:, 4] + 1j * data[:, 5])
-    admittance = 1.0 / impedance - 0.5 * coupling
+    difference = data[:, 1] + 1j * data[:, 2]
+    device = -(data[:, 4] + 1j * data[:, 5])
+    coupling = (data[:, 7] + 1j * data[:, 8] - data[:, 10] - 1j * data[:, 11]) / difference
+    admittance = -1.0 / difference - 0.5 * coupling
 
     omega, siemens = 2.0 * math.pi * 400e6, 1e-4
     s = 2j * math.pi * frequency / omega
@@ -174,8 +178,8 @@ def port_fit(path):
 
     fitted = 2j * math.pi * frequency * capacitance + conductance + 1.0 / (2j * math.pi * frequency / inverse_inductance + resistance)
     residual = float(np.max(np.abs(fitted - admittance) / np.abs(admittance)))
-    c12 = float(np.median(coupling.imag / (2.0 * math.pi * frequency)))
-    return dict(inv_l=inverse_inductance, rs=resistance, cnode=2.0 * capacitance, g=conductance), residual, c12
+    capacitances = [float(np.median(y.imag / (2.0 * math.pi * frequency))) for y in (device, coupling)]
+    return dict(inv_l=inverse_inductance, rs=resistance, cnode=2.0 * capacitance, g=conductance), residual, capacitances
 
 
 def line_fit(codes, values):
@@ -192,8 +196,8 @@ def fit_parameters(header, netlist, workdir, vdd, report=print, ring=True):
     """
     instances = macro_lines("xbias", "xdacf", "xdacq", "xcore")
     nodesets = fixture_nodesets()
-    coupling = coupling_lines()[0].replace("xc12p pa pb", "xc12ref coupling vss", 1)
-    if "coupling vss" not in coupling:
+    lone_c12 = coupling_lines()[0].replace("xc12p pa pb", "xc12ref coupling vss", 1)
+    if "coupling vss" not in lone_c12:
         raise BenchError("the C12 line of spice/core.spice does not join pa to pb")
 
     def block(name, code_f, code_q, extra, control):
@@ -212,17 +216,17 @@ def fit_parameters(header, netlist, workdir, vdd, report=print, ring=True):
         control = PORT_CONTROL.format(points=FIT_POINTS, start=FIT_START_HZ, stop=FIT_STOP_HZ, record=record)
         if (code_f, code_q) == (REFERENCE_F, REFERENCE_Q):
             control += "\n" + NOISE_CONTROL
-        log = block(f"port_{code_f}_{code_q}", code_f, code_q, PORT_EXTRA.format(coupling=coupling), control)
+        log = block(f"port_{code_f}_{code_q}", code_f, code_q, PORT_EXTRA.format(coupling=lone_c12), control)
         found = dict(re.findall(r"^(level_[pn]|noise_in_sq) = ([-+0-9.eE]+)$", log, re.M))
         if "level_p" not in found or "level_n" not in found:
             raise BenchError(f"port_{code_f}_{code_q}: no node levels in the log")
         levels += [float(found["level_p"]), float(found["level_n"])]
-        values, residual, c12 = port_fit(record)
+        values, residual, (device_c, coupling_c) = port_fit(record)
         if (code_f, code_q) == (REFERENCE_F, REFERENCE_Q):
             if "noise_in_sq" not in found or not float(found["noise_in_sq"]) > 0.0:
                 raise BenchError("the port noise at the reference codes is missing or not positive")
             noise = float(found["noise_in_sq"])
-            coupling_f = c12
+            coupling = dict(device=device_c, total=coupling_c)
         fits[code_f, code_q] = values
         residuals.append(residual)
         report(f"port at centre code {code_f:2d}, Q code {code_q:2d}: 1/L={values['inv_l'] / 1e6:.4f}/uH "
@@ -239,8 +243,10 @@ def fit_parameters(header, netlist, workdir, vdd, report=print, ring=True):
         parameters[f"{name}_q"] = (high - low) / (FIT_CODES_Q[1] - FIT_CODES_Q[0]) / reference[name]
     parameters["noise_in_sq"] = noise
     report(f"port noise current at the reference codes: {math.sqrt(noise) * 1e12:.2f} pA/rtHz")
+    report(f"coupling of the drawn core: {coupling['total'] * 1e15:.2f} fF per side, "
+           f"of which the C12 device {coupling['device'] * 1e15:.2f} fF")
     if not ring:
-        return parameters, reference, max(residuals)
+        return parameters, reference, coupling, max(residuals)
 
     # cubic loss from the ring-down, G(v) = G + g3 v^2 across the port
     record = workdir / "ring.txt"
@@ -252,11 +258,11 @@ def fit_parameters(header, netlist, workdir, vdd, report=print, ring=True):
     if any(points.get(amplitude, (None,))[0] is None for amplitude in RING_AMPLITUDES_V):
         raise BenchError("the ring-down did not span " + " and ".join(f"{a * 1e3:.0f} mV" for a in RING_AMPLITUDES_V))
     (small, (centre, inverse_small)), (large, (_, inverse_large)) = sorted(points.items())
-    total_c = 0.5 * (reference["cnode"] + coupling_f)
+    total_c = 0.5 * (reference["cnode"] + coupling["total"])
     parameters["g3"] = 4.0 / 3.0 * (inverse_large - inverse_small) * 2.0 * math.pi * centre * total_c / (large ** 2 - small ** 2)
     report(f"ring-down: 1/Q {inverse_small:+.4f} at {small * 1e3:.0f} mV and {inverse_large:+.4f} at {large * 1e3:.0f} mV, "
            f"g3={parameters['g3'] * 1e6:+.1f} uA/V^3")
-    return parameters, reference, max(residuals)
+    return parameters, reference, coupling, max(residuals)
 
 
 def model_value(parameters, name, code_f, code_q):
@@ -265,18 +271,22 @@ def model_value(parameters, name, code_f, code_q):
             * (1.0 + parameters[f"{name}_q"] * (code_q - REFERENCE_Q)))
 
 
-def model_core(parameters):
-    """The core subcircuit with both resonators from the model and the C12 of spice/core.spice.
+def model_core(parameters, coupling):
+    """The core subcircuit with both resonators from the model, the C12 of spice/core.spice and the
+    measured wiring coupling beside it.
 
     Each resonator has its own card (ai_a, ai_b), so that a record can give them different samples.
     """
     card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    wiring = coupling["total"] - coupling["device"]
     return (f"* core from the Verilog-A model of ai\n"
             f".subckt core pa na pb nb ibfa ibfb ibqa ibqb vdd vss\n"
             f"na pa na ibfa ibqa vdd vss ai_a code_f={{code_f}} code_q={{code_q}}\n"
             f"nb pb nb ibfb ibqb vdd vss ai_b code_f={{code_f}} code_q={{code_q}}\n"
             f"{MARKER} marker vss dc 0\n"
             + "\n".join(coupling_lines()) + "\n"
+            f"cwiringp pa pb {wiring:.6g}\n"
+            f"cwiringn na nb {wiring:.6g}\n"
             f".ends core\n"
             f".model ai_a ai {card}\n"
             f".model ai_b ai {card}\n")
@@ -388,9 +398,9 @@ def main():
         os.environ.setdefault("SIGNOFF_VDD", str(options.vdd))
 
         # fit the model from the transistor ai
-        parameters, reference, residual = fit_parameters(header, netlist, workdir, options.vdd, report)
+        parameters, reference, coupling, residual = fit_parameters(header, netlist, workdir, options.vdd, report)
         core, macro = workdir / "model_core.spice", workdir / "model_macro.spice"
-        core.write_text(model_core(parameters))
+        core.write_text(model_core(parameters, coupling))
         macro.write_text(model_macro())
 
         # visit the codes with the transistor trim
@@ -423,6 +433,7 @@ def main():
     print(f"q_inductor = {q_inductor:.2f}")
     print(f"cnode_ff = {reference['cnode'] * 1e15:.2f}")
     print(f"g_us = {reference['g'] * 1e6:.3f}")
+    print(f"coupling_ff = {coupling['total'] * 1e15:.3f}")
     print(f"inv_l_per_code_pct = {parameters['inv_l_f'] / reference['inv_l'] * 100.0:.4f}")
     print(f"fit_residual_pct = {residual * 100.0:.3f}")
     print(f"codes_compared = {len(rows)}")
