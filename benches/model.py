@@ -141,7 +141,7 @@ tran 10p {stop:g}
 linearize v(pa) v(na)
 wrdata {record} v(pa)-v(na)"""
 RING_STOP_S = 80e-9
-RING_AMPLITUDES_V = (0.02, 0.1)
+RING_AMPLITUDES_V = (0.1, 0.2)
 
 
 def port_fit(path):
@@ -187,24 +187,33 @@ def line_fit(codes, values):
     return float(intercept), float(slope)
 
 
-def fit_parameters(header, netlist, workdir, vdd, report=print, ring=True):
-    """Fit the model of one ai at this corner from resonator A at the fit codes.
-
-    Each port element is its value at the reference codes times a line in the centre code and a
-    line in the Q code: X = (X0 + Xf code_f) (1 + Xq (code_q - 16)). The noise current and the
-    cubic loss come from the reference codes alone.
-    """
+def block_runner(header, netlist, workdir, vdd):
+    """A function that runs one block deck at a pair of codes and returns its log."""
     instances = macro_lines("xbias", "xdacf", "xdacq", "xcore")
     nodesets = fixture_nodesets()
-    lone_c12 = coupling_lines()[0].replace("xc12p pa pb", "xc12ref coupling vss", 1)
-    if "coupling vss" not in lone_c12:
-        raise BenchError("the C12 line of spice/core.spice does not join pa to pb")
 
     def block(name, code_f, code_q, extra, control):
         return run(workdir / f"{name}.sp",
                    BLOCK_DECK.format(header=header, netlist=netlist, dac_f=DACS[0], dac_q=DACS[1], vdd=vdd,
                                      codes=code_sources(code_f, code_q, vdd), instances=instances, extra=extra,
                                      nodesets=nodesets, control=control), workdir)
+    return block
+
+
+def lone_c12():
+    line = coupling_lines()[0].replace("xc12p pa pb", "xc12ref coupling vss", 1)
+    if "coupling vss" not in line:
+        raise BenchError("the C12 line of spice/core.spice does not join pa to pb")
+    return line
+
+
+def fit_parameters(header, netlist, workdir, vdd, report=print):
+    """Fit the port of one ai at this corner from resonator A at the fit codes.
+
+    Each port element is its value at the reference codes times a line in the centre code and a
+    line in the Q code: X = (X0 + Xf code_f) (1 + Xq (code_q - 16)).
+    """
+    block = block_runner(header, netlist, workdir, vdd)
 
     # port admittance at each fit point
     fits, levels, residuals = {}, [], []
@@ -214,18 +223,13 @@ def fit_parameters(header, netlist, workdir, vdd, report=print, ring=True):
         if record.exists():
             record.unlink()
         control = PORT_CONTROL.format(points=FIT_POINTS, start=FIT_START_HZ, stop=FIT_STOP_HZ, record=record)
-        if (code_f, code_q) == (REFERENCE_F, REFERENCE_Q):
-            control += "\n" + NOISE_CONTROL
-        log = block(f"port_{code_f}_{code_q}", code_f, code_q, PORT_EXTRA.format(coupling=lone_c12), control)
-        found = dict(re.findall(r"^(level_[pn]|noise_in_sq) = ([-+0-9.eE]+)$", log, re.M))
+        log = block(f"port_{code_f}_{code_q}", code_f, code_q, PORT_EXTRA.format(coupling=lone_c12()), control)
+        found = dict(re.findall(r"^(level_[pn]) = ([-+0-9.eE]+)$", log, re.M))
         if "level_p" not in found or "level_n" not in found:
             raise BenchError(f"port_{code_f}_{code_q}: no node levels in the log")
         levels += [float(found["level_p"]), float(found["level_n"])]
         values, residual, (device_c, coupling_c) = port_fit(record)
         if (code_f, code_q) == (REFERENCE_F, REFERENCE_Q):
-            if "noise_in_sq" not in found or not float(found["noise_in_sq"]) > 0.0:
-                raise BenchError("the port noise at the reference codes is missing or not positive")
-            noise = float(found["noise_in_sq"])
             coupling = dict(device=device_c, total=coupling_c)
         fits[code_f, code_q] = values
         residuals.append(residual)
@@ -241,28 +245,39 @@ def fit_parameters(header, netlist, workdir, vdd, report=print, ring=True):
         parameters[f"{name}0"] = intercept
         parameters[f"{name}_f"] = slope
         parameters[f"{name}_q"] = (high - low) / (FIT_CODES_Q[1] - FIT_CODES_Q[0]) / reference[name]
-    parameters["noise_in_sq"] = noise
-    report(f"port noise current at the reference codes: {math.sqrt(noise) * 1e12:.2f} pA/rtHz")
     report(f"coupling of the drawn core: {coupling['total'] * 1e15:.2f} fF per side, "
            f"of which the C12 device {coupling['device'] * 1e15:.2f} fF")
-    if not ring:
-        return parameters, reference, coupling, max(residuals)
+    return parameters, reference, coupling, max(residuals)
+
+
+def fit_large_signal(header, netlist, workdir, vdd, parameters, coupling, codes, report=print):
+    """Add the port's noise current and cubic loss, measured at the codes the trim chose."""
+    block = block_runner(header, netlist, workdir, vdd)
+    code_f, code_q = codes
+
+    # noise current over the band, referred to the port
+    log = block("noise", code_f, code_q, PORT_EXTRA.format(coupling=lone_c12()), NOISE_CONTROL)
+    found = re.search(r"^noise_in_sq = ([-+0-9.eE]+)$", log, re.M)
+    if not found or not float(found.group(1)) > 0.0:
+        raise BenchError("the port noise is missing or not positive")
+    parameters["noise_in_sq"] = float(found.group(1))
+    report(f"port noise current at centre code {code_f}, Q code {code_q}: "
+           f"{math.sqrt(parameters['noise_in_sq']) * 1e12:.2f} pA/rtHz")
 
     # cubic loss from the ring-down, G(v) = G + g3 v^2 across the port
     record = workdir / "ring.txt"
     if record.exists():
         record.unlink()
-    block("ring", REFERENCE_F, REFERENCE_Q, RING_EXTRA, RING_CONTROL.format(stop=RING_STOP_S, record=record))
+    block("ring", code_f, code_q, RING_EXTRA, RING_CONTROL.format(stop=RING_STOP_S, record=record))
     points = {amplitude: (centre, inverse_q) for amplitude, centre, inverse_q in ring_down(record)
               if amplitude in RING_AMPLITUDES_V}
     if any(points.get(amplitude, (None,))[0] is None for amplitude in RING_AMPLITUDES_V):
         raise BenchError("the ring-down did not span " + " and ".join(f"{a * 1e3:.0f} mV" for a in RING_AMPLITUDES_V))
     (small, (centre, inverse_small)), (large, (_, inverse_large)) = sorted(points.items())
-    total_c = 0.5 * (reference["cnode"] + coupling["total"])
+    total_c = 0.5 * (model_value(parameters, "cnode", code_f, code_q) + coupling["total"])
     parameters["g3"] = 4.0 / 3.0 * (inverse_large - inverse_small) * 2.0 * math.pi * centre * total_c / (large ** 2 - small ** 2)
     report(f"ring-down: 1/Q {inverse_small:+.4f} at {small * 1e3:.0f} mV and {inverse_large:+.4f} at {large * 1e3:.0f} mV, "
            f"g3={parameters['g3'] * 1e6:+.1f} uA/V^3")
-    return parameters, reference, coupling, max(residuals)
 
 
 def model_value(parameters, name, code_f, code_q):
@@ -271,7 +286,7 @@ def model_value(parameters, name, code_f, code_q):
             * (1.0 + parameters[f"{name}_q"] * (code_q - REFERENCE_Q)))
 
 
-def model_core(parameters, coupling):
+def model_core(parameters, coupling, large_signal_codes):
     """The core subcircuit with both resonators from the model, the C12 of spice/core.spice and the
     measured wiring coupling beside it.
 
@@ -279,7 +294,8 @@ def model_core(parameters, coupling):
     """
     card = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     wiring = coupling["total"] - coupling["device"]
-    return (f"* core from the Verilog-A model of ai\n"
+    return (f"* core from the Verilog-A model of ai, noise and cubic loss fitted at centre code "
+            f"{large_signal_codes[0]}, Q code {large_signal_codes[1]}\n"
             f".subckt core pa na pb nb ibfa ibfb ibqa ibqb vdd vss\n"
             f"na pa na ibfa ibqa vdd vss ai_a code_f={{code_f}} code_q={{code_q}}\n"
             f"nb pb nb ibfb ibqb vdd vss ai_b code_f={{code_f}} code_q={{code_q}}\n"
@@ -354,21 +370,25 @@ def visited_responses(report):
     """Run the transistor trim and keep the response of every pair of codes it measured.
 
     A trim refused on its final gain has still visited its codes, so the comparison goes on and
-    the refusal is printed. Any other failure ends the bench.
+    the refusal is printed. Any other failure ends the bench. Returns the responses by codes and
+    the trimmed codes.
     """
     session = open_session()
-    responses = {}
+    responses, last = {}, []
 
     def measure(code_f, code_q):
         responses[code_f, code_q] = session.measure_codes(code_f, code_q)
+        last[:] = [code_f, code_q]
         return responses[code_f, code_q]
 
     try:
         result = search.trim(measure, report=report)
         report(f"transistor trim: code_f={result.code_f} code_q={result.code_q} {result.response.summary()}")
+        return responses, (result.code_f, result.code_q)
     except GainError as error:
-        report(f"transistor trim refused on its gain ({error}); its visited codes are compared")
-    return responses
+        report(f"transistor trim refused on its gain ({error}); its visited codes are compared, and the "
+               f"last pair measured, code_f={last[0]} code_q={last[1]}, stands for its trimmed codes")
+        return responses, tuple(last)
 
 
 def main():
@@ -397,14 +417,15 @@ def main():
         os.environ.setdefault("SIGNOFF_DIR", str(workdir))
         os.environ.setdefault("SIGNOFF_VDD", str(options.vdd))
 
-        # fit the model from the transistor ai
+        # fit the port from the transistor ai, and visit the codes with the transistor trim
         parameters, reference, coupling, residual = fit_parameters(header, netlist, workdir, options.vdd, report)
-        core, macro = workdir / "model_core.spice", workdir / "model_macro.spice"
-        core.write_text(model_core(parameters, coupling))
-        macro.write_text(model_macro())
+        responses, trimmed = visited_responses(report)
 
-        # visit the codes with the transistor trim
-        responses = visited_responses(report)
+        # fit noise and cubic loss at the trimmed codes
+        fit_large_signal(header, netlist, workdir, options.vdd, parameters, coupling, trimmed, report)
+        core, macro = workdir / "model_core.spice", workdir / "model_macro.spice"
+        core.write_text(model_core(parameters, coupling, trimmed))
+        macro.write_text(model_macro())
 
         # compare the centres
         rows, worst = [], 0.0

@@ -173,7 +173,7 @@ def record_yield(corner, workdir, report):
         folder.mkdir(parents=True, exist_ok=True)
         header = mismatch_header(corner.header, sample, folder / "header.spice")
         parameters, reference, _, _ = bench.fit_parameters(header, corner.cells, folder, corner.vdd,
-                                                           report=lambda line: None, ring=False)
+                                                           report=lambda line: None)
         samples.append([parameters[name] for name in PORT_NAMES])
         report(f"{corner.name} transistor sample {sample}: 1/L={reference['inv_l'] / 1e6:.4f}/uH "
                f"Rs={reference['rs']:.1f} ohm G={reference['g'] * 1e6:+.2f} uS")
@@ -184,16 +184,21 @@ def record_yield(corner, workdir, report):
     # model samples with the same mean and covariance, resonators drawn apart
     session = corner.session(workdir / "model")
     generator = np.random.default_rng(SEED)
-    counts, errors, bandwidths = {}, [], []
+    counts, errors, bandwidths, detuning = {}, [], [], {}
     for number in range(MODEL_SAMPLES):
         cards = [dict(zip(PORT_NAMES, mean + deviations.T @ generator.standard_normal(len(samples))))
                  for _ in CARDS]
         session.set_cards(cards)
+
+        # centre of A over B at the reference codes, as the model gives it
+        centres = [math.sqrt(bench.model_value(card, "inv_l", bench.REFERENCE_F, bench.REFERENCE_Q)
+                             / bench.model_value(card, "cnode", bench.REFERENCE_F, bench.REFERENCE_Q)) for card in cards]
         try:
             passed, reason, result = trim_outcome(session)
         except TrimError as error:
             passed, reason, result = False, "trim failed", str(error)
         counts[reason] = counts.get(reason, 0) + 1
+        detuning.setdefault(passed, []).append(abs(centres[0] / centres[1] - 1.0) * 100.0)
         if not isinstance(result, str):
             errors.append((result.centre_hz / search.TARGET_HZ - 1.0) * 100.0)
             bandwidths.append(result.bandwidth_hz / 1e6)
@@ -207,6 +212,11 @@ def record_yield(corner, workdir, report):
     if errors:
         lines += [f"- trimmed centre error {min(errors):+.2f} to {max(errors):+.2f} %, "
                   f"bandwidth {min(bandwidths):.2f} to {max(bandwidths):.2f} MHz (trims that finished)"]
+    for passed, name in ((True, "passing"), (False, "failing")):
+        if detuning.get(passed):
+            values = np.array(detuning[passed])
+            lines.append(f"- A/B detuning at centre code {bench.REFERENCE_F}, {name} samples: median "
+                         f"{np.median(values):.2f} %, 90th percentile {np.percentile(values, 90):.2f} %")
     lines += ["- relative spread (sigma over mean) of the transistor fits: "
               + ", ".join(f"{name} {value * 100:.2f} %" for name, value in zip(PORT_NAMES, spread)
                           if name.endswith("0"))]
@@ -299,6 +309,11 @@ def main():
             f"CORNER --out {options.runs}/model_CORNER``, which fits them on resonator A of the extracted core "
             f"through the macro's bias and DACs. The input transconductor, buffer and bias of the model filter "
             f"are transistors.", ""]
+    if options.record == "linearity":
+        text += ["The model's noise current and cubic loss are fitted at the codes of the transistor trim at "
+                 "that corner (the model bench's noise run and its ring-down of resonator A from 100 to 200 mV), "
+                 "and the model filter is trimmed here by the same program. The two tones are 398 and 402 MHz, "
+                 "as in the dr bench, whose window and products this record uses.", ""]
     if options.record == "yield":
         text += [f"The spread comes from {MISMATCH_SAMPLES} transistor mismatch samples per corner (seeds 1 to "
                  f"{MISMATCH_SAMPLES}, port fits only), and {MODEL_SAMPLES} model samples are drawn with the same "

@@ -241,15 +241,30 @@ state of the second cut). Not fixed yet.
 
 Q range spread by mismatch
 --------------------------
-In the sign-off run on the extracted core, 15 of 60 samples of ``fc_trimmed`` end under-coupled at
-Q code 31 and are refused on their gain, while 4 of 40 samples of ``stability_slow`` (ss, 0 C)
-still ring at Q code 31. The spread of 1/Q over the samples is therefore wider than the window
-between zero and critical coupling (about 0 to 0.03). The ai bench on three mismatch seeds at tt
+In the sign-off run on the extracted core, 4 of 40 samples of ``stability_slow`` (ss, 0 C) still
+ring at Q code 31, and 2 of the 15 refused samples of ``fc_trimmed`` (ff) end under-coupled at Q
+code 31. The spread of 1/Q over the samples is therefore wider than the window between zero and
+critical coupling (about 0 to 0.03). An earlier reading of the same run put all 15 refusals of
+``fc_trimmed`` here; the next entry gives the cause of the other 13. The ai bench on three mismatch seeds at tt
 (centre code 32, Q code 31, schematic) shows what sets it: the excess of the self over the cross
 pairs per node moves by 42 to 52 uS, the gyrator term by 4 uS and the Q cross pairs by 3 uS, and
 1/Q moves by 0.009 with them. The self and cross devices are 9 unit fingers of 0.33 x 0.5 um, so
 their gm mismatch is a few percent of about 400 uS each. Halving it needs four times their gate
 area, which the node capacitance and the power row do not leave room for. Not fixed yet.
+
+Resonators A and B detuned by mismatch
+--------------------------------------
+13 of the 15 samples of ``fc_trimmed`` that the trim refuses on their gain (-1.1 to -5.6 dB)
+stop the Q search on the ripple rule at Q codes 13 to 30 with a passband of 23 to 31 MHz, and
+the same seeds (2, 5, 7, 12, 14, 19) recur at every corner. Sample 2 shows two humps 18 MHz
+apart, against 12 MHz on the nominal sample. Port fits of each resonator of the extracted core
+at centre code 32, Q code 16 (the model bench's block deck, driven at A and then at B, tt) put
+A's centre 3.9 % under B's for seed 2 and 3.8 % over it for seed 7, with 1/L 8 % apart, and 0.3 %
+for seed 3, which passes. One centre code sets both resonators, so the trim cannot mend this
+detuning, and the pair then gives a wide, rippled and low passband. 1/L goes as the product of
+the two gyrator transconductances over the port-2 capacitance. Which devices set its mismatch,
+the gyrator pairs or the mirrors that bias them, is not measured yet. Not fixed yet: the fix is
+larger devices there, or a centre code per resonator.
 
 Dynamic range set by the resonator's loss against amplitude
 -----------------------------------------------------------
@@ -262,3 +277,37 @@ rise of 0.0025 and a centre shift of -192 kHz at 100 mV, 1/Q = 0.067, which pred
 -40 dBc at 40 mV per tone on the nodes, as measured. The schematic resonator with the estimated
 wiring shows a fifth of that 1/Q rise. Not fixed yet: the term that grows with amplitude on the
 drawn core is not yet separated between the drain conductances and the gate networks.
+
+Model's bandwidth narrow by the drawn core's wiring coupling
+------------------------------------------------------------
+The first model filter coupled its resonators through the two C12 devices alone, and trimmed
+about 1 to 2 MHz (8 %) narrower than the transistors at the same codes, with the centre within
+0.4 %. The current into resonator B's AC-grounded ports (model bench, tt, centre code 32, Q code
+16) gives 17.24 fF of coupling per side on the extracted core against 15.87 fF for the lone C12
+device, so the wiring of C12 adds 1.37 fF, and the bandwidth of a coupled pair follows its
+coupling. The bench now takes the measured coupling off the port admittance and adds its wiring
+part beside C12 in the model filter. The bandwidths then agree within 0.3 MHz at Q code 14 and
+0.7 MHz at Q code 28.
+
+Model filter slowed down by the DACs
+------------------------------------
+The model filter first kept the whole macro netlist, DACs included, and one AC sweep of 601 points
+took 1.2 s in the trim's ngspice, which would have made the yield record (about 11 000 sweeps
+per corner) take hours. The model reads its codes as parameters, so the DAC outputs only fed a
+conductance. The model filter now leaves the two DACs out and sinks the bias outputs that fed
+them, and a sweep takes 35 ms with the same centres to 0.01 MHz.
+
+Ring-down of the extracted core too slow for a bench
+----------------------------------------------------
+A 200 ns ring-down of resonator A on the extracted core at a 5 ps step, with every node saved,
+ran over 13 minutes and held 1.4 GB before it was stopped. The model bench saves the two port
+nodes alone and rings for 80 ns at a 10 ps step, which still spans 20 to 300 mV and takes about
+4 minutes.
+
+Verilog-A parameters and branches under OpenVAF
+-----------------------------------------------
+The codes were first plain parameters, which OpenVAF makes model parameters, so an instance line
+with ``code_f=`` failed as an unknown parameter. They are instance parameters now
+(``type="instance"``), so that each resonator can take its own codes. A potential and a flow
+contribution on the same node pair make one switch branch, so the inductor and the code
+conductance sit on two named branches between p and n.
