@@ -61,11 +61,43 @@ ci:
 clean:
 	rm -rf build
 
-# Datasheet plot, made from the extracted core at tt; the PNG is committed with this rule
-plots: extracted build/tt/header.spice build/tt/.spiceinit
-	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) doc/plots.py --header build/tt/header.spice \
-	    --netlist build/extracted_cells.spice --source "extracted core" --workdir build/tt/plots \
-	    --output doc/response_tt.png
+# Long records on the model, outside CI. Each model bench run fits the model at its corner, and
+# each record writes doc/records/NAME.rst with the command that made it, failures too.
+RECORD_CORNERS := tt ss ff
+RECORD_RUNS := $(RECORD_CORNERS:%=build/records/model_%/done)
+RECORD = SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/model_records.py
+.PHONY: records record-codes record-yield record-linearity
+
+build/records/model_%/done: | build/tt/.spiceinit
+	signoff sim signoff/biequad_trim.toml model --corner $* -j 1 --out build/records/model_$*
+	@touch $@
+
+records: record-codes record-yield record-linearity
+
+record-codes: $(RECORD_RUNS)
+	$(RECORD) codes --runs build/records --workdir build/records --jobs 3 --output doc/records/codes.rst
+
+record-yield: $(RECORD_RUNS)
+	$(RECORD) yield --runs build/records --workdir build/records --jobs 3 --output doc/records/yield.rst
+
+record-linearity: $(RECORD_RUNS)
+	$(RECORD) linearity --runs build/records --workdir build/records --jobs 3 --output doc/records/linearity.rst
+
+# Datasheet plots from the extracted core, one signoff sim run per bench and corner in build/plots,
+# and the model bench runs of the records. signoff sim exits 1 where a row is missed (dr at
+# present), so that status does not stop the rule, and plots.py refuses any run that left out a
+# file or figure it needs. The PNGs are committed with this rule.
+PLOT_RUNS := build/plots
+PLOT_SIM := signoff sim signoff/biequad_trim.toml
+
+plots: netlists model $(RECORD_RUNS)
+	@test -s build/layout/core.gds || { echo "plots need build/layout/core.gds (make layout)"; exit 1; }
+	for corner in tt ss ff; do \
+	    $(PLOT_SIM) trim --corner $$corner --samples 0 -j 2 --out $(PLOT_RUNS)/trim_$$corner || test $$? -eq 1 || exit 1; \
+	done
+	$(PLOT_SIM) dr --corner tt --samples 0 -j 2 --out $(PLOT_RUNS)/dr_tt || test $$? -eq 1
+	$(PLOT_SIM) step --corner ss --samples 0 -j 2 --out $(PLOT_RUNS)/step_ss || test $$? -eq 1
+	$(PYTHON) doc/plots.py --runs $(PLOT_RUNS) --model-runs build/records --output doc
 
 # Cells with the extracted core first, so that the macro benches simulate it and not the
 # schematic core that the fixtures include after it
@@ -93,3 +125,4 @@ layout:
 # Picture of the core layout; the PNG is committed with this rule
 layout-plot: layout
 	$$PYTHON_EXE layout/plot.py build/layout/core.gds doc/core_layout.png
+

@@ -34,6 +34,7 @@ foreach code 0 63
   tran 50p 190n
   let high = v(qhigh)[0]
   let out = v(outp) - v(outn)
+  wrdata step_code_{$code}.txt out
   meas tran early_max max out from=30n to=60n
   meas tran early_min min out from=30n to=60n
   meas tran late_max max out from=150n to=180n
