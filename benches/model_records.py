@@ -25,10 +25,9 @@ from trim.session import DEFAULT_FIXTURE, Session  # noqa: E402
 
 CENTRE_LIMIT_PCT = 1.5
 BANDWIDTH_LIMITS_MHZ = (16.0, 24.0)
-MISMATCH_SAMPLES = 10
+MISMATCH_SAMPLES = 20
 MODEL_SAMPLES = 1000
 SEED = 1
-PORT_NAMES = [f"{name}{suffix}" for name in bench.PARAMETERS for suffix in ("0", "_f", "_q")] + ["level"]
 TONE_LEVELS_V = tuple(float(v) for v in 0.003 * 10 ** (np.arange(12) * 2.0 / 11))
 CARDS = ("ai_a", "ai_b")
 INSTANCES = ("na", "nb")
@@ -165,61 +164,84 @@ def record_codes(corner, workdir, report):
     return lines
 
 
+def scaled(parameters, deviations):
+    """A card whose port elements are scaled at every code by their relative deviations."""
+    card = dict(parameters)
+    for name, deviation in zip(bench.PARAMETERS, deviations):
+        card[f"{name}0"] *= 1.0 + deviation
+        card[f"{name}_f"] *= 1.0 + deviation
+    return card
+
+
+def detuning_pct(deviations):
+    """Centre of A over B in percent, from the relative deviations of 1/L and Cnode of both."""
+    names = list(bench.PARAMETERS)
+    count = len(names)
+    centre = [math.sqrt((1.0 + deviations[side * count + names.index("inv_l")])
+                        / (1.0 + deviations[side * count + names.index("cnode")])) for side in (0, 1)]
+    return (centre[0] / centre[1] - 1.0) * 100.0
+
+
 def record_yield(corner, workdir, report):
-    # transistor spread of the port parameters
-    samples = []
+    reference = (bench.REFERENCE_F, bench.REFERENCE_Q)
+
+    def ports(header, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        return [bench.port_values(header, corner.cells, folder, corner.vdd, *reference, side) for side in "ab"]
+
+    # both resonators of each transistor sample against the nominal sample, at the reference codes
+    nominal = ports(corner.header, workdir / "nominal")
+    rows = []
     for sample in range(1, MISMATCH_SAMPLES + 1):
         folder = workdir / f"sample_{sample}"
         folder.mkdir(parents=True, exist_ok=True)
         header = mismatch_header(corner.header, sample, folder / "header.spice")
-        parameters, reference, _, _ = bench.fit_parameters(header, corner.cells, folder, corner.vdd,
-                                                           report=lambda line: None)
-        samples.append([parameters[name] for name in PORT_NAMES])
-        report(f"{corner.name} transistor sample {sample}: 1/L={reference['inv_l'] / 1e6:.4f}/uH "
-               f"Rs={reference['rs']:.1f} ohm G={reference['g'] * 1e6:+.2f} uS")
-    table = np.array(samples)
+        values = ports(header, folder)
+        rows.append([values[side][name] / nominal[side][name] - 1.0
+                     for side in (0, 1) for name in bench.PARAMETERS])
+        report(f"{corner.name} transistor sample {sample}: A/B detuning {detuning_pct(rows[-1]):+.2f} %")
+    table = np.array(rows)
     mean = table.mean(axis=0)
-    deviations = (table - mean) / math.sqrt(len(samples) - 1)
+    deviations = (table - mean) / math.sqrt(len(rows) - 1)
+    transistor_detuning = np.array([detuning_pct(row) for row in rows])
 
-    # model samples with the same mean and covariance, resonators drawn apart
+    # model samples with the same mean and covariance of both resonators together
     session = corner.session(workdir / "model")
     generator = np.random.default_rng(SEED)
     counts, errors, bandwidths, detuning = {}, [], [], {}
+    count = len(bench.PARAMETERS)
     for number in range(MODEL_SAMPLES):
-        cards = [dict(zip(PORT_NAMES, mean + deviations.T @ generator.standard_normal(len(samples))))
-                 for _ in CARDS]
-        session.set_cards(cards)
-
-        # centre of A over B at the reference codes, as the model gives it
-        centres = [math.sqrt(bench.model_value(card, "inv_l", bench.REFERENCE_F, bench.REFERENCE_Q)
-                             / bench.model_value(card, "cnode", bench.REFERENCE_F, bench.REFERENCE_Q)) for card in cards]
+        draw = mean + deviations.T @ generator.standard_normal(len(rows))
+        session.set_cards([scaled(corner.parameters, draw[:count]), scaled(corner.parameters, draw[count:])])
         try:
             passed, reason, result = trim_outcome(session)
         except TrimError as error:
             passed, reason, result = False, "trim failed", str(error)
         counts[reason] = counts.get(reason, 0) + 1
-        detuning.setdefault(passed, []).append(abs(centres[0] / centres[1] - 1.0) * 100.0)
+        detuning.setdefault(passed, []).append(abs(detuning_pct(draw)))
         if not isinstance(result, str):
             errors.append((result.centre_hz / search.TARGET_HZ - 1.0) * 100.0)
             bandwidths.append(result.bandwidth_hz / 1e6)
         if (number + 1) % 100 == 0:
             report(f"{corner.name}: {number + 1} model samples, {counts.get('pass', 0)} pass")
 
-    spread = table.std(axis=0, ddof=1) / np.abs(table.mean(axis=0))
+    spread = table.std(axis=0, ddof=1) * 100.0
     lines = [f"{corner.title()}: {counts.get('pass', 0) / MODEL_SAMPLES * 100:.1f} % of {MODEL_SAMPLES} model "
              f"samples trim within the centre and bandwidth limits", ""]
-    lines += [f"- {reason}: {count}" for reason, count in sorted(counts.items())]
+    lines += [f"- {reason}: {number}" for reason, number in sorted(counts.items())]
     if errors:
         lines += [f"- trimmed centre error {min(errors):+.2f} to {max(errors):+.2f} %, "
                   f"bandwidth {min(bandwidths):.2f} to {max(bandwidths):.2f} MHz (trims that finished)"]
     for passed, name in ((True, "passing"), (False, "failing")):
         if detuning.get(passed):
             values = np.array(detuning[passed])
-            lines.append(f"- A/B detuning at centre code {bench.REFERENCE_F}, {name} samples: median "
-                         f"{np.median(values):.2f} %, 90th percentile {np.percentile(values, 90):.2f} %")
-    lines += ["- relative spread (sigma over mean) of the transistor fits: "
-              + ", ".join(f"{name} {value * 100:.2f} %" for name, value in zip(PORT_NAMES, spread)
-                          if name.endswith("0"))]
+            lines.append(f"- A/B detuning of the {name} model samples: median {np.median(values):.2f} %, "
+                         f"90th percentile {np.percentile(values, 90):.2f} %")
+    lines += [f"- A/B detuning of the {len(rows)} transistor samples: sigma {transistor_detuning.std(ddof=1):.2f} %, "
+              f"{transistor_detuning.min():+.2f} to {transistor_detuning.max():+.2f} %",
+              "- sigma of the relative deviation over the transistor samples, A and B: "
+              + ", ".join(f"{name} {spread[index]:.2f} % and {spread[index + count]:.2f} %"
+                          for index, name in enumerate(bench.PARAMETERS))]
     return lines
 
 
@@ -278,7 +300,7 @@ def make_section(arguments):
     record, runs, workdir, name = arguments
     try:
         return RECORDS[record][1](Corner(runs, name), workdir / record / name, report), True
-    except TrimError as error:
+    except (TrimError, OSError) as error:
         report(f"{name}: record failed: {error}")
         return [f"{name}: the record failed: {error}"], False
 
@@ -316,9 +338,12 @@ def main():
                  "as in the dr bench, whose window and products this record uses.", ""]
     if options.record == "yield":
         text += [f"The spread comes from {MISMATCH_SAMPLES} transistor mismatch samples per corner (seeds 1 to "
-                 f"{MISMATCH_SAMPLES}, port fits only), and {MODEL_SAMPLES} model samples are drawn with the same "
-                 f"mean and covariance (seed {SEED}), resonators A and B apart. The noise, cubic loss and "
-                 f"common-mode terms stay nominal.", ""]
+                 f"{MISMATCH_SAMPLES}, the kit's mismatch sections): the port fit of each resonator at centre code "
+                 f"{bench.REFERENCE_F}, Q code {bench.REFERENCE_Q}, the other held at AC ground, against the same fit "
+                 f"on the nominal sample. {MODEL_SAMPLES} model samples are drawn with the same mean and covariance "
+                 f"of the eight relative deviations (1/L, Rs, Cnode and G of A and B, seed {SEED}), each scaling "
+                 f"its element at every code, and trimmed by the production program. The slopes over the codes, "
+                 f"the noise, cubic loss and common-mode terms stay nominal.", ""]
     for lines in sections:
         text += lines + [""]
     Path(options.output).parent.mkdir(parents=True, exist_ok=True)

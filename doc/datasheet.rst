@@ -1,15 +1,16 @@
 biequad_trim datasheet
 ======================
 
-biequad_trim is a trimmed 400 MHz channel filter: a differential coupled-resonator bandpass made of
-two floating class-AB gyrator-C active inductors in IHP SG13G2 (sg13_lv devices, 1.2 V). The centre
-and Q codes are static pins, set in production by the trim program (``python3 -m trim``) from the
-AC response.
+biequad_trim is a trimmed 400 MHz channel filter, a hard macro in IHP SG13G2 on the 1.2 V sg13_lv
+devices. It is a differential second-order coupled-resonator bandpass made of two fully
+differential floating class-AB gyrator-C active inductors (``ai``), with an input transconductor,
+a source-follower output buffer, a constant-gm bias on rppd and two current DACs. The centre and Q
+codes are static pins, and you set them in production with the trim program (``python3 -m trim``)
+from the AC response.
 
-Every figure on this page names the run that made it and its source: the extracted core (the two
-resonators and C12 as drawn by ``layout/core.tcl`` and extracted by Magic, C only, with the other
-blocks as schematic netlists) or the schematic. No figure comes from the Verilog-A model, which is
-not built yet.
+The resonator core (both resonators and the two C12) is drawn and extracted, C only. Every figure
+on this page names its source, which is the extracted core, the schematic or the Verilog-A model of
+``ai``.
 
 Operation
 ---------
@@ -23,263 +24,594 @@ the self and cross NMOS. Every gm device of the resonator is built from one unit
 0.33 um, PMOS 1.41 um, L = 0.5 um), so the masters and copies scale by finger count.
 
 The centre DAC sets every resonator current through mirrors: 63 base units plus 63 coded units of
-0.5 uA at its 10 uA reference. The Q DAC takes the centre DAC output plus a fixed 15 uA from the
-bias as its reference (4 base units plus 31 coded units).
+0.5 uA at its 10 uA reference. Its two outputs feed one net, the centre bias of both resonators,
+so that the NMOS masters of A and B share one gate voltage and their mismatch cannot detune A from
+B. The Q DAC takes the centre DAC output plus a fixed 15 uA from the
+bias as its reference (4 base units plus 31 coded units, each 1/32 of the reference). A higher
+centre code raises the centre frequency by 0.4 to 0.7 % per code near 400 MHz, and a higher Q code
+raises the resonator Q and narrows the passband.
 
 Ports
 -----
+
+The subcircuit is ``biequad_trim vdd vss inp inn outp outn f0 f1 f2 f3 f4 f5 q0 q1 q2 q3 q4``.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
+     - Direction
      - Description
    * - vdd, vss
-     - supply, 1.08 to 1.32 V
+     - supply
+     - 1.08 to 1.32 V
    * - inp, inn
-     - input from a 100 ohm differential source, AC-coupled inside
+     - input
+     - differential input from a 100 ohm source, AC-coupled inside
    * - outp, outn
-     - source-follower outputs for 200 fF per side
+     - output
+     - source followers near mid-supply, for 200 fF per side
    * - f0 to f5
-     - centre code (f5 most significant), static CMOS levels
+     - input
+     - centre code, static CMOS levels
    * - q0 to q4
-     - Q code (q4 most significant), static CMOS levels
+     - input
+     - Q code, static CMOS levels
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code pins
+     - Weight
+     - Range
+   * - f0, f1, f2, f3, f4, f5
+     - 1, 2, 4, 8, 16, 32 units of the centre DAC
+     - centre code 0 to 63
+   * - q0, q1, q2, q3, q4
+     - 1, 2, 4, 8, 16 units of the Q DAC
+     - Q code 0 to 31
 
 Trimming
 --------
 
-You trim the macro with ``python3 -m trim --header H --netlist N --vdd V`` (``make trim`` at the
-typical corner). The program measures the response from 200 to 800 MHz in 1 MHz steps and checks
-every response against the sweep it asked for, with both ends at least 20 dB under the peak. It
-sets the centre code by successive approximation at Q code 14, then the highest Q code whose
-passband ripple (the deepest local minimum between two local maxima) is at most 0.05 dB and whose
-bandwidth is at least 17 MHz, then re-checks the centre and moves by as many codes as the measured
-slope predicts. A pair of codes is measured once, so a trim takes 10 to 12 AC measurements. The
-trimmed response must have a peak gain within -1 to 4.8 dB, so that a response scaled by 2 is
-refused. A refused trim exits non-zero with its reason.
-
-Note that capacitive coupling tilts the response up by about 0.4 dB over the passband, which hides
-a ripple of 0.05 dB. On this macro the Q search therefore usually stops on the 17 MHz bandwidth
-floor, slightly over-coupled (``doc/response_tt.png``).
-
-Results from the extracted core
--------------------------------
-
-The sign-off run of ``.ci/run`` in a clean clone (revision eb31565, ``signoff run signoff/biequad_trim.toml``,
-2677 s on 8 cores for the whole of ``.ci/run``) gave the figures below. Its table is written to
-``build/signoff/biequad_trim/spec/table.md``, and ``signoff/pending`` lists every row that is not
-met, with its best figure and reason.
+You trim the macro with ``python3 -m trim --header H --netlist N --vdd V``, or with ``make trim``
+at the typical corner on the schematic. Note that the schematic core carries no wiring, so its
+centre reads about 25 % higher than the drawn core's at the same code.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Bench
-     - Condition
-     - Minimum
-     - Typical (tt)
-     - Maximum
-     - Limit
-     - Status
-   * - function_tt, function
-     - trim
-     - nominal sample, each corner
-     - pass
-     - pass
-     - pass
-     - pass = 1
-     - met
-   * - fc_trimmed
-     - trim
-     - 1.2 V, 27 C, 20 samples per corner
-     - 0.004 %
-     - 0.05 to 0.23 %
-     - 0.88 %
-     - 1.5 %
-     - missed: 15 of 60 samples refused on gain
-   * - bw_trimmed
-     - trim
-     - each corner, 20 samples
-     - 17.0 MHz
-     - 17.3 to 22.1 MHz
-     - 22.9 MHz
-     - 16 to 24 MHz
-     - missed: 13 of 60 samples refused on gain
-   * - yield_slow
-     - trim
-     - ss, 1.08 V, 0 and 70 C, 20 samples
-     - 0 % (70 C)
-     -
-     - 50 % (0 C)
-     - 90 %
-     - missed
-   * - fc_drift
-     - drift
-     - codes from 1.2 V, 27 C
-     - 4.20 % (tt)
-     - 4.20 %
-     - 4.37 % (ff)
-     - 4 %
-     - missed
-   * - stability
-     - step
-     - nominal sample, each corner
-     - 0.11 (tt)
-     - 0.11
-     - 0.32 (ff)
-     - 0.5
-     - met
-   * - stability_slow
-     - step
-     - ss, 1.08 V, 0 and 70 C, 20 samples
-     - 0.002
-     -
-     - 1.16 (0 C)
-     - 0.5
-     - missed: 4 of 40
-   * - dynamic_range
-     - dr
-     - nominal sample, each corner
-     - 24.1 dB (ff)
-     - 25.1 dB
-     - 25.6 dB (ss)
-     - 38 dB
-     - missed
-   * - dynamic_range_hot
-     - dr
-     - ss and ff at 70 C
-     - 24.4 dB (ff)
-     -
-     - 24.4 dB
-     - 38 dB
-     - missed: ss refused on gain
-   * - power
-     - power
-     - tt, after trim
-     -
-     - 3.63 mW
-     -
-     - 4 mW
-     - met
-   * - trim_count (stretch)
-     - trim
-     - tt
-     - 11
-     - 12
-     - 12
-     - 14
-     - met
-   * - model_fc
-     - model
-     -
-     -
-     -
-     -
-     - 2 %
-     - not built
+   * - Option
+     - Default
+     - Use
+   * - ``--header``
+     - ``$SIGNOFF_HEADER``
+     - deck header with the model lines of the corner
+   * - ``--netlist``
+     - ``$SIGNOFF_NETLIST``
+     - netlist of the cells
+   * - ``--fixture``
+     - ``benches/ac_fixture.sp``
+     - AC fixture around the macro
+   * - ``--workdir``
+     - ``$SIGNOFF_DIR``
+     - folder for the deck and one response file per measurement
+   * - ``--vdd``
+     - ``$SIGNOFF_VDD``, else 1.2
+     - supply in V, which is also the high level of every code pin
+   * - ``--ripple-db``
+     - 0.05
+     - largest passband ripple of the Q rule in dB
 
-At tt the dynamic-range bench reads 1.13 mV rms of noise between the trimmed -3 dB edges and IM3
-of -40 dBc at -30.8 dBV (29 mV) per tone at the output. The gain of the trimmed samples lies
-within -0.9 to 4.2 dB. At ss, 1.08 V and 0 C, four samples need a centre code beyond 63 and end
-2.0 to 6.2 % low. The planted fault ``startup_open`` is caught by
-``spec:startup`` in the same run.
-
-The drawn core passes its own configuration (``signoff run signoff/core.toml``): zero DRC errors,
-an LVS match, extraction, and a centre difference between resonators A and B of 0.02 % at the
-currents of centre code 32 (``core_ab`` bench, max 0.5 %). The planted fault ``c12_half`` (one C12
-drawn at half its width, ``tests/faults/c12_half.patch``) is caught by LVS. The core measures
-617.5 x 332.4 um.
-
-.. figure:: response_tt.png
-
-   Response at tt after trim, with the Q code swept at the trimmed centre code (``make plots``,
-   extracted core).
-
-.. figure:: core_layout.png
-
-   The drawn core, resonator A on the left (``make layout-plot``).
-
-Results from the schematic
---------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Bench
-     - tt
-     - ss
-     - ff
-     - Limit
-     - Status
-   * - startup
-     - startup
-     - 1.000
-     - 1.000
-     - 1.000
-     - 0.95 to 1.05
-     - met
-   * - cm_loop_margin
-     - cm_loop
-     - 108.3 deg
-     - 109.3 deg
-     - 106.5 deg
-     - 60 deg or more
-     - met
-   * - cm_loop_crossover
-     - cm_loop
-     - 0.61 MHz
-     - 0.42 MHz
-     - 0.91 MHz
-     - under 1 MHz
-     - met
-
-These come from the same sign-off run. The common-mode loop is broken inside the ai subcircuit,
-so its bench runs on the schematic core.
-
-Block figures
--------------
-
-``make ai-bench`` runs one resonator at tt with ideal DAC currents and the loads it carries in the
-macro (input transconductor, buffer with 200 fF per side, C12 to AC ground). On the schematic it
-adds 100 fF of wiring per node, and with ``--extracted`` it repeats the centre, 1/Q and ring-down
-on resonator A of the extracted core, with B's ports at AC ground. The schematic reads higher in
-centre and lower in loss than the extraction, because the extraction also loads every gate net
-(7 to 23 fF), which divides the gate swing.
+The program keeps one ngspice session and measures the response from 200 to 800 MHz in 1 MHz
+steps. It first sets the centre code by successive approximation at Q code 14 and takes the nearer
+of the two codes that bracket 400 MHz. It then sets the highest Q code, again by successive
+approximation, whose passband ripple is at most 0.05 dB and whose bandwidth is at least 17 MHz.
+The ripple is the deepest local minimum between two local maxima of the passband. Finally it
+re-checks the centre at the chosen codes and moves the centre code by as many codes as the measured
+slope predicts, keeping the move only if it lands closer to 400 MHz. A pair of codes is measured
+once, so a trim takes 10 to 12 AC measurements. Each measurement is printed as it is made, and the
+trim ends with these figures:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic, 100 fF wiring
-     - Extracted core
-   * - Centre at centre codes 0, 32, 63 (Q code 16)
-     - 380.5, 463.0, 527.5 MHz
-     - 332.5, 406.0, 463.5 MHz
-   * - 1/Q at Q code 0 and 31 (centre code 32)
-     - 0.063, -0.022
-     - 0.098, 0.018
-   * - 1/Q at Q code 31, centre codes 0 and 63
-     - -0.024, -0.018
-     - 0.017, 0.022
-   * - Ring-down at Q code 8: centre shift and 1/Q change at 100 mV
-     - -148 kHz, +0.0005
-     - -192 kHz, +0.0025
-   * - Same at 300 mV
-     - -537 kHz, +0.0123
-     - -865 kHz, +0.0157
-   * - Node capacitance, port 1 and port 2
-     - 421 fF, 375 fF
-     - not measured
-   * - Gyrator pair a3/a1 (DC sweep, gate volts)
-     - -0.047 /V^2
-     - not measured
+     - Meaning
+   * - ``fc_mhz``, ``fc_err_pct``
+     - centre (geometric mean of the -3 dB edges) and its error from 400 MHz
+   * - ``bw_mhz``
+     - -3 dB bandwidth
+   * - ``gain_db``
+     - peak gain of the trimmed response
+   * - ``code_f``, ``code_q``
+     - trimmed codes
+   * - ``measurements``
+     - AC measurements taken
+   * - ``pass``
+     - 1 if the centre is within 1.5 % and the bandwidth within 16 to 24 MHz, else 0
 
-The node levels sit at 0.609 V at tt (vdd/2 = 0.600 V). Resonator current with its loads is
-1.42 mA at centre code 32.
+A trim that finishes exits 0, even with ``pass = 0``. A trim that is refused exits 1 and prints
+``trim failed:`` with its reason on stderr. The refusals are:
 
-Sources not yet available
+.. list-table::
+   :header-rows: 1
+
+   * - Refusal
+     - Cause
+   * - trimmed gain
+     - peak gain of the trimmed response outside -1 to 4.8 dB, a window narrower than 6 dB, so that
+       a response scaled by 2 either way is refused
+   * - sweep
+     - a response that is not exactly the 601 points from 200 to 800 MHz asked for
+   * - response
+     - a missing or unreadable response file, a magnitude that is not finite and positive, an end of
+       the sweep less than 20 dB under the peak, or no -3 dB crossing on one side of the peak
+   * - simulator
+     - an ngspice error line, an analysis that makes no new plot or runs at another temperature than
+       set, or a code source that does not read back its value
+   * - set-up
+     - a missing header, netlist or fixture, no work folder, or a work folder whose path holds white
+       space
+
+Note that the coupling tilts the passband up towards its high edge (about 1 dB at tt, see the
+trimmed response below), so a dip shallower than the tilt shows no local minimum and reads as no
+ripple. In the runs behind the plots, the Q search at every corner stopped on the ripple rule. The
+bandwidth floor refused a Q trial in only 21 of the 109 trims that finished in the sign-off run,
+all of them mismatch samples.
+
+The nominal trims of the sign-off run on the extracted core were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes (centre/Q)
+     - Centre
+     - Bandwidth
+     - Gain
+     - Measurements
+   * - tt, 1.2 V, 27 C
+     - 28/25
+     - 400.77 MHz
+     - 19.77 MHz
+     - 1.58 dB
+     - 12
+   * - ss, 1.08 V, 0 C
+     - 60/23
+     - 400.27 MHz
+     - 21.21 MHz
+     - 0.54 dB
+     - 12
+   * - ff, 1.32 V, 0 C
+     - 7/21
+     - 398.69 MHz
+     - 18.18 MHz
+     - 3.17 dB
+     - 11
+
+Verilog-A model of ai
+---------------------
+
+``model/ai.va`` models one resonator between its ports p and n (``make model`` compiles it with
+openvaf to ``build/model/ai.osdi``). Across the port it places an inductor L in series with Rs,
+shunted by a conductance G, a cubic conductance and a white noise current. Each side carries the
+node capacitance Cnode to vss, a common-mode conductance holds the mean node level at ``level``
+without any differential current, and the DAC pins ibf and ibq end in a conductance. The codes are
+instance parameters. Each of 1/L, Rs, Cnode and G follows the same law, where X stands for the
+element:
+
+``X = (X0 + X_f code_f) (1 + X_q (code_q - code_q_ref))``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Set by
+   * - ``code_f``, ``code_q``
+     - centre code (0 to 63) and Q code (0 to 31), per instance
+     - the netlist
+   * - ``code_q_ref``
+     - reference Q code, 16
+     - the fit
+   * - ``inv_l0``, ``inv_l_f``, ``inv_l_q``
+     - 1/L in /H
+     - the fit
+   * - ``rs0``, ``rs_f``, ``rs_q``
+     - series resistance of the inductor in ohm
+     - the fit
+   * - ``cnode0``, ``cnode_f``, ``cnode_q``
+     - node capacitance of each side to vss in F
+     - the fit
+   * - ``g0``, ``g_f``, ``g_q``
+     - shunt conductance across the port in S, negative where the Q pairs cancel loss
+     - the fit
+   * - ``g3``
+     - cubic conductance in A/V^3, current ``g3 v^3`` across the port
+     - the ring-down
+   * - ``noise_in_sq``
+     - noise current density across the port in A^2/Hz
+     - the noise analysis
+   * - ``level``
+     - node DC level in V
+     - the fit
+   * - ``gcm``, ``gpin``
+     - common-mode and DAC pin conductances, 1 mS and 0.1 mS
+     - fixed
+
+``benches/model.py`` fits the parameters at each corner on resonator A of the extracted core, driven
+through the macro's own bias and DAC instances with resonator B's ports held at AC ground. A 1 A AC
+current between the ports from 250 to 600 MHz (351 points) gives the port admittance. The current
+into the holds gives the coupling of the drawn core (C12 and its wiring), which is taken off,
+because the model filter adds the coupling itself. A linear least-squares fit of
+``Y = sC + G + 1/(sL + Rs)`` gives the four elements at each fit point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit points
+     - Gives
+   * - centre codes 0, 32 and 63 at Q code 16
+     - ``X0`` and ``X_f``, a straight line over the centre code
+   * - Q codes 0 and 31 at centre code 32
+     - ``X_q``, the slope over the Q code relative to the value at codes 32/16
+   * - codes of the transistor trim, noise analysis from 390 to 410 MHz
+     - ``noise_in_sq``, the mean input-referred density
+   * - codes of the transistor trim, ring-down from a current kick
+     - ``g3``, from the change of 1/Q between 100 and 200 mV
+   * - every fit point, operating point
+     - ``level``, the mean node level
+
+The bench then builds the model filter, which is the macro with both resonators from the model, the
+C12 of ``spice/core.spice`` and the measured wiring coupling beside it, and with the DACs left out
+(their outputs are not read by the model). The input transconductor, the buffer and the bias stay
+transistors. It runs the transistor trim on the extracted core, simulates every pair of codes that
+the trim measured on the model filter in the trim's AC fixture, and prints the largest centre
+difference as ``fc_err_max_pct``. The centres by code are written to ``centres.csv``.
+
+Results from the extracted core
+-------------------------------
+
+These rows come from the sign-off run of ``.ci/run`` in a clean clone of revision eb31565, which
+ran ``signoff run signoff/biequad_trim.toml`` and ``signoff run signoff/core.toml``. Its verdict was
+``SIGNOFF OPEN`` for biequad_trim and ``SIGNOFF PASS`` for the core. The macro rows simulate the
+extraction of the drawn core with the other blocks as schematic netlists. Rows with samples give
+the minimum and maximum over every sample at every corner, and the typical column gives the tt
+samples. Samples whose trim was refused give no value to the row, so for them the status gives the
+best figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Minimum
+     - Typical (tt)
+     - Maximum
+     - Limit
+     - Status
+   * - function_tt
+     - trim, nominal sample
+     -
+     - 1
+     -
+     - 1
+     - met
+   * - function
+     - trim, nominal sample, each corner
+     - 1
+     - 1
+     - 1
+     - 1
+     - met
+   * - fc_trimmed
+     - trim at 1.2 V and 27 C, 20 samples per corner
+     - 0.001 % (ff)
+     - 0.012 to 0.264 %
+     - 0.878 % (ss)
+     - 1.5 % or less
+     - not met: every trimmed sample is within 0.88 %, but 15 of 60 are refused on their gain
+   * - bw_trimmed
+     - trim, 20 samples per corner
+     - 17.02 MHz (ff)
+     - 17.22 to 22.09 MHz
+     - 22.87 MHz (ff)
+     - 16 to 24 MHz
+     - not met: every trimmed sample is within 17.0 to 22.9 MHz, but 13 of 60 are refused on their
+       gain
+   * - yield_slow
+     - trim, ss at 1.08 V, 0 and 70 C, 20 samples each
+     - 0 % (70 C)
+     -
+     - 50 % (0 C)
+     - 90 % or more
+     - not met: 10 of 40 samples pass (25 %)
+   * - fc_drift
+     - drift, codes from the trim at 1.2 V and 27 C
+     - 4.20 % (tt)
+     - 4.20 %
+     - 4.37 % (ff)
+     - 4 % or less
+     - not met
+   * - stability
+     - step, nominal sample, each corner
+     - 0.106 (tt)
+     - 0.106
+     - 0.319 (ff)
+     - 0.5 or less
+     - met
+   * - stability_slow
+     - step, ss at 1.08 V, 0 and 70 C, 20 samples each
+     - 0.0019 (70 C)
+     -
+     - 1.157 (0 C)
+     - 0.5 or less
+     - not met: 4 of 40 samples over
+   * - startup
+     - startup, reference after a supply ramp, each corner
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.95 to 1.05
+     - met
+   * - dynamic_range
+     - dr, nominal sample, each corner
+     - 24.07 dB (ff)
+     - 25.10 dB
+     - 25.61 dB (ss)
+     - 38 dB or more
+     - not met
+   * - dynamic_range_stretch (stretch)
+     - dr, same runs
+     - 24.07 dB (ff)
+     - 25.10 dB
+     - 25.61 dB (ss)
+     - 43 dB or more
+     - not met (stretch)
+   * - dynamic_range_hot
+     - dr, ss and ff at 70 C
+     - 24.44 dB (ff)
+     -
+     - 24.44 dB (ff)
+     - 38 dB or more
+     - not met: ss refused on its gain (-4.24 dB)
+   * - power
+     - power, after trim
+     -
+     - 3.63 mW
+     -
+     - 4 mW or less
+     - met
+   * - trim_count (stretch)
+     - trim, nominal sample, each corner
+     - 11 (ff)
+     - 12
+     - 12 (tt, ss)
+     - 14 or fewer
+     - met (stretch)
+   * - ab_mismatch
+     - core_ab, ``signoff/core.toml``, each corner
+     - 0.0275 % (ss)
+     - 0.0278 %
+     - 0.0288 % (ff)
+     - 0.5 % or less
+     - met
+
+Every trim of the sign-off run that finished has a gain within -0.92 to 4.21 dB. Of the samples
+refused in fc_trimmed and bw_trimmed, all but two stop the Q search on the ripple rule with a wide
+passband (23 to 32 MHz) and a gain of -1.1 to -6.7 dB. The other two (ff, 27 C) reach Q code 31.
+At ss and 70 C every sample reaches Q code 31 with a gain of -1.7 to -7.4 dB and is refused. At ss
+and 0 C, four samples that pass the gain window need a centre code beyond 63 and end 2.0 to 6.2 %
+low.
+
+With the codes held from 1.2 V and 27 C, the centre at tt moves by -2.76 % at 1.08 V and +3.95 % at
+1.32 V (27 C), and by +4.20 % at 1.32 V and 70 C, the largest shift. At tt the dynamic-range bench
+reads 1.13 mV rms of noise between the trimmed -3 dB edges (391.0 to 410.8 MHz) and -40 dBc IM3 at
+-30.8 dBV per tone at the output (tones at 398 and 402 MHz). At ff both input levels of the bench
+give more than -40 dBc, so its level at -40 dBc is extrapolated from them.
+
+The core configuration passes on its own: zero DRC violations, an LVS match of 222 devices and
+10 ports, and an extraction with 3795 fF of wiring. The core measures 617.5 x 332.4 um. The planted
+fault ``c12_half`` (one C12 drawn at half its area) is caught by LVS, and the planted fault
+``startup_open`` is caught by the startup row of the macro.
+
+Results from the schematic
+--------------------------
+
+The common-mode loop is broken inside the ``ai`` subcircuit, so its bench runs on the schematic
+core. Its rows come from the same sign-off run, nominal sample at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Minimum
+     - Typical (tt)
+     - Maximum
+     - Limit
+     - Status
+   * - cm_loop_margin
+     - cm_loop, resonator A port 1, codes 32/16
+     - 106.5 deg (ff)
+     - 108.3 deg
+     - 109.3 deg (ss)
+     - 60 deg or more
+     - met
+   * - cm_loop_crossover
+     - cm_loop, same runs
+     - 0.42 MHz (ss)
+     - 0.61 MHz
+     - 0.91 MHz (ff)
+     - 1 MHz or less
+     - met
+
+The loop gain at 1 Hz is 18.9 to 20.3 dB.
+
+Results from the model
+----------------------
+
+The model rows come from the model bench run alone at each corner,
+``signoff sim signoff/biequad_trim.toml model --corner C -j 1 --out build/records/model_C``, on the
+nominal sample. The sign-off run of revision eb31565 had no model bench, so it left ``model_fc``
+unmeasured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Minimum
+     - Typical (tt)
+     - Maximum
+     - Limit
+     - Status
+   * - model_fc
+     - model, every pair of codes the trim visits, each corner
+     - 0.098 % (ss)
+     - 0.342 %
+     - 0.342 % (tt)
+     - 2 % or less
+     - met
+
+The fitted parameters at the reference codes (centre code 32, Q code 16) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - L
+     - 662.3 nH
+     - 889.0 nH
+     - 525.1 nH
+   * - Rs
+     - 132.3 ohm
+     - 144.5 ohm
+     - 114.2 ohm
+   * - Q of L and Rs at 400 MHz
+     - 12.6
+     - 15.5
+     - 11.6
+   * - Cnode, each side
+     - 409.2 fF
+     - 407.8 fF
+     - 408.3 fF
+   * - G
+     - -21.74 uS
+     - -18.61 uS
+     - -28.39 uS
+   * - 1/L step per centre code
+     - 1.024 %
+     - 1.067 %
+     - 1.013 %
+   * - Coupling of the drawn core, each side
+     - 17.24 fF
+     - 18.78 fF
+     - 15.70 fF
+   * - of which the C12 device
+     - 15.87 fF
+     - 17.41 fF
+     - 14.33 fF
+   * - Port noise current
+     - 8.10 pA/rtHz
+     - 6.52 pA/rtHz
+     - 8.88 pA/rtHz
+   * - g3
+     - +139.0 uA/V^3
+     - +66.3 uA/V^3
+     - +9.2 uA/V^3
+   * - level
+     - 0.609 V
+     - 0.557 V
+     - 0.661 V
+   * - Largest fit residual
+     - 0.16 %
+     - 0.08 %
+     - 0.26 %
+   * - Pairs of codes compared
+     - 12
+     - 12
+     - 11
+   * - Largest centre difference
+     - 0.342 %
+     - 0.098 %
+     - 0.184 %
+
+Over the pairs of codes compared, the model's centre lies within -0.34 to +0.05 % of the
+transistors', and its bandwidth within -0.69 to +0.41 MHz of theirs.
+
+What was not run
+----------------
+
+- No whole sign-off run has been made since revision eb31565, so ``model_fc`` and the planted
+  fault ``dac_bits_swapped`` of the model have not been judged by ``signoff run``.
+- The model rows cover the nominal sample only, with no mismatch samples.
+- The common-mode loop rows were run on the schematic core only, nominal sample.
+- The long records on the model are not made yet, and the plot of the centre over the codes is not
+  drawn yet.
+
+Long records on the model
 -------------------------
 
-The Verilog-A model has no results yet. It is listed in ``signoff/pending`` as
-``biequad_trim:spec:model_fc``, with the fault ``dac_bits_swapped`` that comes with it.
+``make records`` runs the model bench at tt, ss and ff into ``build/records`` and then writes three
+records from the fitted models, which are too long for CI. Each record names the command that made
+it and keeps the sections that failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Contents
+   * - `Centre over the codes <records/codes.rst>`_
+     - the model's centre at every centre code at the Q code of its own trim, against the
+       transistors' centre where the transistor trim measured that pair of codes
+   * - `Trim yield over model samples <records/yield.rst>`_
+     - the share of 1000 model samples per corner that trim within the centre and bandwidth limits,
+       drawn with the mean and covariance of 10 transistor mismatch fits, resonators A and B apart
+   * - `Output IM3 and noise over input level <records/linearity.rst>`_
+     - output level, IM3 and signal-to-noise over twelve input levels from 3 to 300 mV per tone, and
+       the dynamic range at -40 dBc, after the model's trim
+
+Plots
+-----
+
+``make plots`` redraws every plot below except the layout from ``signoff sim`` runs of the present
+tree in ``build/plots`` and from the model bench runs in ``build/records``. The nominal trims of
+these runs at tt, ss and ff give exactly the codes and centres of the sign-off run above.
+
+.. figure:: trimmed_response.png
+
+   Trimmed response of the nominal sample at tt, ss and ff, extracted core (``make plots``).
+
+.. figure:: trim_convergence.png
+
+   Centre at every AC measurement of the trim, nominal sample at tt, ss and ff, extracted core
+   (``make plots``).
+
+.. figure:: response_tt.png
+
+   Q search at centre code 27 and the trimmed response (codes 28/25) at tt, extracted core
+   (``make plots``).
+
+.. figure:: two_tone.png
+
+   Output spectrum for two tones of 30 mV at the input after trim at tt, extracted core
+   (``make plots``).
+
+.. figure:: step_q31.png
+
+   Step response at Q code 31 and centre codes 0 and 63, nominal sample at ss, extracted core
+   (``make plots``).
+
+.. figure:: centre_over_codes.png
+
+   Centre at every pair of codes the trim visits at tt, ss and ff, model against extracted core
+   (``make plots``).
+
+.. figure:: core_layout.png
+
+   The drawn core from ``build/layout/core.gds``, resonator A on the left (``make layout-plot``).

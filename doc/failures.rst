@@ -261,10 +261,20 @@ apart, against 12 MHz on the nominal sample. Port fits of each resonator of the 
 at centre code 32, Q code 16 (the model bench's block deck, driven at A and then at B, tt) put
 A's centre 3.9 % under B's for seed 2 and 3.8 % over it for seed 7, with 1/L 8 % apart, and 0.3 %
 for seed 3, which passes. One centre code sets both resonators, so the trim cannot mend this
-detuning, and the pair then gives a wide, rippled and low passband. 1/L goes as the product of
-the two gyrator transconductances over the port-2 capacitance. Which devices set its mismatch,
-the gyrator pairs or the mirrors that bias them, is not measured yet. Not fixed yet: the fix is
-larger devices there, or a centre code per resonator.
+detuning, and the pair then gives a wide, rippled and low passband.
+
+A 1 mV offset in series with one gate at a time (schematic ai, tt, port fit at centre code 32, Q
+code 16) moves the centre by 0.325 % for the NMOS master XMB0, 0.162 % for XMB1, 0.177 % for the
+PMOS master XMB2, and 0.045 % and 0.051 % for each NMOS and PMOS gyrator device. With the kit's
+threshold mismatch (3.9 mV um for NMOS, 2.2 mV um for PMOS) that gives a centre sigma per resonator
+of 1.18 % from XMB0, 0.59 % from XMB1, 0.18 % from XMB2 and 0.25 % from the eight gyrator devices
+together, so the masters set it. Each resonator had its own XMB0 on its own centre DAC output. The
+macro now joins the two outputs on one net, so that both masters share one gate voltage. Port
+fits of both resonators on 12 seeds at tt (extracted core) give an A/B detuning sigma of 1.90 %
+before and 1.09 % after, and seeds 2, 7 and 19, refused before, trim within the limits. What
+remains is mostly XMB1 in each resonator (seed 12 moves from 1.37 to 2.80 % and is now refused
+at tt); sharing it too needs its node (nbp) on a port of the core, which the drawn core does not
+have.
 
 Dynamic range set by the resonator's loss against amplitude
 -----------------------------------------------------------

@@ -4,11 +4,15 @@
 
 * Reference and code DACs
 xbias ibf ibqref ibin ibind ibuf ibufd vdd vss bias
-xdacf ibf f0 f1 f2 f3 f4 f5 ibfa ibfb ibqref vdd vss dac_f
+* Both centre DAC outputs feed one net, so that the NMOS masters of the two resonators share one
+* gate voltage and their mismatch moves A and B alike, which the centre code takes out. Fed apart,
+* A and B were detuned by 1.90 % (sigma of 12 mismatch seeds at tt, port fits of the extracted
+* core), mostly by those masters, and one centre code cannot mend that; fed together, by 1.09 %.
+xdacf ibf f0 f1 f2 f3 f4 f5 ibf_core ibf_core ibqref vdd vss dac_f
 xdacq ibqref q0 q1 q2 q3 q4 ibqa ibqb vdd vss dac_q
 
 * Resonators and coupling
-xcore pa na pb nb ibfa ibfb ibqa ibqb vdd vss core
+xcore pa na pb nb ibf_core ibf_core ibqa ibqb vdd vss core
 
 * Input transconductor on A, its dummy on B
 xgm inp inn pa na ibin vdd vss gm_in

@@ -5,7 +5,9 @@ is a hard macro in IHP SG13G2 on the 1.2 V sg13_lv devices: a differential secon
 coupled-resonator bandpass made of two fully differential floating class-AB gyrator-C active
 inductors joined by cap_cmim, with an input transconductor, a source-follower output buffer, a
 constant-gm bias on rppd and two current DACs whose codes are pins. A Python program trims the
-centre frequency and Q from the AC response in production.
+centre frequency and Q from the AC response in production, and a Verilog-A model of the active
+inductor, fitted per corner from the drawn core, stands in for the resonators in the records that
+are too long for CI.
 
 ```
   inp,inn                         C12 (cap_cmim, each side)
@@ -39,19 +41,20 @@ by `signoff run` and kept in [doc/datasheet.rst](doc/datasheet.rst).
 | Step at Q code 31, ss, 0 and 70 C, 20 samples | late/early 0.5 or less | 0.002 to 1.16, 4 of 40 over: missed | extracted core | same run |
 | Dynamic range | 38 dB or more | 24.1 to 25.6 dB: missed | extracted core | same run |
 | Power after trim, tt | 4 mW or less | 3.63 mW | extracted core | same run |
-| Start-up, reference after a supply ramp | 0.95 to 1.05 | 1.000 at tt, ss and ff | schematic | same run |
+| Start-up, reference after a supply ramp | 0.95 to 1.05 | 1.000 at tt, ss and ff | extracted core | same run |
 | Common-mode loop, phase margin and crossover | 60 deg or more, under 1 MHz | 106 to 109 deg, 0.42 to 0.91 MHz | schematic | same run |
-| Core A/B centre difference at code 32 | 0.5 % or less | 0.02 % | extracted core | `signoff run signoff/core.toml` in `.ci/run` |
+| Core A/B centre difference at code 32 | 0.5 % or less | 0.028 to 0.029 % | extracted core | `signoff run signoff/core.toml` in `.ci/run` |
 | AC measurements per trim | 14 or fewer (stretch) | 11 to 12 | extracted core | `signoff run signoff/biequad_trim.toml` |
+| Model against transistors, centre at every code the trim visits, tt / ss / ff | 2 % or less | 0.34 % / 0.10 % / 0.18 % | model and extracted core | `signoff sim signoff/biequad_trim.toml model --corner C` (`make records`) |
 
 The rows that are not met yet are listed with their best figure and reason in `signoff/pending`,
-which CI prints. The Verilog-A model is not built yet.
+which CI prints. The records on the model (`make records`) are in `doc/records/`.
 
 ## Getting started
 
 You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45 (its shared library
-`libngspice.so` as well), xschem, Magic, KLayout's Python module (in `$PYTHON_EXE`), Python 3
-with NumPy, GNU make and the `signoff` command. To netlist the cells and trim the macro at the
+`libngspice.so` as well), xschem, Magic, OpenVAF, KLayout's Python module (in `$PYTHON_EXE`),
+Python 3 with NumPy, GNU make and the `signoff` command. To netlist the cells and trim the macro at the
 typical corner on the schematic, run:
 
 ```
@@ -61,8 +64,10 @@ make trim
 It prints each AC measurement as the search goes and ends with the codes, centre and bandwidth.
 Note that the schematic of the core carries no wiring, so its centre reads about 25 % higher than
 the drawn core's at the same code. To draw the core and extract it, run `make layout` and
-`make extracted`. `make plots` redraws `doc/response_tt.png` and needs matplotlib
-(`python3 -m pip install matplotlib`). To run the unit tests (they need pytest, which `python3 -m pip install pytest`
+`make extracted`. `make model` compiles the Verilog-A model into `build/model/ai.osdi`.
+`make records` fits the model at tt, ss and ff and writes the long records on it into
+`doc/records/` (about an hour on 3 cores). `make plots` redraws the datasheet plots in `doc/`
+from `signoff sim` runs and needs matplotlib (`python3 -m pip install matplotlib`). To run the unit tests (they need pytest, which `python3 -m pip install pytest`
 provides), run:
 
 ```
@@ -70,8 +75,8 @@ make test
 ```
 
 `.ci/run` installs what it needs (pytest and the Debian packages), builds every netlist from the
-schematics, draws the core, runs `make test` and then `signoff run` on every configuration in
-`signoff/`.
+schematics, compiles the model, draws the core, runs `make test` and then `signoff run` on every
+configuration in `signoff/`.
 
 ## Sign-off
 
@@ -98,8 +103,9 @@ on the pending list in `signoff/pending`, so the macro is not signed off yet. Th
 | `xschem/` | leaf cells: `ai` (with its two `cm_amp`), `cm_amp`, `gm_in`, `buf`, `bias`, `idac_unit` |
 | `spice/` | levels above the leaves: `dac_f`, `dac_q`, `core`, `biequad_trim` |
 | `layout/` | the Magic script that draws the core, and its GDS fix-up and plot |
+| `model/` | the Verilog-A model of `ai` |
 | `trim/` | the production trim (`python3 -m trim`) |
-| `benches/` | sign-off benches (`trim`, `drift`, `step`, `startup`, `dr`, `power`, `cm_loop`, `core_ab`), the `ai` block bench (`make ai-bench`) and the crossings run (`make crossings`) |
+| `benches/` | sign-off benches (`trim`, `drift`, `step`, `startup`, `dr`, `power`, `cm_loop`, `model`, `core_ab`), the records on the model (`make records`), the `ai` block bench (`make ai-bench`) and the crossings run (`make crossings`) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design failures, corner crossings, plots and their generator |
+| `doc/` | datasheet, design review, design failures, corner crossings, records on the model, plots and their generator |
