@@ -22,6 +22,8 @@ are too long for CI.
 Each resonator carries, at every node, the gyrator's class-AB pairs (split gates coupled through
 cap_cmim), a self pair and a cross pair of the same kind for the common-mode conductance, and a
 Q cross pair fed by the Q DAC. A slow loop per port (`cm_amp`) holds the node DC level at vdd/2.
+Both centre DAC outputs feed one net, the centre bias of both resonators, so that the mismatch of
+their NMOS masters moves A and B alike and the centre code takes it out.
 
 ## Results
 
