@@ -106,10 +106,7 @@ vsink_in ibin vss dc 0
 vsink_ind ibind vss dc 0
 vsink_buf ibuf vss dc 0
 vsink_bufd ibufd vss dc 0
-vholdp pb holdp dc 0
-vholdn nb holdn dc 0
-choldp holdp vss 1
-choldn holdn vss 1
+{holds}
 {extra}
 {nodesets}
 .option method=gear reltol=1e-4
@@ -187,16 +184,33 @@ def line_fit(codes, values):
     return float(intercept), float(slope)
 
 
+HOLDS = """vholdp pb holdp dc 0
+vholdn nb holdn dc 0
+choldp holdp vss 1
+choldn holdn vss 1"""
+
+
+def other_side(text):
+    """The same lines with resonator B's ports in place of A's and A's in place of B's."""
+    return re.sub(r"\b([pn])([ab])\b", lambda match: match.group(1) + ("b" if match.group(2) == "a" else "a"), text)
+
+
 def block_runner(header, netlist, workdir, vdd):
-    """A function that runs one block deck at a pair of codes and returns its log."""
+    """A function that runs one block deck at a pair of codes and returns its log.
+
+    Side "a" drives resonator A and holds B, side "b" the reverse.
+    """
     instances = macro_lines("xbias", "xdacf", "xdacq", "xcore")
     nodesets = fixture_nodesets()
 
-    def block(name, code_f, code_q, extra, control):
+    def block(name, code_f, code_q, extra, control, side="a"):
+        holds = HOLDS
+        if side == "b":
+            holds, extra, control = other_side(holds), other_side(extra), other_side(control)
         return run(workdir / f"{name}.sp",
                    BLOCK_DECK.format(header=header, netlist=netlist, dac_f=DACS[0], dac_q=DACS[1], vdd=vdd,
-                                     codes=code_sources(code_f, code_q, vdd), instances=instances, extra=extra,
-                                     nodesets=nodesets, control=control), workdir)
+                                     codes=code_sources(code_f, code_q, vdd), instances=instances, holds=holds,
+                                     extra=extra, nodesets=nodesets, control=control), workdir)
     return block
 
 
@@ -205,6 +219,17 @@ def lone_c12():
     if "coupling vss" not in line:
         raise BenchError("the C12 line of spice/core.spice does not join pa to pb")
     return line
+
+
+def port_values(header, netlist, workdir, vdd, code_f, code_q, side):
+    """Port elements of one resonator at one pair of codes, the other held at AC ground."""
+    block = block_runner(header, netlist, workdir, vdd)
+    record = workdir / f"port_{side}_{code_f}_{code_q}.txt"
+    if record.exists():
+        record.unlink()
+    control = PORT_CONTROL.format(points=FIT_POINTS, start=FIT_START_HZ, stop=FIT_STOP_HZ, record=record)
+    block(f"port_{side}_{code_f}_{code_q}", code_f, code_q, PORT_EXTRA.format(coupling=lone_c12()), control, side)
+    return port_fit(record)[0]
 
 
 def fit_parameters(header, netlist, workdir, vdd, report=print):

@@ -52,6 +52,12 @@ class ModelSession(Session):
     def response_path(self):
         return self.workdir / "response.txt"
 
+    def measure(self):
+        # Drop the plots once read, since a record makes thousands of sweeps in one ngspice.
+        response = super().measure()
+        self.command("destroy all")
+        return response
+
     def set_cards(self, cards):
         """Give each resonator's card its own parameters."""
         for card, parameters in zip(CARDS, cards):

@@ -273,9 +273,9 @@ difference as ``fc_err_max_pct``. The centres by code are written to ``centres.c
 Results from the extracted core
 -------------------------------
 
-These rows come from the sign-off run of ``.ci/run`` in a clean clone of revision eb31565, which
+These rows come from the sign-off run of ``.ci/run`` in a clean clone of revision 30f13eb, which
 ran ``signoff run signoff/biequad_trim.toml`` and ``signoff run signoff/core.toml``. Its verdict was
-``SIGNOFF OPEN`` for biequad_trim and ``SIGNOFF PASS`` for the core. The macro rows simulate the
+``SIGNOFF OPEN`` for biequad_trim, with every failure on the pending list. The macro rows simulate the
 extraction of the drawn core with the other blocks as schematic netlists. Rows with samples give
 the minimum and maximum over every sample at every corner, and the typical column gives the tt
 samples. Samples whose trim was refused give no value to the row, so for them the status gives the
@@ -307,26 +307,26 @@ best figure.
      - met
    * - fc_trimmed
      - trim at 1.2 V and 27 C, 20 samples per corner
-     - 0.001 % (ff)
-     - 0.012 to 0.264 %
-     - 0.878 % (ss)
+     - 0.006 % (ff)
+     - 0.034 to 0.274 %
+     - 0.910 % (ss)
      - 1.5 % or less
-     - not met: every trimmed sample is within 0.88 %, but 15 of 60 are refused on their gain
+     - not met: every trimmed sample is within 0.91 %, but 4 of 60 are refused on their gain
    * - bw_trimmed
      - trim, 20 samples per corner
-     - 17.02 MHz (ff)
-     - 17.22 to 22.09 MHz
-     - 22.87 MHz (ff)
+     - 17.05 MHz (ff)
+     - 18.18 to 20.95 MHz
+     - 22.57 MHz (ss)
      - 16 to 24 MHz
-     - not met: every trimmed sample is within 17.0 to 22.9 MHz, but 13 of 60 are refused on their
-       gain
+     - not met: every trimmed sample is within 17.05 to 22.57 MHz, but 3 of 60 (seed 12 at each
+       corner) are refused on their gain
    * - yield_slow
      - trim, ss at 1.08 V, 0 and 70 C, 20 samples each
      - 0 % (70 C)
      -
-     - 50 % (0 C)
+     - 75 % (0 C)
      - 90 % or more
-     - not met: 10 of 40 samples pass (25 %)
+     - not met: 15 of 40 samples pass
    * - fc_drift
      - drift, codes from the trim at 1.2 V and 27 C
      - 4.20 % (tt)
@@ -343,11 +343,11 @@ best figure.
      - met
    * - stability_slow
      - step, ss at 1.08 V, 0 and 70 C, 20 samples each
-     - 0.0019 (70 C)
+     - 0.0025 (70 C)
      -
-     - 1.157 (0 C)
+     - 0.977 (0 C)
      - 0.5 or less
-     - not met: 4 of 40 samples over
+     - not met: 3 of 40 samples over
    * - startup
      - startup, reference after a supply ramp, each corner
      - 1.000
@@ -357,23 +357,23 @@ best figure.
      - met
    * - dynamic_range
      - dr, nominal sample, each corner
-     - 24.07 dB (ff)
+     - 24.08 dB (ff)
      - 25.10 dB
-     - 25.61 dB (ss)
+     - 25.60 dB (ss)
      - 38 dB or more
-     - not met
+     - not met, out of reach at 4 mW (see below)
    * - dynamic_range_stretch (stretch)
      - dr, same runs
-     - 24.07 dB (ff)
+     - 24.08 dB (ff)
      - 25.10 dB
-     - 25.61 dB (ss)
+     - 25.60 dB (ss)
      - 43 dB or more
      - not met (stretch)
    * - dynamic_range_hot
      - dr, ss and ff at 70 C
-     - 24.44 dB (ff)
+     - 24.42 dB (ff)
      -
-     - 24.44 dB (ff)
+     - 24.42 dB (ff)
      - 38 dB or more
      - not met: ss refused on its gain (-4.24 dB)
    * - power
@@ -398,12 +398,14 @@ best figure.
      - 0.5 % or less
      - met
 
-Every trim of the sign-off run that finished has a gain within -0.92 to 4.21 dB. Of the samples
-refused in fc_trimmed and bw_trimmed, all but two stop the Q search on the ripple rule with a wide
-passband (23 to 32 MHz) and a gain of -1.1 to -6.7 dB. The other two (ff, 27 C) reach Q code 31.
-At ss and 70 C every sample reaches Q code 31 with a gain of -1.7 to -7.4 dB and is refused. At ss
-and 0 C, four samples that pass the gain window need a centre code beyond 63 and end 2.0 to 6.2 %
-low.
+Every trim of the sign-off run that finished has a gain within -0.68 to 4.76 dB. Seed 12 is refused at
+every corner: its Q search stops on the ripple rule with a passband of 25 to 28 MHz, the response
+of resonators A and B detuned by mismatch (2.8 % at tt), which one centre code cannot mend. Seed 14
+at ff and 27 C reaches Q code 31 under-coupled. At ss and 70 C every sample ends under-coupled at Q
+code 30 or 31 with a gain of -1.6 to -7.1 dB and is refused. At ss and 0 C, four samples that pass
+the gain window need a centre code beyond 63 and end 2.0 to 6.3 % low. Before the two centre DAC
+outputs were joined (revision eb31565), 15 of the 60 samples of fc_trimmed were refused, most of
+them detuned in the same way.
 
 With the codes held from 1.2 V and 27 C, the centre at tt moves by -2.76 % at 1.08 V and +3.95 % at
 1.32 V (27 C), and by +4.20 % at 1.32 V and 70 C, the largest shift. At tt the dynamic-range bench
@@ -413,8 +415,9 @@ give more than -40 dBc, so its level at -40 dBc is extrapolated from them.
 
 The core configuration passes on its own: zero DRC violations, an LVS match of 222 devices and
 10 ports, and an extraction with 3795 fF of wiring. The core measures 617.5 x 332.4 um. The planted
-fault ``c12_half`` (one C12 drawn at half its area) is caught by LVS, and the planted fault
-``startup_open`` is caught by the startup row of the macro.
+fault ``c12_half`` (one C12 drawn at half its area) is caught by LVS, the planted fault
+``startup_open`` by the startup row of the macro, and the planted fault ``dac_bits_swapped`` (the
+8 and 16 unit groups of the centre DAC on each other's bit) by the model row, at 3.7 to 5.2 %.
 
 Results from the schematic
 --------------------------
@@ -452,10 +455,10 @@ The loop gain at 1 Hz is 18.9 to 20.3 dB.
 Results from the model
 ----------------------
 
-The model rows come from the model bench run alone at each corner,
-``signoff sim signoff/biequad_trim.toml model --corner C -j 1 --out build/records/model_C``, on the
-nominal sample. The sign-off run of revision eb31565 had no model bench, so it left ``model_fc``
-unmeasured.
+The model row comes from the sign-off run of revision 30f13eb (nominal sample at each corner), and
+the fitted parameters from the model bench runs
+``signoff sim signoff/biequad_trim.toml model --corner C -j 1 --out build/records/model_C`` of the
+same tree, which give the same ``model_fc`` figures.
 
 .. list-table::
    :header-rows: 1
@@ -475,7 +478,8 @@ unmeasured.
      - 2 % or less
      - met
 
-The fitted parameters at the reference codes (centre code 32, Q code 16) are:
+The fitted parameters at the reference codes (centre code 32, Q code 16), and the noise and cubic
+loss at the codes of the transistor trim (28/25 at tt, 60/23 at ss, 7/21 at ff), are:
 
 .. list-table::
    :header-rows: 1
@@ -516,14 +520,14 @@ The fitted parameters at the reference codes (centre code 32, Q code 16) are:
      - 15.87 fF
      - 17.41 fF
      - 14.33 fF
-   * - Port noise current
-     - 8.10 pA/rtHz
-     - 6.52 pA/rtHz
-     - 8.88 pA/rtHz
-   * - g3
-     - +139.0 uA/V^3
-     - +66.3 uA/V^3
-     - +9.2 uA/V^3
+   * - Port noise current, at the trimmed codes
+     - 7.94 pA/rtHz
+     - 7.45 pA/rtHz
+     - 7.57 pA/rtHz
+   * - g3, at the trimmed codes
+     - +120.2 uA/V^3
+     - +146.8 uA/V^3
+     - +85.0 uA/V^3
    * - level
      - 0.609 V
      - 0.557 V
@@ -547,12 +551,17 @@ transistors', and its bandwidth within -0.69 to +0.41 MHz of theirs.
 What was not run
 ----------------
 
-- No whole sign-off run has been made since revision eb31565, so ``model_fc`` and the planted
-  fault ``dac_bits_swapped`` of the model have not been judged by ``signoff run``.
-- The model rows cover the nominal sample only, with no mismatch samples.
+- The model row covers the nominal sample only, with no mismatch samples. The yield record runs
+  the model over mismatch, but no row judges it.
 - The common-mode loop rows were run on the schematic core only, nominal sample.
-- The long records on the model are not made yet, and the plot of the centre over the codes is not
-  drawn yet.
+- The dynamic range is out of reach at 4 mW: three attempts (first cut, second cut, cascoded self
+  and cross NMOS) and a scaling run give about 3 dB per doubling of the resonator, so 38 dB needs
+  about 50 mW (see the design failures).
+- The yield record has not been written: its one run over 1000 model samples per corner was
+  stopped by the kernel for lack of memory after 100 samples per corner (92, 68 and 98 of them
+  passed at tt, ss and ff), and the rerun with the fix was not made.
+- The trim, dr and step runs behind the plots predate the joined centre DAC outputs, as said
+  below.
 
 Long records on the model
 -------------------------
@@ -569,19 +578,28 @@ it and keeps the sections that failed.
    * - `Centre over the codes <records/codes.rst>`_
      - the model's centre at every centre code at the Q code of its own trim, against the
        transistors' centre where the transistor trim measured that pair of codes
-   * - `Trim yield over model samples <records/yield.rst>`_
+   * - Trim yield over model samples (``make record-yield``, not written yet)
      - the share of 1000 model samples per corner that trim within the centre and bandwidth limits,
-       drawn with the mean and covariance of 10 transistor mismatch fits, resonators A and B apart
+       drawn with the mean and covariance of the port fits of both resonators on 20 transistor
+       mismatch samples
    * - `Output IM3 and noise over input level <records/linearity.rst>`_
      - output level, IM3 and signal-to-noise over twelve input levels from 3 to 300 mV per tone, and
        the dynamic range at -40 dBc, after the model's trim
 
+The model's centre spans 335.5 to 466.3 MHz over the 64 centre codes at tt (Q code 25), 287.4 to
+404.9 MHz at ss and 379.3 to 525.3 MHz at ff (Q code 21), so 400 MHz lies inside the range at
+every corner (at ss near code 60 of 63). The linearity record gives a dynamic range of 25.7 dB
+at tt, 26.7 dB at ss and 27.2 dB at ff from the model, against 25.1, 25.6 and 24.1 dB from the dr
+bench on the transistors, and an output noise of 1.16, 1.01 and 1.15 mV rms.
+
 Plots
 -----
 
-``make plots`` redraws every plot below except the layout from ``signoff sim`` runs of the present
-tree in ``build/plots`` and from the model bench runs in ``build/records``. The nominal trims of
-these runs at tt, ss and ff give exactly the codes and centres of the sign-off run above.
+``make plots`` redraws every plot below except the layout from ``signoff sim`` runs in
+``build/plots`` and from the model bench runs in ``build/records``. The trim, dr and step runs
+behind the plots were made before the two centre DAC outputs were joined. Joining them changes no
+nominal figure: the nominal transistor trims of the model bench runs, made after it, land on the
+same codes with the same centre and a bandwidth within 0.01 MHz.
 
 .. figure:: trimmed_response.png
 

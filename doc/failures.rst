@@ -271,10 +271,11 @@ of 1.18 % from XMB0, 0.59 % from XMB1, 0.18 % from XMB2 and 0.25 % from the eigh
 together, so the masters set it. Each resonator had its own XMB0 on its own centre DAC output. The
 macro now joins the two outputs on one net, so that both masters share one gate voltage. Port
 fits of both resonators on 12 seeds at tt (extracted core) give an A/B detuning sigma of 1.90 %
-before and 1.09 % after, and seeds 2, 7 and 19, refused before, trim within the limits. What
-remains is mostly XMB1 in each resonator (seed 12 moves from 1.37 to 2.80 % and is now refused
-at tt); sharing it too needs its node (nbp) on a port of the core, which the drawn core does not
-have.
+before and 1.09 % after. In the sign-off run of ``.ci/run`` after the change, 56 of 60 samples of
+``fc_trimmed`` trim within the limits, against 45 before, and 15 of 20 of ``yield_slow`` at ss and
+0 C, against 10. What remains is mostly XMB1 in each resonator: seed 12 moves from 1.37 to 2.80 %
+and is now refused at tt, ss and ff. Sharing XMB1 too needs its node (nbp) on a port of the core,
+which the drawn core does not have.
 
 Dynamic range set by the resonator's loss against amplitude
 -----------------------------------------------------------
@@ -321,3 +322,32 @@ with ``code_f=`` failed as an unknown parameter. They are instance parameters no
 (``type="instance"``), so that each resonator can take its own codes. A potential and a flow
 contribution on the same node pair make one switch branch, so the inductor and the code
 conductance sit on two named branches between p and n.
+
+Cascoded self and cross NMOS lowered the dynamic range
+------------------------------------------------------
+The third attempt at ``dynamic_range`` started from the elements' fundamental conductance at f0
+on resonator A of the extracted core (codes 28/25, tt, 20 to 172 mV on the nodes): the loss G1+G2
+rises by 4.94 uS, of which the self and cross NMOS give 2.49 uS, the self and cross PMOS 1.85 uS
+and the gyrator pairs 1.60 uS, while the Q cross pairs cancel 1.09 uS more. The odd terms of the
+self and cross pairs cancel as intended, and what grows is their drain conductance, which follows
+the mean current. The output noise over the band (1.13 mV rms) comes 37 % from the gyrator pairs,
+56 % from the self and cross pairs, 2 % from the Q pairs and 4 % from the input transconductor.
+A cascode finger on every self and cross NMOS finger (0.66 x 0.5 um, gate at 0.80 V) with the Q
+pairs halved to re-centre the Q range held the trims, the node level and the power (3.67 mW), but
+the dr bench fell from 25.1 to 23.5 dB at tt. The cascode runs only 0.12 V above its saturation
+voltage, so its own output conductance rises with the swing, the loss rise grew to 5.73 uS and the
+even-order balance of NMOS against PMOS at each node broke (the node common-mode products at 4 MHz
+and near 800 MHz grew 2 to 7 times). Longer self and cross NMOS (1 um) cut the drain conductance
+per finger only from 1.92 to 1.59 uS and moved the centre 7.7 % and the nodes 40 mV. Not kept.
+Doubling every element of the extracted core and the input transconductor gave 28.1 dB against
+25.1 dB at 6.19 mW against 3.64 mW, so the range grows 3 dB per doubling of the resonator, and
+38 dB needs about 19 times the resonator, about 50 mW. The runs are scratch runs of the dr bench
+at tt on edited copies of the extracted core; none of the edits is in the design.
+
+Yield record ran out of memory
+------------------------------
+The yield record keeps one ngspice per corner for about 11 000 sweeps, and every sweep left its
+plot in memory, so one corner's process grew to 8.3 GB and the kernel stopped it after 100 model
+samples. The model session now destroys its plots once a response is read, and 30 trims in one
+session then peak at 50 MB. The record has not been rerun since.
+

@@ -30,24 +30,25 @@ their NMOS masters moves A and B alike and the centre code takes it out.
 The resonator core (both resonators and C12) is drawn, and the macro rows simulate its
 extraction (C only) with the other blocks as schematic netlists. Every figure below names its
 source and the run that made it: the sign-off run of `.ci/run` in a clean clone of revision
-eb31565 (2677 s on 8 cores). The whole list of rows, with every corner and sample, is printed
+30f13eb (2857 s on 8 cores, biequad_trim `SIGNOFF OPEN`, core `SIGNOFF PASS`). The whole list of rows, with every corner and sample, is printed
 by `signoff run` and kept in [doc/datasheet.rst](doc/datasheet.rst).
 
 | Figure | Limit | Value | Source | Run |
 | --- | --- | --- | --- | --- |
 | Centre after trim, nominal, tt / ss / ff | 400 MHz +-1.5 % | 0.19 % / 0.07 % / 0.33 % | extracted core | `signoff run signoff/biequad_trim.toml` in `.ci/run` |
 | -3 dB bandwidth after trim, nominal, tt / ss / ff | 16 to 24 MHz | 19.8 / 21.2 / 18.2 MHz | extracted core | same run |
-| Centre and bandwidth, 20 mismatch samples per corner | every sample | every trimmed sample meets both, but 15 of 60 are refused on their gain (Q range short): missed | extracted core | same run |
-| Yield at ss, 1.08 V, 0 and 70 C | 90 % | 50 % at 0 C, 0 % at 70 C: missed | extracted core | same run |
+| Centre and bandwidth, 20 mismatch samples per corner | every sample | every trimmed sample meets both, but 4 of 60 are refused on their gain (A/B detuning by mismatch, one under-coupled): missed | extracted core | same run |
+| Yield at ss, 1.08 V, 0 and 70 C | 90 % | 75 % at 0 C, 0 % at 70 C: missed | extracted core | same run |
 | Centre drift, codes held | 4 % or less | 4.20 % (tt), 4.34 % (ss), 4.37 % (ff): missed | extracted core | same run |
-| Step at Q code 31, ss, 0 and 70 C, 20 samples | late/early 0.5 or less | 0.002 to 1.16, 4 of 40 over: missed | extracted core | same run |
-| Dynamic range | 38 dB or more | 24.1 to 25.6 dB: missed | extracted core | same run |
+| Step at Q code 31, ss, 0 and 70 C, 20 samples | late/early 0.5 or less | 0.0025 to 0.98, 3 of 40 over: missed | extracted core | same run |
+| Dynamic range | 38 dB or more | 24.1 to 25.6 dB: missed, out of reach at 4 mW (about 50 mW by scaling) | extracted core | same run |
 | Power after trim, tt | 4 mW or less | 3.63 mW | extracted core | same run |
 | Start-up, reference after a supply ramp | 0.95 to 1.05 | 1.000 at tt, ss and ff | extracted core | same run |
 | Common-mode loop, phase margin and crossover | 60 deg or more, under 1 MHz | 106 to 109 deg, 0.42 to 0.91 MHz | schematic | same run |
 | Core A/B centre difference at code 32 | 0.5 % or less | 0.028 to 0.029 % | extracted core | `signoff run signoff/core.toml` in `.ci/run` |
 | AC measurements per trim | 14 or fewer (stretch) | 11 to 12 | extracted core | `signoff run signoff/biequad_trim.toml` |
-| Model against transistors, centre at every code the trim visits, tt / ss / ff | 2 % or less | 0.34 % / 0.10 % / 0.18 % | model and extracted core | `signoff sim signoff/biequad_trim.toml model --corner C` (`make records`) |
+| Model against transistors, centre at every code the trim visits, tt / ss / ff | 2 % or less | 0.34 % / 0.10 % / 0.18 % | model and extracted core | `signoff run signoff/biequad_trim.toml` |
+| Planted faults | caught | startup_open by the start-up row, dac_bits_swapped by the model row (3.7 to 5.2 %), c12_half by LVS | | same runs |
 
 The rows that are not met yet are listed with their best figure and reason in `signoff/pending`,
 which CI prints. The records on the model (`make records`) are in `doc/records/`.
