@@ -160,7 +160,7 @@ ripple. In the runs behind the plots, the Q search at every corner stopped on th
 bandwidth floor refused a Q trial in only 21 of the 109 trims that finished in the sign-off run,
 all of them mismatch samples.
 
-The nominal trims of the sign-off run on the extracted core were:
+The nominal trims of the sign-off run of revision 30f13eb on the extracted core were:
 
 .. list-table::
    :header-rows: 1
@@ -590,7 +590,7 @@ The model's centre spans 335.5 to 466.3 MHz over the 64 centre codes at tt (Q co
 404.9 MHz at ss and 379.3 to 525.3 MHz at ff (Q code 21), so 400 MHz lies inside the range at
 every corner (at ss near code 60 of 63). The linearity record gives a dynamic range of 25.7 dB
 at tt, 26.7 dB at ss and 27.2 dB at ff from the model, against 25.1, 25.6 and 24.1 dB from the dr
-bench on the transistors, and an output noise of 1.16, 1.01 and 1.15 mV rms.
+bench on the extracted core (sign-off run of 30f13eb), and an output noise of 1.16, 1.01 and 1.15 mV rms.
 
 Plots
 -----

@@ -351,3 +351,23 @@ plot in memory, so one corner's process grew to 8.3 GB and the kernel stopped it
 samples. The model session now destroys its plots once a response is read, and 30 trims in one
 session then peak at 50 MB. The record has not been rerun since.
 
+Yield record drew the two resonators apart
+------------------------------------------
+The first yield record drew A and B independently from the spread of resonator A's fits over the
+mismatch samples, and only 19 to 38 % of its first 100 model samples per corner trimmed. That
+spread holds the bias and DAC mismatch that a die shares between A and B, so the independent draw
+doubled it into detuning. The record now fits both resonators of every transistor sample at the
+reference codes and draws A and B together from their joint covariance.
+
+Ring-down missed its amplitudes at the trimmed codes
+----------------------------------------------------
+Once the cubic loss was fitted at the codes of the transistor trim, the 80 ns ring-down at ff
+(codes 7/21, port 1/Q near 0.015) decayed only to 80 mV, so the 20 mV point was never reached and
+the model bench failed. The fit now takes 100 and 200 mV, which every corner reaches within 80 ns
+(at tt, 1/Q 0.0188 and 0.0237 there).
+
+Step waveform file named by the loop variable
+---------------------------------------------
+In the step deck, ``wrdata step_code_$code.txt`` wrote a file called ``step_code_``, because
+ngspice reads ``$code.txt`` as one variable name. The deck writes ``step_code_{$code}.txt``.
+
