@@ -9,7 +9,7 @@ ibfa1 vdd ibfa1 dc 42u
 ibfb1 vdd ibfb1 dc 42u
 ibqa1 vdd ibqa1 dc 17u
 ibqb1 vdd ibqb1 dc 17u
-xone pa1 na1 pb1 nb1 ibfa1 ibfb1 ibqa1 ibqb1 vdd 0 core
+xone pa1 na1 pb1 nb1 pa21 na21 pb21 nb21 ibfa1 ibfb1 ibqa1 ibqb1 vdd 0 core
 iaca pa1 na1 dc 0 ac 1
 cholda1 pb1 0 1
 cholda2 nb1 0 1
@@ -19,7 +19,7 @@ ibfa2 vdd ibfa2 dc 42u
 ibfb2 vdd ibfb2 dc 42u
 ibqa2 vdd ibqa2 dc 17u
 ibqb2 vdd ibqb2 dc 17u
-xtwo pa2 na2 pb2 nb2 ibfa2 ibfb2 ibqa2 ibqb2 vdd 0 core
+xtwo pa2 na2 pb2 nb2 pa22 na22 pb22 nb22 ibfa2 ibfb2 ibqa2 ibqb2 vdd 0 core
 iacb pb2 nb2 dc 0 ac 1
 choldb1 pa2 0 1
 choldb2 na2 0 1

@@ -480,7 +480,7 @@ proc place_all {draw} {
 set channelOrder {KRn KNr KNd KDn KDp KPd KPr KRp}
 array set y {nmos 0 pmos 0 lowCaps 0 highCaps 0 lowBars 0 highBars 0 ptap 0 ntap 0}
 place_all 0
-set exits {p KDn n KDn ibf KDn ibq KDn vss KDn vdd KDp}
+set exits {p KDn n KDn p2 KDn n2 KDn ibf KDn ibq KDn vss KDn vdd KDp}
 foreach {net channel} $exits {lappend terminals [list $net $width 0 $channel none 0 0]}
 foreach channel $channelOrder {set nets($channel) {}}
 foreach terminal $terminals {
@@ -737,13 +737,14 @@ proc port_label {name x yc} {
 set index 1
 foreach {name net channel side} {
     pa p KDn a  na n KDn a  pb p KDn b  nb n KDn b
+    pa2 p2 KDn a  na2 n2 KDn a  pb2 p2 KDn b  nb2 n2 KDn b
     ibfa ibf KDn a  ibfb ibf KDn b  ibqa ibq KDn a  ibqb ibq KDn b
     vdd vdd KDp a  vss vss KDn a
 } {
     set xPort [expr {$side eq "a" ? $width - 0.5 : $bLeft + 0.5}]
     port_label $name $xPort [track_y $net $channel]
 }
-foreach name {pa na pb nb ibfa ibfb ibqa ibqb vdd vss} {
+foreach name {pa na pb nb pa2 na2 pb2 nb2 ibfa ibfb ibqa ibqb vdd vss} {
     findlabel $name
     port make $index
     incr index

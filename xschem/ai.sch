@@ -7,6 +7,8 @@ E {}
 T {Floating class-AB active inductor} 0 -260 0 0 0.6 0.6 {}
 C {iopin.sym} 20 -60 0 0 {name=p1 lab=p}
 C {iopin.sym} 20 -40 0 0 {name=p2 lab=n}
+C {iopin.sym} 20 -100 0 0 {name=p7 lab=p2}
+C {iopin.sym} 20 -80 0 0 {name=p8 lab=n2}
 C {iopin.sym} 20 -20 0 0 {name=p3 lab=ibf}
 C {iopin.sym} 20 0 0 0 {name=p4 lab=ibq}
 C {iopin.sym} 20 20 0 0 {name=p5 lab=vdd}
