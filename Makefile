@@ -6,7 +6,7 @@ MODELS := $(KIT)/libs.tech/ngspice/models
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := ai gm_in buf bias idac_unit
+CELLS := ai ai_bias gm_in buf bias idac_unit
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists model trim test ci ai-bench plots clean

@@ -9,10 +9,10 @@ xbias ibf ibqref ibin ibind ibuf ibufd vdd vss bias
 * A and B were detuned by 1.90 % (sigma of 12 mismatch seeds at tt, port fits of the extracted
 * core), mostly by those masters, and one centre code cannot mend that; fed together, by 1.09 %.
 xdacf ibf f0 f1 f2 f3 f4 f5 ibf_core ibf_core ibqref vdd vss dac_f
-xdacq ibqref q0 q1 q2 q3 q4 ibqa ibqb vdd vss dac_q
+xdacq ibqref q0 q1 q2 q3 q4 ibq_core ibq_core vdd vss dac_q
 
 * Resonators and coupling
-xcore pa na pb nb pa2 na2 pb2 nb2 ibf_core ibf_core ibqa ibqb vdd vss core
+xcore pa na pb nb pa2 na2 pb2 nb2 ibf_core ibq_core vdd vss core
 
 * Input transconductor on A, its dummy on B
 xgm inp inn pa na ibin vdd vss gm_in

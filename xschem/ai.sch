@@ -9,61 +9,23 @@ C {iopin.sym} 20 -60 0 0 {name=p1 lab=p}
 C {iopin.sym} 20 -40 0 0 {name=p2 lab=n}
 C {iopin.sym} 20 -100 0 0 {name=p7 lab=p2}
 C {iopin.sym} 20 -80 0 0 {name=p8 lab=n2}
-C {iopin.sym} 20 -20 0 0 {name=p3 lab=ibf}
-C {iopin.sym} 20 0 0 0 {name=p4 lab=ibq}
+C {iopin.sym} 20 -20 0 0 {name=p3 lab=vgn}
+C {iopin.sym} 20 0 0 0 {name=p4 lab=vgp}
+C {iopin.sym} 20 60 0 0 {name=p9 lab=vqn}
+C {iopin.sym} 20 80 0 0 {name=p10 lab=vqp}
+C {iopin.sym} 20 100 0 0 {name=p11 lab=vref}
+C {iopin.sym} 20 120 0 0 {name=p12 lab=icm1}
+C {iopin.sym} 20 140 0 0 {name=p13 lab=icm2}
 C {iopin.sym} 20 20 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 20 40 0 0 {name=p6 lab=vss}
 T {Every gm device is built from one finger (NMOS 0.33u, PMOS 1.41u, both L=0.5u, about 7 uA at centre code 32),
 so the masters, the gyrator, the self and cross pairs and the common-mode amplifier outputs scale by finger count.
 L=0.5u puts centre code 32 near 400 MHz on the extracted core
 and no added capacitor. The finger widths put each device where its a3 crosses zero at 6 uA.} 0 -200 0 0 0.3 0.3 {}
-T {bias masters} 200 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MB0 l=0.5u w=2.31u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X as=0.449p ad=0.449p ps=5.36u pd=5.36u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 -30 0 0 {name=l1 lab=ibf}
-C {lab_pin.sym} 220 0 0 0 {name=l2 lab=ibf}
-C {lab_pin.sym} 260 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 260 0 0 0 {name=l4 lab=vss}
-T {NMOS master, 7 fingers} 290 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=0.5u w=2.31u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X as=0.449p ad=0.449p ps=5.36u pd=5.36u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 90 0 0 {name=l5 lab=nbp}
-C {lab_pin.sym} 220 120 0 0 {name=l6 lab=ibf}
-C {lab_pin.sym} 260 150 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 260 120 0 0 {name=l8 lab=vss}
-T {copies ibf into the PMOS master} 290 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 240 0 0 {name=MB2 l=0.5u w=9.87u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X as=1.92p ad=1.92p ps=14u pd=14u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 210 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 220 240 0 0 {name=l10 lab=nbp}
-C {lab_pin.sym} 260 270 0 0 {name=l11 lab=nbp}
-C {lab_pin.sym} 260 240 0 0 {name=l12 lab=vdd}
-T {PMOS master, 7 fingers} 290 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 360 0 0 {name=MB3 l=0.5u w=2.82u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=0.959p ad=0.479p ps=7u pd=3.5u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 330 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 220 360 0 0 {name=l14 lab=nbp}
-C {lab_pin.sym} 260 390 0 0 {name=l15 lab=ibcm1}
-C {lab_pin.sym} 260 360 0 0 {name=l16 lab=vdd}
-T {about 13 uA tail of the port 1 amplifier} 290 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MB4 l=0.5u w=2.82u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=0.959p ad=0.479p ps=7u pd=3.5u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 450 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 220 480 0 0 {name=l18 lab=nbp}
-C {lab_pin.sym} 260 510 0 0 {name=l19 lab=ibcm2}
-C {lab_pin.sym} 260 480 0 0 {name=l20 lab=vdd}
-T {about 13 uA tail of the port 2 amplifier} 290 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 240 600 0 0 {name=RR1 w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 570 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 240 630 0 0 {name=l22 lab=vref}
-T {400k, vdd/2 reference} 160 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 340 600 0 0 {name=RR2 w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 340 570 0 0 {name=l23 lab=vref}
-C {lab_pin.sym} 340 630 0 0 {name=l24 lab=vss}
 T {gyrator, Gm1 from port 1 (p, n) to port 2 (p2, n2)} 600 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 500 0 0 0 {name=R1np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l25 lab=g1np}
-C {lab_pin.sym} 500 30 0 0 {name=l26 lab=ibf}
+C {lab_pin.sym} 500 30 0 0 {name=l26 lab=vgn}
 T {250k, with the coupling capacitor a corner near 4 MHz} 420 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1np model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l27 lab=p}
@@ -78,7 +40,7 @@ C {lab_pin.sym} 720 0 0 0 {name=l32 lab=vss}
 T {13 fingers, 88 uA at code 32} 750 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 500 160 0 0 {name=R1pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 130 0 0 {name=l33 lab=g1pp}
-C {lab_pin.sym} 500 190 0 0 {name=l34 lab=nbp}
+C {lab_pin.sym} 500 190 0 0 {name=l34 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 600 160 0 0 {name=C1pp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 130 0 0 {name=l35 lab=p}
 C {lab_pin.sym} 600 190 0 0 {name=l36 lab=g1pp}
@@ -92,7 +54,7 @@ C {lab_pin.sym} 720 160 0 0 {name=l40 lab=vdd}
 T {13 fingers, returns the NMOS current} 750 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=R1nn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l41 lab=g1nn}
-C {lab_pin.sym} 900 30 0 0 {name=l42 lab=ibf}
+C {lab_pin.sym} 900 30 0 0 {name=l42 lab=vgn}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1nn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l43 lab=n}
 C {lab_pin.sym} 1000 30 0 0 {name=l44 lab=g1nn}
@@ -104,7 +66,7 @@ C {lab_pin.sym} 1120 30 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1120 0 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/rhigh.sym} 900 160 0 0 {name=R1pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 130 0 0 {name=l49 lab=g1pn}
-C {lab_pin.sym} 900 190 0 0 {name=l50 lab=nbp}
+C {lab_pin.sym} 900 190 0 0 {name=l50 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 1000 160 0 0 {name=C1pn model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 130 0 0 {name=l51 lab=n}
 C {lab_pin.sym} 1000 190 0 0 {name=l52 lab=g1pn}
@@ -117,7 +79,7 @@ C {lab_pin.sym} 1120 160 0 0 {name=l56 lab=vdd}
 T {gyrator, Gm2 from port 2 back to port 1, outputs crossed} 600 300 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 500 400 0 0 {name=R2np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 370 0 0 {name=l57 lab=g2np}
-C {lab_pin.sym} 500 430 0 0 {name=l58 lab=ibf}
+C {lab_pin.sym} 500 430 0 0 {name=l58 lab=vgn}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C2np model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l59 lab=p2}
 C {lab_pin.sym} 600 430 0 0 {name=l60 lab=g2np}
@@ -129,7 +91,7 @@ C {lab_pin.sym} 720 430 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 720 400 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/rhigh.sym} 500 560 0 0 {name=R2pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 530 0 0 {name=l65 lab=g2pp}
-C {lab_pin.sym} 500 590 0 0 {name=l66 lab=nbp}
+C {lab_pin.sym} 500 590 0 0 {name=l66 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 600 560 0 0 {name=C2pp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 530 0 0 {name=l67 lab=p2}
 C {lab_pin.sym} 600 590 0 0 {name=l68 lab=g2pp}
@@ -141,7 +103,7 @@ C {lab_pin.sym} 720 590 0 0 {name=l71 lab=n}
 C {lab_pin.sym} 720 560 0 0 {name=l72 lab=vdd}
 C {sg13g2_pr/rhigh.sym} 900 400 0 0 {name=R2nn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 370 0 0 {name=l73 lab=g2nn}
-C {lab_pin.sym} 900 430 0 0 {name=l74 lab=ibf}
+C {lab_pin.sym} 900 430 0 0 {name=l74 lab=vgn}
 C {sg13g2_pr/cap_cmim.sym} 1000 400 0 0 {name=C2nn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l75 lab=n2}
 C {lab_pin.sym} 1000 430 0 0 {name=l76 lab=g2nn}
@@ -153,7 +115,7 @@ C {lab_pin.sym} 1120 430 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1120 400 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/rhigh.sym} 900 560 0 0 {name=R2pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 530 0 0 {name=l81 lab=g2pn}
-C {lab_pin.sym} 900 590 0 0 {name=l82 lab=nbp}
+C {lab_pin.sym} 900 590 0 0 {name=l82 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 1000 560 0 0 {name=C2pn model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 530 0 0 {name=l83 lab=n2}
 C {lab_pin.sym} 1000 590 0 0 {name=l84 lab=g2pn}
@@ -174,7 +136,7 @@ C {lab_pin.sym} 1600 30 0 0 {name=l92 lab=sense1}
 C {cm_amp.sym} 1760 0 0 0 {name=XA1}
 C {lab_pin.sym} 1700 -20 0 0 {name=l93 lab=sense1}
 C {lab_pin.sym} 1700 0 0 0 {name=l94 lab=vref}
-C {lab_pin.sym} 1700 20 0 0 {name=l95 lab=ibcm1}
+C {lab_pin.sym} 1700 20 0 0 {name=l95 lab=icm1}
 C {lab_pin.sym} 1820 -20 0 0 {name=l96 lab=ctl1}
 C {lab_pin.sym} 1820 0 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1820 20 0 0 {name=l98 lab=vss}
@@ -201,7 +163,7 @@ C {lab_pin.sym} 2270 0 0 0 {name=l110 lab=vss}
 T {cross, 9 fingers, equal to the self: the drains and gate networks set the loss at the Q base} 2300 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1900 160 0 0 {name=RH1pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 130 0 0 {name=l111 lab=h1pp}
-C {lab_pin.sym} 1900 190 0 0 {name=l112 lab=nbp}
+C {lab_pin.sym} 1900 190 0 0 {name=l112 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 2000 160 0 0 {name=CH1pp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 130 0 0 {name=l113 lab=p}
 C {lab_pin.sym} 2000 190 0 0 {name=l114 lab=h1pp}
@@ -239,7 +201,7 @@ C {lab_pin.sym} 2770 30 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 2770 0 0 0 {name=l134 lab=vss}
 C {sg13g2_pr/rhigh.sym} 2400 160 0 0 {name=RH1pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 130 0 0 {name=l135 lab=h1pn}
-C {lab_pin.sym} 2400 190 0 0 {name=l136 lab=nbp}
+C {lab_pin.sym} 2400 190 0 0 {name=l136 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 2500 160 0 0 {name=CH1pn model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 130 0 0 {name=l137 lab=n}
 C {lab_pin.sym} 2500 190 0 0 {name=l138 lab=h1pn}
@@ -265,7 +227,7 @@ C {lab_pin.sym} 1600 630 0 0 {name=l150 lab=sense2}
 C {cm_amp.sym} 1760 600 0 0 {name=XA2}
 C {lab_pin.sym} 1700 580 0 0 {name=l151 lab=sense2}
 C {lab_pin.sym} 1700 600 0 0 {name=l152 lab=vref}
-C {lab_pin.sym} 1700 620 0 0 {name=l153 lab=ibcm2}
+C {lab_pin.sym} 1700 620 0 0 {name=l153 lab=icm2}
 C {lab_pin.sym} 1820 580 0 0 {name=l154 lab=ctl2}
 C {lab_pin.sym} 1820 600 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 1820 620 0 0 {name=l156 lab=vss}
@@ -289,7 +251,7 @@ C {lab_pin.sym} 2270 630 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 2270 600 0 0 {name=l168 lab=vss}
 C {sg13g2_pr/rhigh.sym} 1900 760 0 0 {name=RH2pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 730 0 0 {name=l169 lab=h2pp}
-C {lab_pin.sym} 1900 790 0 0 {name=l170 lab=nbp}
+C {lab_pin.sym} 1900 790 0 0 {name=l170 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 2000 760 0 0 {name=CH2pp model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 730 0 0 {name=l171 lab=p2}
 C {lab_pin.sym} 2000 790 0 0 {name=l172 lab=h2pp}
@@ -325,7 +287,7 @@ C {lab_pin.sym} 2770 630 0 0 {name=l191 lab=vss}
 C {lab_pin.sym} 2770 600 0 0 {name=l192 lab=vss}
 C {sg13g2_pr/rhigh.sym} 2400 760 0 0 {name=RH2pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 730 0 0 {name=l193 lab=h2pn}
-C {lab_pin.sym} 2400 790 0 0 {name=l194 lab=nbp}
+C {lab_pin.sym} 2400 790 0 0 {name=l194 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 2500 760 0 0 {name=CH2pn model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 730 0 0 {name=l195 lab=n2}
 C {lab_pin.sym} 2500 790 0 0 {name=l196 lab=h2pn}
@@ -342,29 +304,9 @@ C {lab_pin.sym} 2730 760 0 0 {name=l202 lab=h2pn}
 C {lab_pin.sym} 2770 790 0 0 {name=l203 lab=p2}
 C {lab_pin.sym} 2770 760 0 0 {name=l204 lab=vdd}
 T {Q cross pairs, biased from the Q DAC} 200 700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 800 0 0 {name=MQB0 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=1.36p ps=17.4u pd=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 770 0 0 {name=l205 lab=ibq}
-C {lab_pin.sym} 220 800 0 0 {name=l206 lab=ibq}
-C {lab_pin.sym} 260 830 0 0 {name=l207 lab=vss}
-C {lab_pin.sym} 260 800 0 0 {name=l208 lab=vss}
-T {Q master} 290 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 920 0 0 {name=MQB1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=1.36p ps=17.4u pd=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 890 0 0 {name=l209 lab=nqp}
-C {lab_pin.sym} 220 920 0 0 {name=l210 lab=ibq}
-C {lab_pin.sym} 260 950 0 0 {name=l211 lab=vss}
-C {lab_pin.sym} 260 920 0 0 {name=l212 lab=vss}
-T {copies ibq into the PMOS Q master} 290 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1040 0 0 {name=MQB2 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=6.12p ad=4.08p ps=38u pd=25.4u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 260 1010 0 0 {name=l213 lab=vdd}
-C {lab_pin.sym} 220 1040 0 0 {name=l214 lab=nqp}
-C {lab_pin.sym} 260 1070 0 0 {name=l215 lab=nqp}
-C {lab_pin.sym} 260 1040 0 0 {name=l216 lab=vdd}
 C {sg13g2_pr/rhigh.sym} 500 800 0 0 {name=RQ1np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 770 0 0 {name=l217 lab=q1np}
-C {lab_pin.sym} 500 830 0 0 {name=l218 lab=ibq}
+C {lab_pin.sym} 500 830 0 0 {name=l218 lab=vqn}
 C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CQ1np model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 770 0 0 {name=l219 lab=p}
 C {lab_pin.sym} 600 830 0 0 {name=l220 lab=q1np}
@@ -378,7 +320,7 @@ C {lab_pin.sym} 720 800 0 0 {name=l224 lab=vss}
 T {1:11.6 to the master, sets the 1/Q span over the Q codes} 750 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 500 960 0 0 {name=RQ1pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 930 0 0 {name=l225 lab=q1pp}
-C {lab_pin.sym} 500 990 0 0 {name=l226 lab=nqp}
+C {lab_pin.sym} 500 990 0 0 {name=l226 lab=vqp}
 C {sg13g2_pr/cap_cmim.sym} 600 960 0 0 {name=CQ1pp model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 930 0 0 {name=l227 lab=p}
 C {lab_pin.sym} 600 990 0 0 {name=l228 lab=q1pp}
@@ -391,7 +333,7 @@ C {lab_pin.sym} 720 990 0 0 {name=l231 lab=n}
 C {lab_pin.sym} 720 960 0 0 {name=l232 lab=vdd}
 C {sg13g2_pr/rhigh.sym} 900 800 0 0 {name=RQ1nn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 770 0 0 {name=l233 lab=q1nn}
-C {lab_pin.sym} 900 830 0 0 {name=l234 lab=ibq}
+C {lab_pin.sym} 900 830 0 0 {name=l234 lab=vqn}
 C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CQ1nn model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 0 {name=l235 lab=n}
 C {lab_pin.sym} 1000 830 0 0 {name=l236 lab=q1nn}
@@ -403,7 +345,7 @@ C {lab_pin.sym} 1120 830 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 1120 800 0 0 {name=l240 lab=vss}
 C {sg13g2_pr/rhigh.sym} 900 960 0 0 {name=RQ1pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 930 0 0 {name=l241 lab=q1pn}
-C {lab_pin.sym} 900 990 0 0 {name=l242 lab=nqp}
+C {lab_pin.sym} 900 990 0 0 {name=l242 lab=vqp}
 C {sg13g2_pr/cap_cmim.sym} 1000 960 0 0 {name=CQ1pn model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 930 0 0 {name=l243 lab=n}
 C {lab_pin.sym} 1000 990 0 0 {name=l244 lab=q1pn}
@@ -415,7 +357,7 @@ C {lab_pin.sym} 1120 990 0 0 {name=l247 lab=p}
 C {lab_pin.sym} 1120 960 0 0 {name=l248 lab=vdd}
 C {sg13g2_pr/rhigh.sym} 1300 800 0 0 {name=RQ2np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 770 0 0 {name=l249 lab=q2np}
-C {lab_pin.sym} 1300 830 0 0 {name=l250 lab=ibq}
+C {lab_pin.sym} 1300 830 0 0 {name=l250 lab=vqn}
 C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=CQ2np model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 770 0 0 {name=l251 lab=p2}
 C {lab_pin.sym} 1400 830 0 0 {name=l252 lab=q2np}
@@ -427,7 +369,7 @@ C {lab_pin.sym} 1520 830 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 1520 800 0 0 {name=l256 lab=vss}
 C {sg13g2_pr/rhigh.sym} 1300 960 0 0 {name=RQ2pp w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 930 0 0 {name=l257 lab=q2pp}
-C {lab_pin.sym} 1300 990 0 0 {name=l258 lab=nqp}
+C {lab_pin.sym} 1300 990 0 0 {name=l258 lab=vqp}
 C {sg13g2_pr/cap_cmim.sym} 1400 960 0 0 {name=CQ2pp model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 930 0 0 {name=l259 lab=p2}
 C {lab_pin.sym} 1400 990 0 0 {name=l260 lab=q2pp}
@@ -439,7 +381,7 @@ C {lab_pin.sym} 1520 990 0 0 {name=l263 lab=n2}
 C {lab_pin.sym} 1520 960 0 0 {name=l264 lab=vdd}
 C {sg13g2_pr/rhigh.sym} 1700 800 0 0 {name=RQ2nn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 770 0 0 {name=l265 lab=q2nn}
-C {lab_pin.sym} 1700 830 0 0 {name=l266 lab=ibq}
+C {lab_pin.sym} 1700 830 0 0 {name=l266 lab=vqn}
 C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=CQ2nn model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 770 0 0 {name=l267 lab=n2}
 C {lab_pin.sym} 1800 830 0 0 {name=l268 lab=q2nn}
@@ -451,7 +393,7 @@ C {lab_pin.sym} 1920 830 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 1920 800 0 0 {name=l272 lab=vss}
 C {sg13g2_pr/rhigh.sym} 1700 960 0 0 {name=RQ2pn w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 930 0 0 {name=l273 lab=q2pn}
-C {lab_pin.sym} 1700 990 0 0 {name=l274 lab=nqp}
+C {lab_pin.sym} 1700 990 0 0 {name=l274 lab=vqp}
 C {sg13g2_pr/cap_cmim.sym} 1800 960 0 0 {name=CQ2pn model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 930 0 0 {name=l275 lab=n2}
 C {lab_pin.sym} 1800 990 0 0 {name=l276 lab=q2pn}
