@@ -6,7 +6,7 @@ MODELS := $(KIT)/libs.tech/ngspice/models
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := ai ai_bias gm_in buf bias idac_unit
+CELLS := ai ai_bias cm_amp gm_in buf bias idac_unit
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists model trim test ci ai-bench plots clean
@@ -22,8 +22,9 @@ build/%.spice: xschem/%.sch
 	    -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# ai carries its two cm_amp instances, whose subcircuit xschem writes into build/ai.spice
-build/ai.spice: xschem/cm_amp.sch xschem/cm_amp.sym
+# ai and ai_bias carry cm_amp instances; its symbol is a primitive, so that its subcircuit is
+# written once, into build/cm_amp.spice, and not into each parent
+build/ai.spice build/ai_bias.spice: xschem/cm_amp.sym
 
 # Verilog-A model of ai
 model: build/model/ai.osdi

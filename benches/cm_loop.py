@@ -1,4 +1,4 @@
-"""Common-mode loop margin"""
+"""Slow loop margins of the core"""
 
 import argparse
 import math
@@ -13,13 +13,20 @@ import numpy as np
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 SPICE = PROJECT_ROOT / "spice"
 
-RESONATOR = "ai"
-AMPLIFIER = "xa1"
 AMPLIFIER_CELL = "cm_amp"
 AMPLIFIER_OUTPUT = "out"
 BROKEN_SUFFIX = "_loop_break"
-INSTANCE_PATH = "xdut.xcore.xa"
-LEVELS = {"p": "xdut.pa", "n": "xdut.na", "sense1": INSTANCE_PATH + ".sense1", "vref": INSTANCE_PATH + ".vref"}
+
+# Loops by name: the cell that holds the amplifier, the amplifier, the core's instance of that cell,
+# and the levels printed with the operating point
+LOOPS = {
+    "cm": ("ai", "xa1", "xa", {"p": "xdut.pa", "n": "xdut.na", "sense1": "xdut.xcore.xa.sense1",
+                               "vref": "xdut.xcore.vref"}),
+    "master_n": ("ai_bias", "xan", "xbias", {"drain": "xdut.ibf_core", "vgn": "xdut.xcore.vgn",
+                                             "vref": "xdut.xcore.vref"}),
+    "master_p": ("ai_bias", "xap", "xbias", {"drain": "xdut.xcore.xbias.dp", "vgp": "xdut.xcore.vgp",
+                                             "vref": "xdut.xcore.vref"}),
+}
 
 # Centre code 32 (f5) and Q code 16 (q4)
 CODE_PINS = "0 0 0 0 0 high 0 0 0 0 high"
@@ -112,32 +119,33 @@ def renamed(cells, cell, instance_name, new_master):
     return ports, body
 
 
-def broken_cells(netlist):
-    """Write the resonator, core and macro copies with the break at the amplifier output."""
+def broken_cells(netlist, loop):
+    """Write the copies of the amplifier's cell, the core and the macro with the break at the amplifier output."""
+    cell_name, amplifier, core_instance, _ = LOOPS[loop]
     cells = subcircuits(logical_lines(netlist))
     for cell in ("core", "biequad_trim"):
         if cell in cells:
             raise BenchError(f"the netlist defines {cell} itself, so its copy from {SPICE} would not be the one simulated")
-    for cell in (RESONATOR, AMPLIFIER_CELL):
+    for cell in (cell_name, AMPLIFIER_CELL):
         if cell not in cells:
             raise BenchError(f"no subcircuit {cell} in {netlist}")
 
     # find the amplifier output node
-    ports, body = cells[RESONATOR]
-    index, words = instance(body, AMPLIFIER)
+    ports, body = cells[cell_name]
+    index, words = instance(body, amplifier)
     amplifier_ports = cells[AMPLIFIER_CELL][0]
     connections = [word for word in words[1:] if "=" not in word][:-1]
     if words[len(connections) + 1].lower() != AMPLIFIER_CELL or len(connections) != len(amplifier_ports):
-        raise BenchError(f"{AMPLIFIER} in {RESONATOR} is not a {AMPLIFIER_CELL} with {len(amplifier_ports)} ports")
+        raise BenchError(f"{amplifier} in {cell_name} is not a {AMPLIFIER_CELL} with {len(amplifier_ports)} ports")
     position = amplifier_ports.index(AMPLIFIER_OUTPUT)
     output = connections[position].lower()
     driver = output + "_driver"
     if driver in nodes_of(body):
-        raise BenchError(f"node {driver} already exists in {RESONATOR}")
+        raise BenchError(f"node {driver} already exists in {cell_name}")
     others = [line.split()[0] for number, line in enumerate(body)
               if number != index and output in [word.lower() for word in line.split()[1:]]]
     if not others:
-        raise BenchError(f"{AMPLIFIER} output {output} drives nothing in {RESONATOR}")
+        raise BenchError(f"{amplifier} output {output} drives nothing in {cell_name}")
 
     # insert the series voltage and shunt current injectors
     words[1 + position] = driver
@@ -145,17 +153,23 @@ def broken_cells(netlist):
     body[index] = " ".join(words)
     body += [f"vloop_break {output} {driver} dc 0 ac 1",
              f"iloop_break 0 {output} dc 0 ac 0"]
-    text = [f".subckt {RESONATOR}{BROKEN_SUFFIX} {' '.join(ports)}", *body, ".ends", ""]
+    text = [f".subckt {cell_name}{BROKEN_SUFFIX} {' '.join(ports)}", *body, ".ends", ""]
 
-    # point resonator A of the core and the core of the macro at the copies
+    # point the core's instance and the core of the macro at the copies
     spice = subcircuits(list(logical_lines(SPICE / "core.spice")) + list(logical_lines(SPICE / "biequad_trim.spice")))
-    for cell, child, master in (("core", "xa", RESONATOR), ("biequad_trim", "xcore", "core")):
+    for cell, child, master in (("core", core_instance, cell_name), ("biequad_trim", "xcore", "core")):
         cell_ports, cell_body = renamed(spice, cell, child, master + BROKEN_SUFFIX)
         text += [f".subckt {cell}{BROKEN_SUFFIX} {' '.join(cell_ports)}", *cell_body, ".ends", ""]
-    return output, others, "\n".join(text)
+    # an output that is a port of the cell is a net of the core, named there
+    output_node = f"xdut.xcore.{core_instance}.{output}"
+    if output in [port.lower() for port in ports]:
+        core_ports, core_body = spice["core"]
+        _, core_words = instance(core_body, core_instance)
+        output_node = f"xdut.xcore.{core_words[1 + [port.lower() for port in ports].index(output)].lower()}"
+    return output, output_node, others, "\n".join(text)
 
 
-DECK = """* common-mode loop break, resonator A port 1
+DECK = """* loop break at a cm_amp output
 .include {header}
 .include {netlist}
 .include {spice}/dac_f.spice
@@ -172,18 +186,24 @@ xdut vdd 0 inp inn outp outn {codes} biequad_trim{suffix}
 cloadp outp 0 200f
 cloadn outn 0 200f
 
+* Start at the running state of the bias and the masters' loops, as the AC fixture does
+.nodeset v(xdut.xbias.ngate)=0.5 v(xdut.xbias.pgate)={{vdd-0.55}} v(xdut.xbias.degeneration)=0.1
++ v(xdut.xbias.cascode_gate)=0.65 v(xdut.xbias.cascode_source)=0.3 v(xdut.xbias.shift)=0.1 v(xdut.xbias.startup)=0
++ v(xdut.xcore.vgn)=0.55 v(xdut.xcore.vgp)={{vdd-0.6}} v(xdut.xcore.xbias.vt)={{vdd-0.6}} v(xdut.xcore.xbias.vx)=0.55
++ v(xdut.ibf_core)={{vdd/2}} v(xdut.xcore.xbias.dp)={{vdd/2}}
+
 .control
 set num_threads=1
-save {levels} v({path}.{output}) v({path}.{output}_driver) v.{path}.vloop_break#branch
+save {levels} v({output_node}) v({path}.{output}_driver) v.{path}.vloop_break#branch
 op
 {level_lets}
 echo "levels: {level_echo}"
 ac dec {per_decade} {start:g} {stop:g}
-wrdata {voltage_file} v({path}.{output}) v({path}.{output}_driver) v.{path}.vloop_break#branch
+wrdata {voltage_file} v({output_node}) v({path}.{output}_driver) v.{path}.vloop_break#branch
 alter @v.{path}.vloop_break[acmag] = 0
 alter @i.{path}.iloop_break[acmag] = 1
 ac dec {per_decade} {start:g} {stop:g}
-wrdata {current_file} v({path}.{output}) v({path}.{output}_driver) v.{path}.vloop_break#branch
+wrdata {current_file} v({output_node}) v({path}.{output}_driver) v.{path}.vloop_break#branch
 .endc
 .end
 """
@@ -247,7 +267,9 @@ def crossover(frequency, gain):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Phase margin of the common-mode loop at resonator A port 1.")
+    parser = argparse.ArgumentParser(description="Phase margin of a slow loop of the core, broken at its amplifier output.")
+    parser.add_argument("--loop", choices=sorted(LOOPS), default="cm",
+                        help="cm: common mode of resonator A port 1; master_n, master_p: the gyrator masters' drain loops")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
@@ -265,21 +287,23 @@ def main():
         workdir.mkdir(parents=True, exist_ok=True)
 
         # write the broken copies and the deck
-        output, loads, cells_text = broken_cells(netlist)
-        print(f"breaking {AMPLIFIER} output {output} of {RESONATOR} A, which drives {', '.join(loads)}", flush=True)
+        cell_name, amplifier, core_instance, levels_of = LOOPS[options.loop]
+        instance_path = f"xdut.xcore.{core_instance}"
+        output, output_node, loads, cells_text = broken_cells(netlist, options.loop)
+        print(f"breaking {amplifier} output {output} of {cell_name} {core_instance}, which drives {', '.join(loads)}", flush=True)
         cells = workdir / "cm_loop_cells.spice"
         cells.write_text(cells_text)
         voltage_file, current_file = workdir / "cm_loop_voltage.txt", workdir / "cm_loop_current.txt"
         for path in (voltage_file, current_file):
             if path.exists():
                 path.unlink()
-        probes = {**LEVELS, output: f"{INSTANCE_PATH}.{output}"}
-        levels = " ".join(f"v({node})" for node in LEVELS.values())
+        probes = {**levels_of, output: output_node}
+        levels = " ".join(f"v({node})" for node in levels_of.values())
         level_lets = "\n".join(f"let level_{name} = v({node})" for name, node in probes.items())
         level_echo = " ".join(f"{name}=$&level_{name}" for name in probes)
         deck = workdir / "cm_loop.sp"
         deck.write_text(DECK.format(header=header, netlist=netlist, spice=SPICE, cells=cells, codes=CODE_PINS,
-                                    suffix=BROKEN_SUFFIX, levels=levels, path=INSTANCE_PATH, output=output,
+                                    suffix=BROKEN_SUFFIX, levels=levels, path=instance_path, output=output, output_node=output_node,
                                     level_lets=level_lets, level_echo=level_echo, per_decade=POINTS_PER_DECADE,
                                     start=START_HZ, stop=STOP_HZ, voltage_file=voltage_file,
                                     current_file=current_file))
@@ -300,16 +324,16 @@ def main():
         frequency, gain = loop_gain(read_run(voltage_file, points), read_run(current_file, points))
         crossings = crossover(frequency, gain)
     except BenchError as error:
-        print(f"cm_loop failed: {error}", file=sys.stderr, flush=True)
+        print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
         return 1
 
     print(f"loop gain at {frequency[0]:g} Hz: {abs(gain[0]):.3g}", flush=True)
     for crossing_hz, margin in crossings:
         print(f"unity loop gain at {crossing_hz / 1e6:.4g} MHz, phase margin {margin:.1f} deg", flush=True)
     worst = min(margin for _, margin in crossings)
-    print(f"cm_loop_gain_db = {20.0 * math.log10(abs(gain[0])):.2f}")
-    print(f"cm_crossover_mhz = {max(hz for hz, _ in crossings) / 1e6:.4f}")
-    print(f"cm_phase_margin_deg = {worst:.2f}")
+    print(f"loop_gain_db = {20.0 * math.log10(abs(gain[0])):.2f}")
+    print(f"crossover_mhz = {max(hz for hz, _ in crossings) / 1e6:.4f}")
+    print(f"phase_margin_deg = {worst:.2f}")
     return 0
 
 

@@ -36,10 +36,14 @@ C {lab_pin.sym} 300 120 0 0 {name=lXANd lab=vgn}
 C {lab_pin.sym} 300 140 0 0 {name=lXANe lab=vdd}
 C {lab_pin.sym} 300 160 0 0 {name=lXANf lab=vss}
 T {drives the gate line; its output diode is one more finger} 330 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 240 280 0 0 {name=CN model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 240 250 0 0 {name=lCNa lab=ibf}
-C {lab_pin.sym} 240 310 0 0 {name=lCNb lab=vss}
-T {1.4 pF, the loop pole on the DAC output node} 280 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 240 420 0 0 {name=RSN w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 390 0 0 {name=lRSNa lab=ibf}
+C {lab_pin.sym} 240 450 0 0 {name=lRSNb lab=vgn}
+T {400k: a DC path that starts the loop and its tails, and lets the operating point converge at ss; its 0.1 uA is a fixed share of ibf} 280 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 240 280 0 0 {name=CN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 250 0 0 {name=lCNa lab=vgn}
+C {lab_pin.sym} 240 310 0 0 {name=lCNb lab=ibf}
+T {Miller capacitor across the master, 1 pF: the heavy gate line becomes the dominant pole and the DAC node the far one} 280 260 0 0 0.2 0.2 {}
 T {gyrator PMOS master, drain held at vref} 860 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MBC l=0.5u w=4.62u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X as=0.8976p ad=0.7854p ps=10.72u pd=9.38u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
@@ -77,10 +81,10 @@ C {lab_pin.sym} 880 520 0 0 {name=lMPDg lab=vgp}
 C {lab_pin.sym} 920 550 0 0 {name=lMPDs lab=vgp}
 C {lab_pin.sym} 920 520 0 0 {name=lMPDb lab=vdd}
 T {one finger, gives the gate line its DC level} 950 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 640 0 0 {name=CP model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 640 0 0 {name=CP model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 610 0 0 {name=lCPa lab=dp}
 C {lab_pin.sym} 900 670 0 0 {name=lCPb lab=vss}
-T {1.4 pF, the loop pole on the copy drain} 940 620 0 0 0.2 0.2 {}
+T {5.4 pF, the dominant pole of the loop, on the copy drain} 940 620 0 0 0.2 0.2 {}
 T {common-mode amplifier tails} 1560 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MT1 l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2244p ad=0.1122p ps=2.68u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
@@ -138,13 +142,6 @@ C {lab_pin.sym} 1580 840 0 0 {name=lMTPg lab=vt}
 C {lab_pin.sym} 1620 870 0 0 {name=lMTPs lab=icmp}
 C {lab_pin.sym} 1620 840 0 0 {name=lMTPb lab=vdd}
 T {PMOS master loop} 1650 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 960 0 0 {name=MSU l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1620 930 0 0 {name=lMSUd lab=vdd}
-C {lab_pin.sym} 1580 960 0 0 {name=lMSUg lab=vss}
-C {lab_pin.sym} 1620 990 0 0 {name=lMSUs lab=icmn}
-C {lab_pin.sym} 1620 960 0 0 {name=lMSUb lab=vdd}
-T {start-up: a trickle under 1 uA lets the NMOS loop leave the state with no tail current} 1650 940 0 0 0.2 0.2 {}
 T {Q masters} -40 -96.0 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MQN l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=2.72p ps=26.04u pd=17.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}

@@ -1,7 +1,7 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
+K {type=primitive
+format="@name @pinlist cm_amp"
 template="name=XA1"}
 V {}
 S {}
