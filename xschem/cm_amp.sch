@@ -38,20 +38,20 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=d2}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=M3 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 170 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l18 lab=d1}
 C {lab_pin.sym} 620 230 0 0 {name=l19 lab=d1}
 C {lab_pin.sym} 620 200 0 0 {name=l20 lab=vdd}
-T {diode loads keep the gain low, so the loop needs no capacitor} 650 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {diode loads keep the gain low, so the loop needs no capacitor; 6u/1u keeps the input pair out of triode at ss, 1.08 V, 70 C} 650 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M4 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 170 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l22 lab=d2}
 C {lab_pin.sym} 920 230 0 0 {name=l23 lab=d2}
 C {lab_pin.sym} 920 200 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M6 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 170 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l26 lab=d1}
