@@ -52,6 +52,22 @@ ai-bench: extracted build/tt/header.spice build/tt/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/ai_bench.py --header build/tt/header.spice \
 	    --netlist build/cells.spice --extracted build/extracted/core.spice --workdir build/tt/ai_bench
 
+# Loss ledger of resonator A in the extracted core over seeded mismatch samples, one ngspice run per
+# seed, JOBS at a time. TEMPS (as 0,70) runs several temperatures in each seed's run instead of TEMP.
+CORNER ?= tt
+TEMP ?= 27
+TEMPS ?=
+SEEDS ?= 10
+CODES ?= 28,25
+JOBS ?= 3
+LEDGER_DIR ?= build/ledger_$(CORNER)
+
+.PHONY: ai-ledger
+ai-ledger: extracted build/tt/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/ai_bench.py --ledger --corner $(CORNER) \
+	    $(if $(TEMPS),--temps $(TEMPS),--temp $(TEMP)) --seeds $(SEEDS) --codes $(CODES) --jobs $(JOBS) \
+	    --netlist build/cells.spice --extracted build/extracted/core.spice --workdir $(LEDGER_DIR)
+
 test:
 	$(PYTHON) -m pytest -q tests
 
