@@ -371,3 +371,211 @@ Step waveform file named by the loop variable
 In the step deck, ``wrdata step_code_$code.txt`` wrote a file called ``step_code_``, because
 ngspice reads ``$code.txt`` as one variable name. The deck writes ``step_code_{$code}.txt``.
 
+Loss ledger of the second cut
+-----------------------------
+The ledger mode of the ai bench (``make ai-ledger``) runs resonator A of the extracted core inside
+the macro's own bias, DACs and loads, with resonator B's ports held at AC ground, and loads the
+kit's mismatch sections of the corner. One ngspice run serves each seed and keeps its draw while
+the codes, the temperature and the drive change. At f0 the bench takes the real power that every
+element draws from each of A's four nodes and sorts it into the terms below. A device's drain term
+is its gds, and the rest of its current is driven from its gate. For a gyrator device only the part
+in quadrature with its driving node counts as excess phase (coupling network included), because
+the part in phase is the lossless gyrator itself. A term's share of 1/Q is half the sum over the
+four nodes of its conductance over 2 pi f0 Cnode, which reads 1.04 to 1.15 mS per node at tt. The
+shares add up to the 1/Q of the port impedance's -3 dB width within 0.0001 in every sample.
+
+The figures below come from two runs of revision b0bf009 on the extracted core (C only), each over
+seeds 1 to 10. The tt run is at 1.2 V and 27 C with the typical trimmed codes 28/25. The ss run is
+at 1.08 V, 0 and 70 C with the trimmed codes of ss, 60/23. The conductance per node is the range of
+the four nodes' means, and a negative one cancels loss. Note that the wiring term is negative on n
+and n2 and positive on p and p2, because the parasitic capacitance across the two ports carries a
+current in quadrature, as a transconductor does.
+
+.. list-table:: Loss ledger, resonator A of the extracted core
+   :header-rows: 1
+
+   * - Term
+     - Per node at tt (uS)
+     - Share of 1/Q at tt
+     - Sigma of the share at tt
+     - Change of the share, 0 to 70 C at ss
+   * - Gyrator NMOS drain
+     - +23.8 to +24.6
+     - +0.0443
+     - 0.0008
+     - +0.0062
+   * - Gyrator PMOS drain
+     - +9.3 to +9.8
+     - +0.0175
+     - 0.0006
+     - +0.0102
+   * - Self NMOS drain
+     - +16.5 to +17.0
+     - +0.0307
+     - 0.0005
+     - +0.0023
+   * - Self PMOS drain
+     - +6.4 to +6.8
+     - +0.0121
+     - 0.0004
+     - +0.0070
+   * - Cross NMOS drain
+     - +16.6 to +16.9
+     - +0.0307
+     - 0.0006
+     - +0.0023
+   * - Cross PMOS drain
+     - +6.5 to +6.8
+     - +0.0121
+     - 0.0004
+     - +0.0071
+   * - Q NMOS drain
+     - +1.1 to +1.2
+     - +0.0021
+     - 0.0001
+     - +0.0003
+   * - Q PMOS drain
+     - +0.4
+     - +0.0007
+     - under 0.0001
+     - +0.0002
+   * - Gyrator NMOS gate network
+     - +7.3 to +8.0
+     - +0.0140
+     - 0.0001
+     - +0.0006
+   * - Gyrator PMOS gate network
+     - +14.8 to +20.3
+     - +0.0319
+     - 0.0001
+     - +0.0018
+   * - Self and cross NMOS gate networks
+     - +2.1 to +6.5
+     - +0.0072
+     - 0.0001
+     - +0.0003
+   * - Self and cross PMOS gate networks
+     - +1.4 to +3.4
+     - +0.0043
+     - 0.0001
+     - +0.0004
+   * - Q NMOS gate network
+     - +1.7 to +2.0
+     - +0.0035
+     - 0.0001
+     - +0.0004
+   * - Q PMOS gate network
+     - +2.5
+     - +0.0046
+     - 0.0001
+     - +0.0005
+   * - Sense resistor
+     - +3.5
+     - +0.0064
+     - 0.0001
+     - +0.0006
+   * - Self over cross, NMOS
+     - -3.9 to +3.7
+     - -0.0004
+     - 0.0083
+     - -0.0002
+   * - Self over cross, PMOS
+     - -5.6 to +4.5
+     - -0.0008
+     - 0.0021
+     - +0.0002
+   * - Q pairs, NMOS
+     - -23.7 to -21.8
+     - -0.0423
+     - 0.0014
+     - -0.0039
+   * - Q pairs, PMOS
+     - -33.9 to -33.0
+     - -0.0611
+     - 0.0013
+     - -0.0010
+   * - Gyrator NMOS excess phase
+     - -2.7 to -1.4
+     - -0.0037
+     - 0.0002
+     - +0.0004
+   * - Gyrator PMOS excess phase
+     - -52.0 to -44.2
+     - -0.0875
+     - 0.0003
+     - -0.0005
+   * - Macro loads (p and n)
+     - +8.3 to +8.4
+     - +0.0073
+     - 0.0002
+     - +0.0009
+   * - Wiring and C12
+     - -14.2 to +4.4
+     - -0.0065
+     - 0.0001
+     - under 0.0001
+   * - Net 1/Q (node loss)
+     - +6.6 to +25.7
+     - +0.0269
+     - 0.0090
+     - +0.0362
+
+The spread of 1/Q is set by the self-over-cross excess of the NMOS pairs. It carries 87 % of the
+variance of 1/Q at tt (86 % at ss and 0 C), with a sigma of 0.0083 against the budget of 0.004
+for the whole. Its mean per node is near zero, but the mismatch between the self and the cross
+devices leaves a sigma of 6 to 8 uS on each node.
+
+The temperature change is set by the drain conductances. From 0 to 70 C at ss the PMOS drains of
+the gyrator, self and cross pairs add 0.024 to 1/Q and the NMOS drains 0.011, while the Q pairs
+take off only 0.005 more. The net change is +0.036 (sigma 0.005, 0.029 to 0.048) against the
+budget of 0.005, and it leaves 1/Q at 0.065 at 70 C. The PMOS part follows the port levels, which
+the common-mode loop does not hold hot. At 70 C the mean of port 1 sits 32 to 146 mV above vdd/2,
+against -1 to +45 mV at 0 C, and the PMOS drains' share follows it with a correlation of 0.90 over
+the seeds.
+
+.. list-table:: 1/Q at Q code 31, mean (sigma) and lowest sample
+   :header-rows: 1
+
+   * - Point
+     - Centre code 0
+     - Centre code 63
+   * - tt, 1.2 V, 27 C
+     - +0.0143 (0.0101), -0.0078
+     - +0.0209 (0.0082), +0.0030
+   * - ss, 1.08 V, 0 C
+     - +0.0143 (0.0118), -0.0114
+     - +0.0146 (0.0096), -0.0062
+   * - ss, 1.08 V, 70 C
+     - +0.0335 (0.0093), +0.0132
+     - +0.0530 (0.0124), +0.0304
+
+At Q code 31 no point meets the window of three sigma above zero and three sigma below 0.035. At
+tt and at ss and 0 C the mean lies only 1.2 to 2.5 sigma above zero, and one sample of ten is
+negative at centre code 0 (and at ss and 0 C one more at centre code 63). At 70 C, 5 and 9
+samples of ten lie above 0.035.
+
+The A/B centre difference, from the impedance peaks of A with B held and of B with A held, has a
+sigma of 0.62 % at tt, 0.65 % at ss and 0 C and 0.55 % at 70 C, against the budget of 0.3 %. Seed 2
+is the largest at -1.5 % (tt) and -1.6 % (ss, 0 C). It is set by the gyrator gm. Half the log ratio
+of the gm products of A and B follows the difference with a correlation of 1.00 (sigma 0.67 % at
+tt), and the PMOS half carries most of it (sigma 0.55 %, correlation 0.92) while the NMOS half gives
+0.28 %. The node capacitances and gate networks leave a sigma of 0.08 %. The PMOS gyrator devices
+take their gate bias from node nbp, which each resonator sets with its own XMB1 and XMB2, so this
+agrees with the entry on detuning by mismatch above.
+
+Each node's DC offset from its port's mean has a sigma of 17.8 mV on port 1 and 21.5 mV on port 2
+at tt, 17.4 and 20.8 mV at ss and 0 C, and 13.9 and 16.7 mV at 70 C. The largest are 36 and 48 mV
+at tt and 36 and 46 mV at ss and 0 C, so port 2 exceeds the 40 mV budget.
+
+A common-mode current step of 2 uA into both nodes of port 1 settles without ringing in every
+sample at every point. Its time constant is 0.82 to 0.94 ns on port 1 and 0.72 to 0.86 ns on port
+2, and the ringing 8 to 11 ns after the step is at most 0.005 of the ringing 1 to 4 ns after it.
+B's ports are held, so this is the common mode of A alone.
+
+The two runs were made with these commands. One seed's run takes 29 to 38 s at tt and 51 to 65 s
+at ss with both temperatures, and ten seeds on three jobs take about 2 and 3.5 minutes.
+
+.. code-block:: sh
+
+   make ai-ledger
+   make ai-ledger CORNER=ss TEMPS=0,70 CODES=60,23
