@@ -579,3 +579,66 @@ at ss with both temperatures, and ten seeds on three jobs take about 2 and 3.5 m
 
    make ai-ledger
    make ai-ledger CORNER=ss TEMPS=0,70 CODES=60,23
+
+Common-mode amplifier written twice into the cell netlists
+----------------------------------------------------------
+Once ai_bias held two cm_amp instances as well, xschem wrote the cm_amp subcircuit into both
+``build/ai.spice`` and ``build/ai_bias.spice``, and the loop bench refused the doubled definition.
+The cm_amp symbol is now a primitive that names its subcircuit, and ``make netlists`` writes that
+subcircuit once, into ``build/cm_amp.spice``, which every configuration lists as a cell.
+
+NMOS master loop rang with its pole capacitor on the DAC node
+-------------------------------------------------------------
+The loop that holds the NMOS master's drain at vref first had a 1.4 pF, then a 5.4 pF capacitor from
+that drain (the DAC output node) to vss as its dominant pole. Its phase margin was 24 degrees at tt
+and 4 degrees at ff (loop bench, ``--loop master_n``, schematic core). The gate line that the
+amplifier drives carries the eight gyrator NMOS gates of A and B through their 250 kohm bias
+resistors, which adds about 1.6 pF below 4 MHz behind the amplifier's one-finger output diode and
+puts a second pole near 8 MHz. A 1 pF Miller capacitor across the master now makes the gate line
+the dominant pole and moves the drain node's pole beyond 100 MHz: 78 to 84 degrees at tt, ss and ff.
+The PMOS master loop keeps its 5.4 pF on the copy drain (80 to 90 degrees).
+
+Operating point of the master loops did not converge at ss
+----------------------------------------------------------
+With the NMOS master driven only by its amplifier, gmin and source stepping both failed at ss,
+1.08 V and 0 C, and ngspice fell back to a transient operating point, which the trim refuses. The
+NMOS master loop alone caused it (replacing it with a diode connection converged). A 400 kohm rhigh
+from the master's drain to its gate gives Newton a DC path, converges at every corner, and also
+starts the loop and the amplifier tails from the DAC current at power-up, so the weak start-up
+device first drawn for that was removed. It carries about 0.1 uA of the 96 uA master current.
+
+Common-mode amplifier input pair in triode when hot
+---------------------------------------------------
+At ss, 1.08 V and 70 C the amplifier's 2u/2u PMOS diode loads needed 0.82 V of source-gate voltage,
+which left the input pair's drains 60 mV above its tail, in triode. The loops that this amplifier
+closes then lost their gain: the NMOS master's drain sat 90 mV above vref and the PMOS copy drain
+98 mV below it (operating point, schematic core with 100 fF per node), and in the second cut the
+port levels rose 32 to 146 mV above vdd/2, which the loss ledger tied to the +0.024 rise of 1/Q
+from the PMOS drains. The loads are now 6u/1u, which leaves the pair 0.33 V of drain-source
+voltage there, and every loop keeps 78 degrees or more.
+
+Long self and cross NMOS moved the port level
+---------------------------------------------
+The self and cross NMOS fingers were first drawn at 0.66u/1u, the unit finger's W/L at twice its
+length, for 3.3 to 4 times the gate area. At equal W/L the long finger carries more current than the
+loop's 0.33u/0.5u output diode at the same gate voltage, so the amplifier settled 29 mV off balance
+and the port mean sat 29 mV under vref at tt and at ss. A width sweep (0.54u to 0.78u) put the
+balance at 0.54u/1u: -2 mV at tt and -6 mV at ss, 0 C.
+
+Centre drift over temperature with the constant-gm bias
+-------------------------------------------------------
+With the codes held, the centre rose 2.6 % from 27 to 70 C at 1.2 V and fell 0.7 % at 0 C (drift
+bench on the schematic core with 100 fF per node, tt), so 70 C and 1.32 V read 4.0 %. A what-if with
+an ideal, temperature-flat reference current moved the centre -7.7 % at 70 C, so the bias sets the
+slope. A fifth of the reference's degeneration is now rsil (+3100 ppm/K against +170 ppm/K for
+rppd), which lowers the current hot: the centre now moves +0.7 % at 0 C and +0.5 % at 70 C, and the
+drift bench reads 2.8 %, set by the supply (-1.7 % at 1.08 V and +2.8 % at 1.32 V).
+
+Centre drift over supply
+------------------------
+With the masters' drains held at vref, the bias reference moves 2.1 % over 1.08 to 1.32 V and the
+gyrator current 2.8 % (operating point, schematic core, tt). What-ifs on the drift bench at tt
+(schematic core with 100 fF per node) show that the bias no longer sets the supply term: an ideal
+reference current gave -1.0 % at 1.08 V and +2.4 % at 1.32 V, and a fixed vref of 0.6 V on top of
+it -1.2 % and +2.3 %, against -1.6 % and +2.9 % with neither. The rest lies in the resonator and its
+loads, whose drain junctions and gate networks see the supply. Not mended in this revision.
