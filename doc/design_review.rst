@@ -237,3 +237,134 @@ resonator of the second cut was built from these fixes.
      - medium
      - The node is the smallest that meets the noise within 4 mW, and C12 is 0.035 of it.
      - rows ``power`` and ``dynamic_range``
+
+Review of the second cut
+------------------------
+
+The second cut with its drawn core was run again in a clean clone and read as a review, with the
+loss ledger of the ai bench over ten seeds at tt and at ss, 0 and 70 C, and what-if copies of the
+schematic that only tested ideas. The revised plan was then read by hand once more. Findings 40 to
+46 come from that reading, and their fixes were dropped or not built, as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The self and cross pairs draw 1.4 times the gyrator's current, give 56 % of the output noise
+       and most of the loss rise at amplitude, and their self-over-cross excess spreads 1/Q with a
+       sigma of 0.009 over ten seeds (loss ledger, tt), so samples ring on at Q code 31 and under-
+       coupled samples are refused.
+     - high
+     - The pairs stay. The self and cross NMOS, whose mismatch carried 87 % of the variance of 1/Q,
+       are 0.54u/1u fingers with 3.3 times the gate area, and the ledger's sigma is the measure.
+     - ``make ai-ledger``; rows ``stability_slow`` and ``fc_trimmed``
+   * - 32
+     - Each resonator had its own masters, and a 1 mV gate offset moved its centre by 0.16 to 0.33
+       %. With only the NMOS masters joined, A and B stayed 1.09 % apart (sigma), and one sample
+       was refused on its gain at every corner.
+     - high
+     - One cell, ai_bias, holds the masters of both resonators and is drawn once between them.
+     - rows ``ab_mismatch_samples`` (core), ``fc_trimmed`` and ``bw_trimmed``; A/B difference in
+       ``make ai-ledger``
+   * - 33
+     - The gyrator PMOS's excess phase is a negative conductance of about 50 uS per node, as large
+       as the net loss, and it moves with process and temperature.
+     - medium
+     - It is a line of the loss ledger with its sigma and temperature change.
+     - ``make ai-ledger`` at ss, 0 and 70 C; row ``yield_slow``
+   * - 34
+     - Under the constant-gm bias the loss rose with temperature faster than the Q pairs' gm: 1/Q
+       rose 0.036 from 0 to 70 C at ss, and every sample ended under-coupled at 70 C.
+     - high
+     - The ledger traced two thirds of the rise to PMOS drains near triode, because the common-mode
+       amplifier's input pair was in triode hot and the port levels rose. Its loads are widened,
+       and a fifth of the reference resistor is rsil, so the current rises less hot. A Q reference
+       with its own temperature slope is not built.
+     - rows ``yield_slow`` and ``dynamic_range_hot``; ``make ai-ledger`` at ss, 0 and 70 C
+   * - 35
+     - Every gyrator gate is AC-coupled, so nothing holds a port's DC difference, and single nodes
+       sit up to 48 mV from their port's mean (ledger, tt).
+     - medium
+     - A DC hold per node from a mirrored current is planned. It is not built in this revision and
+       stays on the pending list.
+     - node levels in ``make ai-ledger``; the step bench's latch window
+   * - 36
+     - With the codes held the centre moved -2.8 % and +4.0 % over the supply at tt: the reference
+       moved 2.5 %, and the copies' drains followed vdd/2 while the diode masters' did not.
+     - high
+     - The gyrator masters' drains are held at vref by a slow loop each, and both loops are shown
+       stable. The reference's mirrors are not cascoded: what-ifs showed the remaining supply term
+       in the resonator, not in the reference.
+     - row ``fc_drift``; rows ``master_loop_n_margin`` and ``master_loop_p_margin``
+   * - 37
+     - The trimmed passband carries about 1 dB of tilt with a hump at its upper edge, and the upper
+       IM3 product stands about 6 dB above the lower one.
+     - medium
+     - The trim prints the trimmed tilt (``tilt_db``), so that it is measured at every corner and
+       sample. Equal losses on both modes are not yet designed in.
+     - trim bench figure ``tilt_db``; the dr bench prints both products
+   * - 38
+     - The trim's gain window held no margin against the healthy spread of trimmed gain.
+     - medium
+     - The window is set from the measured spread of the sign-off runs, with 0.5 dB each side, and
+       stays under 6 dB.
+     - rows ``fc_trimmed``, ``bw_trimmed`` and ``yield_slow``; ``tests/test_trim_gain.py``
+   * - 39
+     - A note of this project said that the kit's mismatch acts in any netlist. It acts only where
+       the header loads the mismatch sections, so a seeded block bench gave one figure for every
+       seed.
+     - medium
+     - The ledger writes its own header with the corner's mismatch sections.
+     - ``make ai-ledger`` prints a different figure for each seed
+   * - 40
+     - Shared-source resistors on each transconductor, to lower the gyrator's common-mode gm, leave
+       the shared node carrying the sum current at the tone difference and at 2 f0, about 20 dB of
+       IM3.
+     - high
+     - Dropped. The self and cross pairs keep the common mode.
+     - not built
+   * - 41
+     - The same resistors drop 0.1 to 0.2 V at slow's trimmed codes and leave no headroom at 1.08
+       V.
+     - high
+     - Dropped with the previous finding.
+     - not built
+   * - 42
+     - A self device biased from its own node has no mirrored current: it follows vdd/2 - Vt over
+       the supply and starves the cross device that the common-mode loop sets.
+     - high
+     - Any DC hold takes its current from a mirror, with its gate low-passed well below f0/100.
+     - not built in this revision
+   * - 43
+     - A window at Q code 31 of plus and minus three sigma needs six sigma of room, not three.
+     - high
+     - The budget is written as a sum: six sigma plus the spread of the mean over corners,
+       temperatures and centre codes within 0.035.
+     - ``make ai-ledger``; row ``stability_slow``
+   * - 44
+     - The step bench compared ringing in two 30 ns windows, shorter than one period of a 14 MHz
+       common-mode oscillation, so a sustained common-mode ring could read a ratio of 0.61.
+     - medium
+     - The step bench judges the common mode of every port and the stored energy of both
+       resonators, in windows two periods of 14 MHz long placed after settling.
+     - rows ``stability`` and ``stability_slow``
+   * - 45
+     - Gates merged across each port (a capacitive common-mode sense) put the whole sense capacitor
+       on each node and lost the resonance below 300 MHz.
+     - medium
+     - Dropped.
+     - not built
+   * - 46
+     - An ideal noiseless common-mode conductance gave about 34 dB of dynamic range at 2.6 mW. A
+       real one needs a conductance above the gyrator gm from devices of about its current and
+       noise, so 38 dB is out of reach at 4 mW.
+     - high
+     - The dynamic range rows are marked out of reach with three recorded attempts and stay printed
+       with their best figure.
+     - rows ``dynamic_range`` and ``dynamic_range_hot``
