@@ -22,8 +22,10 @@ are too long for CI.
 Each resonator carries, at every node, the gyrator's class-AB pairs (split gates coupled through
 cap_cmim), a self pair and a cross pair of the same kind for the common-mode conductance, and a
 Q cross pair fed by the Q DAC. A slow loop per port (`cm_amp`) holds the node DC level at vdd/2.
-Both centre DAC outputs feed one net, the centre bias of both resonators, so that the mismatch of
-their NMOS masters moves A and B alike and the centre code takes it out.
+One bias cell, `ai_bias`, drawn on the axis between the two resonators, holds the masters of both:
+their mismatch moves A and B alike, so the centre code takes it out. A slow loop holds the drain of
+each gyrator master at vref, where its copies' drains sit, so that the copies' current does not
+follow the supply through their drain conductance.
 
 ## Results
 
@@ -67,7 +69,11 @@ make trim
 It prints each AC measurement as the search goes and ends with the codes, centre and bandwidth.
 Note that the schematic of the core carries no wiring, so its centre reads about 25 % higher than
 the drawn core's at the same code. To draw the core and extract it, run `make layout` and
-`make extracted`. `make model` compiles the Verilog-A model into `build/model/ai.osdi`.
+`make extracted`. `make model` compiles the Verilog-A model into `build/model/ai.osdi`. `make ai-ledger` prints the
+loss ledger of resonator A of the extracted core, each loss term per node at f0 with its sigma over
+ten seeded mismatch samples, with the Q range, the A/B difference, the node levels and a
+common-mode step (about 2 minutes at tt on 3 cores; `make ai-ledger CORNER=ss TEMPS=0,70 CODES=F,Q`
+adds the change from 0 to 70 C).
 `make records` fits the model at tt, ss and ff and writes the long records on it into
 `doc/records/` (about an hour on 3 cores). `make plots` redraws the datasheet plots in `doc/`
 from `signoff sim` runs and needs matplotlib (`python3 -m pip install matplotlib`). To run the unit tests (they need pytest, which `python3 -m pip install pytest`
@@ -103,12 +109,12 @@ on the pending list in `signoff/pending`, so the macro is not signed off yet. Th
 
 | Folder | Contents |
 | --- | --- |
-| `xschem/` | leaf cells: `ai` (with its two `cm_amp`), `cm_amp`, `gm_in`, `buf`, `bias`, `idac_unit` |
+| `xschem/` | leaf cells: `ai` (with its two `cm_amp`), `ai_bias` (with two more), `cm_amp`, `gm_in`, `buf`, `bias`, `idac_unit` |
 | `spice/` | levels above the leaves: `dac_f`, `dac_q`, `core`, `biequad_trim` |
 | `layout/` | the Magic script that draws the core, and its GDS fix-up and plot |
 | `model/` | the Verilog-A model of `ai` |
 | `trim/` | the production trim (`python3 -m trim`) |
-| `benches/` | sign-off benches (`trim`, `drift`, `step`, `startup`, `dr`, `power`, `cm_loop`, `model`, `core_ab`), the records on the model (`make records`), the `ai` block bench (`make ai-bench`) and the crossings run (`make crossings`) |
+| `benches/` | sign-off benches (`trim`, `drift`, `step`, `startup`, `dr`, `power`, `cm_loop` with the two master loops, `model`, `core_ab`), the records on the model (`make records`), the `ai` block bench (`make ai-bench`) with its loss ledger over seeded samples (`make ai-ledger`) and the crossings run (`make crossings`) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, corner crossings, records on the model, plots and their generator |
