@@ -39,7 +39,7 @@ MEASUREMENT = re.compile(r"^measurement (\d+): code_f=(\d+) code_q=(\d+) fc=([-+
 REUSE = re.compile(r"^reuse of measurement (\d+): code_f=(\d+) code_q=(\d+)")
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
 TWO_TONE = re.compile(r"^input ([0-9.]+) mV per tone: output ([0-9.]+) mV, IM3 ([-+0-9.]+) dBc")
-STEP_LINE = re.compile(r"^centre code (\d+): early ([-+0-9.eE]+) late ([-+0-9.eE]+) ratio ([-+0-9.eE]+)")
+STEP_LINE = re.compile(r"^centre code (\d+): ratio ([-+0-9.eE]+)$")
 MODEL_COLUMNS = ["code_f", "code_q", "transistor_mhz", "model_mhz"]
 
 
@@ -324,23 +324,23 @@ def step_response(runs, output, corner="ss"):
     log = folder / "run.log"
     text = read_text(log)
     print(f"  reading {log}", flush=True)
-    ratios = {int(match.group(1)): float(match.group(4)) for match in map(STEP_LINE.match, text.splitlines())
+    ratios = {int(match.group(1)): float(match.group(2)) for match in map(STEP_LINE.match, text.splitlines())
               if match}
     if sorted(ratios) != [0, 63]:
         raise PlotError(f"{log} reports centre codes {sorted(ratios)}, not 0 and 63")
 
-    # mark the windows of the deck's measures
+    # mark the deck's two windows, which overlap
     figure, axes = plt.subplots(figsize=SIZE_IN)
-    for start, stop, name in ((30, 60, "early"), (150, 180, "late")):
-        axes.axvspan(start, stop, color="0.9")
-        axes.text(0.5 * (start + stop), 0.02, name, transform=axes.get_xaxis_transform(), ha="center", fontsize=7)
+    for start, stop, name, height in ((30, 172, "early", 0.02), (150, 292, "late", 0.08)):
+        axes.axvspan(start, stop, color="0.85", alpha=0.5)
+        axes.text(0.5 * (start + stop), height, name, transform=axes.get_xaxis_transform(), ha="center", fontsize=7)
 
     # draw both centre codes
     for code_f, colour in ((0, "tab:blue"), (63, "tab:red")):
         data = read_columns(folder / f"step_code_{code_f}.txt", 2, rows=100)
         axes.plot(data[:, 0] * 1e9, data[:, 1] * 1e3, color=colour, linewidth=0.5,
-                  label=f"centre code {code_f}, late/early {ratios[code_f]:.3f}")
-    axes.set_xlim(0, 190)
+                  label=f"centre code {code_f}, largest late/early {ratios[code_f]:.3f}")
+    axes.set_xlim(0, 295)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("output, differential (mV)")
     axes.set_title(f"Step at Q code 31, {corner_label(corner)}, extracted core, nominal sample", fontsize=10)
