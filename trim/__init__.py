@@ -6,6 +6,7 @@ import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from .gain import GAIN_WINDOW_DB, GainError, check_gain
+from .limits import BANDWIDTH_LIMITS_MHZ, CENTRE_LIMIT_PCT, LimitError, check_limits, meets_limits
 from .ngspice import SimulatorError
 from .response import SWEEP, Response, ResponseError, Sweep, TrimError, analyse, load, read_response
 from .search import TrimResult, meets_q_rule, trim

@@ -5,11 +5,9 @@ import os
 import sys
 
 from . import search
+from .limits import centre_error_pct, meets_limits
 from .response import TrimError
 from .session import DEFAULT_FIXTURE, open_session
-
-CENTRE_LIMIT_PCT = 1.5
-BANDWIDTH_LIMITS_MHZ = (16.0, 24.0)
 
 
 def main(argv=None):
@@ -32,18 +30,14 @@ def main(argv=None):
         return 1
 
     # print the figures
-    centre_mhz = result.centre_hz / 1e6
-    error_pct = abs(result.centre_hz / search.TARGET_HZ - 1.0) * 100.0
-    bandwidth_mhz = result.bandwidth_hz / 1e6
-    passed = error_pct <= CENTRE_LIMIT_PCT and BANDWIDTH_LIMITS_MHZ[0] <= bandwidth_mhz <= BANDWIDTH_LIMITS_MHZ[1]
-    print(f"fc_mhz = {centre_mhz:.3f}")
-    print(f"fc_err_pct = {error_pct:.3f}")
-    print(f"bw_mhz = {bandwidth_mhz:.3f}")
+    print(f"fc_mhz = {result.centre_hz / 1e6:.3f}")
+    print(f"fc_err_pct = {centre_error_pct(result):.3f}")
+    print(f"bw_mhz = {result.bandwidth_hz / 1e6:.3f}")
     print(f"gain_db = {result.gain_db:.3f}")
     print(f"code_f = {result.code_f}")
     print(f"code_q = {result.code_q}")
     print(f"measurements = {result.measurements}")
-    print(f"pass = {int(passed)}")
+    print(f"pass = {int(meets_limits(result))}")
     return 0
 
 
