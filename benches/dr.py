@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from trim.limits import check_limits  # noqa: E402
 from trim.response import TrimError  # noqa: E402
 from trim.session import open_session  # noqa: E402
 
@@ -106,6 +107,7 @@ def main():
     try:
         session = open_session()
         result = session.trim(report=lambda line: print(line, flush=True))
+        check_limits(result)
         workdir = session.workdir
 
         # noise between the trimmed -3 dB edges

@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from trim.limits import check_limits  # noqa: E402
 from trim.response import TrimError  # noqa: E402
 from trim.session import open_session  # noqa: E402
 
@@ -19,6 +20,7 @@ def main():
         session.set_temperature(27.0)
         session.set_supply(1.2)
         result = session.trim(report=lambda line: print(line, flush=True))
+        check_limits(result)
         reference = result.centre_hz
 
         # hold the codes and sweep supply and temperature

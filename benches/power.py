@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from trim.limits import check_limits  # noqa: E402
 from trim.response import TrimError  # noqa: E402
 from trim.session import open_session  # noqa: E402
 
@@ -16,6 +17,7 @@ def main():
     try:
         session = open_session()
         result = session.trim(report=lambda line: print(line, flush=True))
+        check_limits(result)
         vdd = session.vdd
 
         # ramp the supply with the trimmed codes, then average its current
