@@ -7,7 +7,7 @@ import pytest
 
 import write_cases
 from trim import ResponseError, analyse, load, meets_q_rule
-from trim.response import HALF_POWER_DB, RIPPLE_FLOOR_DB, SWEEP
+from trim.response import HALF_POWER_DB, RIPPLE_FLOOR_DB, SWEEP, TILT_EDGE_SHARE
 from trim.search import RIPPLE_DB
 
 CASES = write_cases.FOLDER
@@ -73,6 +73,42 @@ def test_tilted_pair_accepted(name):
     assert got.peak_db - level_at_centre > 2 * RIPPLE_DB
     assert got.ripple_db == 0.0
     assert meets_q_rule(got)
+
+
+@pytest.mark.parametrize("x", [0.5, 0.8, 1.0, 1.3])
+def test_symmetric_pair_reads_no_tilt(x):
+    # move the resonator through one grid step, so that the edges land anywhere between samples
+    worst = 0.0
+    for offset in np.linspace(0.0, 1.0, 11) * SWEEP.step_hz:
+        got = analyse(FREQUENCY, write_cases.coupled_response(FREQUENCY, 400e6 + offset, x))
+        worst = max(worst, abs(got.tilt_db))
+    print(f"x={x}: largest tilt {worst:.4f} dB on the {SWEEP.step_hz / 1e6:g} MHz grid")
+    assert worst < 0.02
+
+
+def test_tilt_of_tilted_pairs():
+    tilts = {}
+    for name, parameters in sorted(write_cases.TILTED.items()):
+        got = load(CASES / f"{name}.txt")
+
+        # the exact levels at the same edges
+        middle = 0.5 * (got.low_hz + got.high_hz)
+        offset = TILT_EDGE_SHARE * got.bandwidth_hz
+        lower, upper = write_cases.tilted_response(np.array([middle - offset, middle + offset]), **parameters)
+        want = 20.0 * math.log10(upper / lower)
+        print(f"{name}: tilt {got.tilt_db:.4f} dB, exact {want:.4f} dB")
+        assert got.tilt_db == pytest.approx(want, abs=0.02)
+        tilts[name] = got.tilt_db
+    assert tilts["tilted_b_high"] * tilts["tilted_b_low"] < 0.0
+
+
+def test_tilt_edges_of_a_flat_pair_lie_1_db_down():
+    got = analyse(FREQUENCY, write_cases.coupled_response(FREQUENCY, 400e6, 1.0))
+    middle = 0.5 * (got.low_hz + got.high_hz)
+    offset = TILT_EDGE_SHARE * got.bandwidth_hz
+    levels = np.interp([middle - offset, middle + offset], got.frequency_hz, got.magnitude_db) - got.peak_db
+    print(f"edges {levels[0]:.3f} and {levels[1]:.3f} dB under the peak")
+    assert levels == pytest.approx([-1.0, -1.0], abs=0.02)
 
 
 def test_ripple_of_a_double_hump():

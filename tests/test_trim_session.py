@@ -126,11 +126,13 @@ def test_command_line_trim(tmp_path):
     assert [line.split(":")[0] for line in lines[:11]] == [f"measurement {n}" for n in range(1, 12)]
     assert lines[11] == "reuse of measurement 11: code_f=0 code_q=31"
     figures = dict(line.split(" = ") for line in lines[12:])
-    assert list(figures) == ["fc_mhz", "fc_err_pct", "bw_mhz", "gain_db", "code_f", "code_q", "measurements", "pass"]
+    assert list(figures) == ["fc_mhz", "fc_err_pct", "bw_mhz", "gain_db", "tilt_db", "code_f", "code_q",
+                             "measurements", "pass"]
     want = write_cases.tank_expected()
     assert float(figures["fc_mhz"]) == pytest.approx(want["centre_hz"] / 1e6, rel=5e-4)
     assert float(figures["bw_mhz"]) == pytest.approx(want["bandwidth_hz"] / 1e6, rel=5e-3)
     assert float(figures["gain_db"]) == pytest.approx(want["peak_db"], abs=0.005)
+    assert abs(float(figures["tilt_db"])) < 0.1
     assert figures["measurements"] == "11" and figures["pass"] == "1"
     assert len(list(tmp_path.glob("response_*.txt"))) == 11
     assert (tmp_path / "trim.sp").read_text().startswith("* biequad_trim trim\n.include ")

@@ -34,6 +34,7 @@ def main(argv=None):
     print(f"fc_err_pct = {centre_error_pct(result):.3f}")
     print(f"bw_mhz = {result.bandwidth_hz / 1e6:.3f}")
     print(f"gain_db = {result.gain_db:.3f}")
+    print(f"tilt_db = {result.response.tilt_db:.3f}")
     print(f"code_f = {result.code_f}")
     print(f"code_q = {result.code_q}")
     print(f"measurements = {result.measurements}")

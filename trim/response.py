@@ -18,6 +18,10 @@ class ResponseError(TrimError):
 HALF_POWER_DB = 10.0 * math.log10(2.0)
 END_MARGIN_DB = 20.0
 
+# Offset of the -1 dB edges of a maximally flat (critically coupled) pair from its centre, over its
+# -3 dB bandwidth. Its level falls as 1 / (1 + (2 offset / bandwidth)^4).
+TILT_EDGE_SHARE = 0.5 * (10.0 ** 0.1 - 1.0) ** 0.25
+
 # A dip shallower than this is taken as no dip. It is a tenth of the Q rule's ripple limit and far
 # above the rounding of the response file, so a flat top or a shoulder cannot make a ripple.
 RIPPLE_FLOOR_DB = 0.005
@@ -53,6 +57,19 @@ class Response:
     ripple_db: float
     frequency_hz: np.ndarray
     magnitude_db: np.ndarray
+
+    @property
+    def tilt_db(self):
+        """Level at the upper -1 dB edge minus the level at the lower one.
+
+        The edges are those of a maximally flat pair with the same -3 dB crossings, 0.357 bandwidths
+        either side of the midpoint of the crossings, so a flat passband reads 0 and one that rises
+        towards its high edge reads positive. The levels are interpolated in dB between samples.
+        """
+        middle = 0.5 * (self.low_hz + self.high_hz)
+        offset = TILT_EDGE_SHARE * self.bandwidth_hz
+        lower, upper = np.interp([middle - offset, middle + offset], self.frequency_hz, self.magnitude_db)
+        return float(upper - lower)
 
     def summary(self):
         return (f"fc={self.centre_hz / 1e6:.2f} MHz bw={self.bandwidth_hz / 1e6:.2f} MHz "
