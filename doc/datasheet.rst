@@ -124,6 +124,10 @@ trim ends with these figures:
      - -3 dB bandwidth
    * - ``gain_db``
      - peak gain of the trimmed response
+   * - ``tilt_db``
+     - passband tilt, the level at the upper -1 dB edge minus the level at the lower one, where the
+       edges are those of a maximally flat pair with the same -3 dB crossings (0.357 bandwidths
+       either side of their midpoint)
    * - ``code_f``, ``code_q``
      - trimmed codes
    * - ``measurements``
@@ -132,7 +136,10 @@ trim ends with these figures:
      - 1 if the centre is within 1.5 % and the bandwidth within 16 to 24 MHz, else 0
 
 A trim that finishes exits 0, even with ``pass = 0``. A trim that is refused exits 1 and prints
-``trim failed:`` with its reason on stderr. The refusals are:
+``trim failed:`` with its reason on stderr. The dr, power and drift benches start from a trim, and
+where that trim is refused or misses the centre or bandwidth limit they exit 1 with one line on
+stderr (for example ``dr failed: trim at code_f=28 code_q=25 missed its limits: centre 458.00 MHz
+is 14.50 % from 400 MHz, over 1.5 %``) and measure nothing. The refusals are:
 
 .. list-table::
    :header-rows: 1
@@ -413,6 +420,18 @@ reads 1.13 mV rms of noise between the trimmed -3 dB edges (391.0 to 410.8 MHz) 
 -30.8 dBV per tone at the output (tones at 398 and 402 MHz). At ff both input levels of the bench
 give more than -40 dBc, so its level at -40 dBc is extrapolated from them.
 
+The stability rows come from the step bench. It applies a 10 mV differential step through 100 ohm
+and a 20 mV supply step at Q code 31, at centre codes 0 and 63 in one ngspice run, and compares the
+ringing in a late window (150 to 292 ns) with that in an early one (30 to 172 ns). Each window is
+two periods of a 14 MHz common-mode ring long, and a cubic fit is taken out of it first, which
+removes the DC levels and the slow settling of the common-mode loop. The bench judges the stored
+energy of both resonators (the differential voltage of all four ports) and the common-mode voltage
+of each port, and the largest ratio counts. A common-mode ring under 10 uV rms in the early window
+is judged against 10 uV. A resonator node whose level in the late window lies outside 0.15 to
+0.8 V is a latch and reads 100. The stability figures in the table above were read
+by the earlier form of the bench, which compared the output's peak-to-peak ringing in 30 to 60 ns
+with that in 150 to 180 ns.
+
 The core configuration passes on its own: zero DRC violations, an LVS match of 222 devices and
 10 ports, and an extraction with 3795 fF of wiring. The core measures 617.5 x 332.4 um. The planted
 fault ``c12_half`` (one C12 drawn at half its area) is caught by LVS, the planted fault
@@ -622,8 +641,8 @@ same codes with the same centre and a bandwidth within 0.01 MHz.
 
 .. figure:: step_q31.png
 
-   Step response at Q code 31 and centre codes 0 and 63, nominal sample at ss, extracted core
-   (``make plots``).
+   Step response at Q code 31 and centre codes 0 and 63, nominal sample at ss, extracted core,
+   drawn from the earlier form of the step bench (``make plots``).
 
 .. figure:: centre_over_codes.png
 
