@@ -30,7 +30,8 @@ cloadn outn 0 200f
 
 .control
 * Windows and limits
-* Both windows are 142 ns long, two periods of a 14 MHz common-mode ring, and lie 120 ns apart.
+* Both windows are 142 ns long, two periods of a 14 MHz common-mode ring. Their starts lie 120 ns
+* apart, as did those of the earlier 30 ns windows, so the two overlap.
 * Ringing under 10 uV rms in the early window is judged against 10 uV, so that a quantity that the
 * step barely moves is not judged on its numerical noise.
 let start_early = 30n
@@ -45,7 +46,8 @@ let supply = @vhigh[dc]
 
 * Residual of a window after its cubic fit
 * The fit takes out each node's DC level and the settling of the slow common-mode loop (under
-* 1 MHz), which would otherwise read as a ring. The basis is made orthogonal over the window.
+* 1 MHz), which would otherwise read as a ring. It also takes out part of a ring slower than about
+* 10 MHz, which fills less than 1.4 periods of a window. The basis is made orthogonal over the window.
 define project(x, b) mean(x * b) / mean(b * b) * b
 define residual(x, b0, b1, b2, b3) x * b0 - project(x, b0) - project(x, b1) - project(x, b2) - project(x, b3)
 define meansquare(x, b0, b1, b2, b3) mean(residual(x, b0, b1, b2, b3) * residual(x, b0, b1, b2, b3)) / mean(b0)
