@@ -596,7 +596,7 @@ amplifier drives carries the eight gyrator NMOS gates of A and B through their 2
 resistors, which adds about 1.6 pF below 4 MHz behind the amplifier's one-finger output diode and
 puts a second pole near 8 MHz. A 1 pF Miller capacitor across the master now makes the gate line
 the dominant pole and moves the drain node's pole beyond 100 MHz: 78 to 84 degrees at tt, ss and ff.
-The PMOS master loop keeps its 5.4 pF on the copy drain (80 to 90 degrees).
+The PMOS master loop takes the same 1 pF Miller capacitor across its master (85 to 93 degrees).
 
 Operating point of the master loops did not converge at ss
 ----------------------------------------------------------

@@ -81,10 +81,10 @@ C {lab_pin.sym} 880 520 0 0 {name=lMPDg lab=vgp}
 C {lab_pin.sym} 920 550 0 0 {name=lMPDs lab=vgp}
 C {lab_pin.sym} 920 520 0 0 {name=lMPDb lab=vdd}
 T {one finger, gives the gate line its DC level} 950 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 640 0 0 {name=CP model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 610 0 0 {name=lCPa lab=dp}
-C {lab_pin.sym} 900 670 0 0 {name=lCPb lab=vss}
-T {5.4 pF, the dominant pole of the loop, on the copy drain} 940 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 640 0 0 {name=CP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 610 0 0 {name=lCPa lab=vgp}
+C {lab_pin.sym} 900 670 0 0 {name=lCPb lab=dp}
+T {Miller capacitor across the PMOS master, 1 pF, as on the NMOS side} 940 620 0 0 0.2 0.2 {}
 T {common-mode amplifier tails} 1560 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MT1 l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2244p ad=0.1122p ps=2.68u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
