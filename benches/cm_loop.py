@@ -189,8 +189,7 @@ cloadn outn 0 200f
 * Start at the running state of the bias and the masters' loops, as the AC fixture does
 .nodeset v(xdut.xbias.ngate)=0.5 v(xdut.xbias.pgate)={{vdd-0.55}} v(xdut.xbias.degeneration)=0.1
 + v(xdut.xbias.cascode_gate)=0.65 v(xdut.xbias.cascode_source)=0.3 v(xdut.xbias.shift)=0.1 v(xdut.xbias.startup)=0
-+ v(xdut.xcore.vgn)=0.55 v(xdut.xcore.vgp)={{vdd-0.6}} v(xdut.xcore.xbias.vt)={{vdd-0.6}} v(xdut.xcore.xbias.vx)=0.55
-+ v(xdut.ibf_core)={{vdd/2}} v(xdut.xcore.xbias.dp)={{vdd/2}}
++ v(xdut.xcore.vgn)=0.55 v(xdut.xcore.vgp)={{vdd-0.6}} v(xdut.ibf_core)={{vdd/2}}
 
 .control
 set num_threads=1
