@@ -36,10 +36,10 @@ C {lab_pin.sym} 300 120 0 0 {name=lXANd lab=vgn}
 C {lab_pin.sym} 300 140 0 0 {name=lXANe lab=vdd}
 C {lab_pin.sym} 300 160 0 0 {name=lXANf lab=vss}
 T {drives the gate line; its output diode is one more finger} 330 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 240 420 0 0 {name=RSN w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 240 420 0 0 {name=RSN w=0.5u l=54u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 240 390 0 0 {name=lRSNa lab=ibf}
 C {lab_pin.sym} 240 450 0 0 {name=lRSNb lab=vgn}
-T {400k: a DC path that starts the loop and its tails, and lets the operating point converge at ss; its 0.1 uA is a fixed share of ibf} 280 400 0 0 0.2 0.2 {}
+T {160k: a DC path that starts the loop and its tails, and lets the operating point converge at ss; under 0.1 uA flows in it} 280 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 240 280 0 0 {name=CN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 250 0 0 {name=lCNa lab=vgn}
 C {lab_pin.sym} 240 310 0 0 {name=lCNb lab=ibf}
