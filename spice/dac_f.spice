@@ -6,13 +6,14 @@
 * The iref pin doubles as the cascode bias. The 0.15 V drop on 15 kohm of rppd holds the reference device
 * about 55 mV above its saturation voltage at every corner.
 xr1 iref vbn vss rppd w=0.5u l=29u b=0
-* 17 fingers of the unit cascode
-xm1 vbn iref reference_mid vss sg13_lv_nmos w=68u l=1u ng=17 as=13.9p ad=12.9p ps=81.8u pd=74.5u
-* 17 fingers of the unit device, so 10 uA gives 0.59 uA per unit
-xm2 reference_mid vbn vss vss sg13_lv_nmos w=34u l=8u ng=17 as=6.97p ad=6.46p ps=44.4u pd=40.5u
+* 16 fingers of the unit cascode
+xm1 vbn iref reference_mid vss sg13_lv_nmos w=64u l=1u ng=16 as=13.9p ad=12.2p ps=81.8u pd=69.4u
+* 16 fingers of the unit device, so 10 uA gives 0.625 uA per unit
+xm2 reference_mid vbn vss vss sg13_lv_nmos w=32u l=8u ng=16 as=6.97p ad=6.12p ps=44.4u pd=38.5u
 
-* Base, 56 units always on. With the 0.59 uA unit, code 0 stays 3 % under 400 MHz at the fast corner and
-* code 63 reaches 3 % over it at the slow corner, 0 C, with the mismatch spread of the shared masters.
+* Base, 60 units always on. With the 0.625 uA unit, code 0 stays 3 % under 400 MHz at the fast corner and
+* code 63 reaches 3 % over it at the slow corner, 1.08 V and 0 C, with the mismatch spread of the shared
+* masters: the extracted core trims at codes 17 (ff, 0 C) and 62 (ss, 0 C) on a 0.59 uA unit and 56 base units.
 xbase00 psum vdd vbn iref vdd vss idac_unit
 xbase01 psum vdd vbn iref vdd vss idac_unit
 xbase02 psum vdd vbn iref vdd vss idac_unit
@@ -69,6 +70,10 @@ xbase52 psum vdd vbn iref vdd vss idac_unit
 xbase53 psum vdd vbn iref vdd vss idac_unit
 xbase54 psum vdd vbn iref vdd vss idac_unit
 xbase55 psum vdd vbn iref vdd vss idac_unit
+xbase56 psum vdd vbn iref vdd vss idac_unit
+xbase57 psum vdd vbn iref vdd vss idac_unit
+xbase58 psum vdd vbn iref vdd vss idac_unit
+xbase59 psum vdd vbn iref vdd vss idac_unit
 
 * Bit 0, 1 unit
 xbit0_00 psum b0 vbn iref vdd vss idac_unit
