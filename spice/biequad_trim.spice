@@ -4,11 +4,8 @@
 
 * Reference and code DACs
 xbias ibf ibqref ibin ibind ibuf ibufd vdd vss bias
-* Both centre DAC outputs feed one net, so that the NMOS masters of the two resonators share one
-* gate voltage and their mismatch moves A and B alike, which the centre code takes out. Fed apart,
-* A and B were detuned by 1.90 % (sigma of 12 mismatch seeds at tt, port fits of the extracted
-* core), mostly by those masters, and one centre code cannot mend that; fed together, by 1.09 %.
-xdacf ibf f0 f1 f2 f3 f4 f5 ibf_core ibf_core ibqref vdd vss dac_f
+* The centre DAC feeds the one NMOS master of both resonators in the core's ai_bias
+xdacf ibf f0 f1 f2 f3 f4 f5 ibf_core ibqref vdd vss dac_f
 xdacq ibqref q0 q1 q2 q3 q4 ibq_core ibq_core vdd vss dac_q
 
 * Resonators and coupling

@@ -1,6 +1,6 @@
 * Centre-frequency current DAC
 
-.subckt dac_f iref b0 b1 b2 b3 b4 b5 outa outb outq vdd vss
+.subckt dac_f iref b0 b1 b2 b3 b4 b5 out outq vdd vss
 
 * Reference
 * The iref pin doubles as the cascode bias. The 0.15 V drop on 15 kohm of rppd holds the reference device
@@ -152,18 +152,16 @@ xbit5_31 psum b5 vbn iref vdd vss idac_unit
 
 * Output mirror
 * Every PMOS is 20 fingers of 10u x 5u. The length holds each output within 1% from 0.3 V to vdd - 0.35 V
-* at 1.08 V, and the 1000 um2 area holds outa against outb to a sigma of 0.2%.
+* at 1.08 V, and the 1000 um2 area holds out against outq to a sigma of 0.2%.
 xm3 psum psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xm4 outa psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xm5 outb psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xm4 out psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 xm6 outq psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * Wire loads
 xc1 psum vss cparasitic c=40f
 xc2 vbn vss cparasitic c=30f
 xc3 iref vss cparasitic c=30f
-xc4 outa vss cparasitic c=10f
-xc5 outb vss cparasitic c=10f
+xc4 out vss cparasitic c=10f
 xc6 outq vss cparasitic c=10f
 
 .ends dac_f

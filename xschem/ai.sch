@@ -21,9 +21,7 @@ C {iopin.sym} 20 40 0 0 {name=p6 lab=vss}
 T {Every gm device is built from one finger (NMOS 0.33u, PMOS 1.41u, both L=0.5u, about 7 uA at centre code 32),
 so the masters, the gyrator, the self and cross pairs and the common-mode amplifier outputs scale by finger count.
 L=0.5u puts centre code 32 near 400 MHz on the extracted core
-and no added capacitor. The finger widths put each device where its a3 crosses zero at 6 uA.
-The self and cross NMOS are the exception: their Vt mismatch set 87 % of the variance of 1/Q (loss ledger, tt),
-so their fingers are 0.54u/1u, 3.3 times the area. The width holds the port at vref with the loop's 0.33u/0.5u output diode.} 0 -200 0 0 0.3 0.3 {}
+and no added capacitor. The finger widths put each device where its a3 crosses zero at 6 uA.} 0 -200 0 0 0.3 0.3 {}
 T {gyrator, Gm1 from port 1 (p, n) to port 2 (p2, n2)} 600 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 500 0 0 0 {name=R1np w=0.5u l=85u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l25 lab=g1np}
@@ -149,14 +147,14 @@ T {500k to the loop output, which sets the NMOS current; with the coupling capac
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CH1np model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l101 lab=p}
 C {lab_pin.sym} 2000 30 0 0 {name=l102 lab=h1np}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MS1np l=1u w=4.86u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.918p ad=0.918p ps=8.8u pd=8.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MS1np l=0.5u w=2.97u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.561p ad=0.561p ps=6.7u pd=6.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 -30 0 0 {name=l103 lab=p}
 C {lab_pin.sym} 2080 0 0 0 {name=l104 lab=h1np}
 C {lab_pin.sym} 2120 30 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 2120 0 0 0 {name=l106 lab=vss}
-T {self, 9 fingers of 0.54u/1u} 2150 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 0 0 0 {name=MX1np l=1u w=4.86u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.918p ad=0.918p ps=8.8u pd=8.8u
+T {self, 9 fingers} 2150 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 0 0 0 {name=MX1np l=0.5u w=2.97u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.561p ad=0.561p ps=6.7u pd=6.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2270 -30 0 0 {name=l107 lab=n}
 C {lab_pin.sym} 2230 0 0 0 {name=l108 lab=h1np}
@@ -189,13 +187,13 @@ C {lab_pin.sym} 2400 30 0 0 {name=l124 lab=ctl1}
 C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=CH1nn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -30 0 0 {name=l125 lab=n}
 C {lab_pin.sym} 2500 30 0 0 {name=l126 lab=h1nn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MS1nn l=1u w=4.86u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.918p ad=0.918p ps=8.8u pd=8.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=MS1nn l=0.5u w=2.97u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.561p ad=0.561p ps=6.7u pd=6.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2620 -30 0 0 {name=l127 lab=n}
 C {lab_pin.sym} 2580 0 0 0 {name=l128 lab=h1nn}
 C {lab_pin.sym} 2620 30 0 0 {name=l129 lab=vss}
 C {lab_pin.sym} 2620 0 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 0 0 0 {name=MX1nn l=1u w=4.86u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.918p ad=0.918p ps=8.8u pd=8.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 0 0 0 {name=MX1nn l=0.5u w=2.97u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.561p ad=0.561p ps=6.7u pd=6.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2770 -30 0 0 {name=l131 lab=p}
 C {lab_pin.sym} 2730 0 0 0 {name=l132 lab=h1nn}
@@ -239,13 +237,13 @@ C {lab_pin.sym} 1900 630 0 0 {name=l158 lab=ctl2}
 C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CH2np model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l159 lab=p2}
 C {lab_pin.sym} 2000 630 0 0 {name=l160 lab=h2np}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MS2np l=1u w=4.86u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.918p ad=0.918p ps=8.8u pd=8.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MS2np l=0.5u w=2.97u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.561p ad=0.561p ps=6.7u pd=6.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 570 0 0 {name=l161 lab=p2}
 C {lab_pin.sym} 2080 600 0 0 {name=l162 lab=h2np}
 C {lab_pin.sym} 2120 630 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 2120 600 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 600 0 0 {name=MX2np l=1u w=4.86u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.918p ad=0.918p ps=8.8u pd=8.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 600 0 0 {name=MX2np l=0.5u w=2.97u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.561p ad=0.561p ps=6.7u pd=6.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2270 570 0 0 {name=l165 lab=n2}
 C {lab_pin.sym} 2230 600 0 0 {name=l166 lab=h2np}
@@ -275,13 +273,13 @@ C {lab_pin.sym} 2400 630 0 0 {name=l182 lab=ctl2}
 C {sg13g2_pr/cap_cmim.sym} 2500 600 0 0 {name=CH2nn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 570 0 0 {name=l183 lab=n2}
 C {lab_pin.sym} 2500 630 0 0 {name=l184 lab=h2nn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MS2nn l=1u w=4.86u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.918p ad=0.918p ps=8.8u pd=8.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MS2nn l=0.5u w=2.97u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.561p ad=0.561p ps=6.7u pd=6.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2620 570 0 0 {name=l185 lab=n2}
 C {lab_pin.sym} 2580 600 0 0 {name=l186 lab=h2nn}
 C {lab_pin.sym} 2620 630 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 2620 600 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 600 0 0 {name=MX2nn l=1u w=4.86u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.918p ad=0.918p ps=8.8u pd=8.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 600 0 0 {name=MX2nn l=0.5u w=2.97u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X as=0.561p ad=0.561p ps=6.7u pd=6.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2770 570 0 0 {name=l189 lab=p2}
 C {lab_pin.sym} 2730 600 0 0 {name=l190 lab=h2nn}

@@ -21,13 +21,13 @@ T {One cell holds the masters of A and B, so that their mismatch moves both reso
 The gyrator masters run with their drains at vref, where their copies' drains sit, by a slow loop each:
 the copies' current then does not follow the supply through their drain conductance.} 0 -200 0 0 0.3 0.3 {}
 T {gyrator NMOS master, drain held at vref} 200 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MBN l=0.5u w=4.62u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X as=0.8976p ad=0.7854p ps=10.72u pd=9.38u
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MBN l=0.5u w=2.31u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X as=0.4488p ad=0.4488p ps=5.36u pd=5.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 -30 0 0 {name=lMBNd lab=ibf}
 C {lab_pin.sym} 220 0 0 0 {name=lMBNg lab=vgn}
 C {lab_pin.sym} 260 30 0 0 {name=lMBNs lab=vss}
 C {lab_pin.sym} 260 0 0 0 {name=lMBNb lab=vss}
-T {14 fingers, both resonators, about 7 uA each at centre code 32} 290 -20 0 0 0.2 0.2 {}
+T {7 fingers at the centre DAC current, about 7.7 uA each at the typical trimmed code} 290 -20 0 0 0.2 0.2 {}
 C {cm_amp.sym} 240 140 0 0 {name=XAN}
 C {lab_pin.sym} 180 120 0 0 {name=lXANa lab=ibf}
 C {lab_pin.sym} 180 140 0 0 {name=lXANb lab=vref}
@@ -45,20 +45,20 @@ C {lab_pin.sym} 240 250 0 0 {name=lCNa lab=vgn}
 C {lab_pin.sym} 240 310 0 0 {name=lCNb lab=ibf}
 T {Miller capacitor across the master, 1 pF: the heavy gate line becomes the dominant pole and the DAC node the far one} 280 260 0 0 0.2 0.2 {}
 T {gyrator PMOS master, drain held at vref} 860 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MBC l=0.5u w=4.62u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X as=0.8976p ad=0.7854p ps=10.72u pd=9.38u
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MBC l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2244p ad=0.1122p ps=2.68u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 -30 0 0 {name=lMBCd lab=dp}
 C {lab_pin.sym} 880 0 0 0 {name=lMBCg lab=vgn}
 C {lab_pin.sym} 920 30 0 0 {name=lMBCs lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=lMBCb lab=vss}
-T {copy of the NMOS master at the same drain voltage} 950 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 120 0 0 {name=MBP l=0.5u w=19.74u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X as=3.835p ad=3.356p ps=28u pd=24.5u
+T {two-finger copy of the NMOS master at the same drain voltage, to save current} 950 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 120 0 0 {name=MBP l=0.5u w=2.82u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=0.9588p ad=0.4794p ps=7u pd=3.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 90 0 0 {name=lMBPd lab=vdd}
 C {lab_pin.sym} 880 120 0 0 {name=lMBPg lab=vgp}
 C {lab_pin.sym} 920 150 0 0 {name=lMBPs lab=dp}
 C {lab_pin.sym} 920 120 0 0 {name=lMBPb lab=vdd}
-T {14 fingers, the PMOS line of both resonators} 950 100 0 0 0.2 0.2 {}
+T {two fingers, the PMOS line of both resonators} 950 100 0 0 0.2 0.2 {}
 C {cm_amp.sym} 900 260 0 0 {name=XAP}
 C {lab_pin.sym} 840 240 0 0 {name=lXAPa lab=vref}
 C {lab_pin.sym} 840 260 0 0 {name=lXAPb lab=dp}
