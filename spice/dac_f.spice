@@ -6,14 +6,14 @@
 * The iref pin doubles as the cascode bias. The 0.15 V drop on 15 kohm of rppd holds the reference device
 * about 55 mV above its saturation voltage at every corner.
 xr1 iref vbn vss rppd w=0.5u l=29u b=0
-* 16 fingers of the unit cascode
-xm1 vbn iref reference_mid vss sg13_lv_nmos w=64u l=1u ng=16 as=13.9p ad=12.2p ps=81.8u pd=69.4u
-* 16 fingers of the unit device, so 10 uA gives 0.625 uA per unit
-xm2 reference_mid vbn vss vss sg13_lv_nmos w=32u l=8u ng=16 as=6.97p ad=6.12p ps=44.4u pd=38.5u
+* 18 fingers of the unit cascode
+xm1 vbn iref reference_mid vss sg13_lv_nmos w=72u l=1u ng=18 as=15.6p ad=13.7p ps=92.2u pd=78u
+* 18 fingers of the unit device, so 10 uA gives 0.556 uA per unit
+xm2 reference_mid vbn vss vss sg13_lv_nmos w=36u l=8u ng=18 as=7.82p ad=6.86p ps=49.6u pd=43u
 
-* Base, 60 units always on. With the 0.625 uA unit, code 0 stays 3 % under 400 MHz at the fast corner and
-* code 63 reaches 3 % over it at the slow corner, 1.08 V and 0 C, with the mismatch spread of the shared
-* masters: the extracted core trims at codes 17 (ff, 0 C) and 62 (ss, 0 C) on a 0.59 uA unit and 56 base units.
+* Base, 60 units always on. With the 0.556 uA unit, code 0 stays 3 % under 400 MHz at the fast corner and
+* code 63 reaches 3 % over it at the slow corner, 1.08 V and 0 C, with 2.5 % more for mismatch: the
+* extracted core trims at codes 0 (ff, 0 C) and 34 (ss, 0 C) on a 0.625 uA unit.
 xbase00 psum vdd vbn iref vdd vss idac_unit
 xbase01 psum vdd vbn iref vdd vss idac_unit
 xbase02 psum vdd vbn iref vdd vss idac_unit
