@@ -25,14 +25,14 @@ C {lab_pin.sym} 220 120 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 260 150 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 260 120 0 0 {name=l8 lab=vss}
 T {tail} 290 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=d1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {weak inversion at 6 uA for the most gm per current} 650 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {2u/1u: gm low enough that the port loop crosses under 1 MHz at ff} 650 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=d2}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=inn}
