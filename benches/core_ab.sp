@@ -4,56 +4,90 @@
 
 vsup vdd 0 dc {vdd}
 
-* Core 1 drives A, with B held at AC ground through large capacitors
-ibfa1 vdd ibfa1 dc 42u
-ibfb1 vdd ibfb1 dc 42u
-ibqa1 vdd ibqa1 dc 17u
-ibqb1 vdd ibqb1 dc 17u
-xone pa1 na1 pb1 nb1 pa21 na21 pb21 nb21 ibfa1 ibfb1 ibqa1 ibqb1 vdd 0 core
-iaca pa1 na1 dc 0 ac 1
-cholda1 pb1 0 1
-cholda2 nb1 0 1
+* Bias of both resonators, as the DACs give it at centre code 32 (one centre DAC output, both Q outputs)
+ibf vdd ibf dc 51u
+ibq vdd ibq dc 34u
+xcore pa na pb nb pa2 na2 pb2 nb2 ibf ibq vdd 0 core
 
-* Core 2 drives B, with A held the same way
-ibfa2 vdd ibfa2 dc 42u
-ibfb2 vdd ibfb2 dc 42u
-ibqa2 vdd ibqa2 dc 17u
-ibqb2 vdd ibqb2 dc 17u
-xtwo pa2 na2 pb2 nb2 pa22 na22 pb22 nb22 ibfa2 ibfb2 ibqa2 ibqb2 vdd 0 core
-iacb pb2 nb2 dc 0 ac 1
-choldb1 pa2 0 1
-choldb2 na2 0 1
+* Drive A with B held at AC ground through large capacitors, then the other way round. Both run
+* on one core, because the kit draws mismatch per instance: a second core would bring its own
+* ai_bias and compare two sets of masters instead of A with B.
+iaca pa na dc 0 ac 1
+iacb pb nb dc 0 ac 0
+choldpa pa 0 1e-18
+choldna na 0 1e-18
+choldpb pb 0 1
+choldnb nb 0 1
+
+* Help each operating point: Newton alone fails on the bias loops of ai_bias, and the transient
+* that ngspice falls back on leaves the held ports where their capacitors start. Gmin stepping
+* from these levels, with 1 Tohm from every node to ground, converges at tt, ss and ff.
+.nodeset v(ibf)={vdd/2} v(xcore.vref)={vdd/2} v(pa)={vdd/2} v(na)={vdd/2} v(pb)={vdd/2} v(nb)={vdd/2}
+.option rshunt=1e12 noopiter
 
 .control
-save v(pa1) v(na1) v(pb2) v(nb2)
+save v(vdd) v(pa) v(na) v(pb) v(nb) v(pa2) v(na2) v(pb2) v(nb2)
 op
-ac lin 2001 300meg 550meg
-let za = mag(v(pa1) - v(na1))
-let zb = mag(v(pb2) - v(nb2))
 
-* Check both peaks before using them, since a failed meas keeps its old value
+* Refuse an operating point that left a port far from mid-supply
+let worst = 0
+foreach port pa na pb nb pa2 na2 pb2 nb2
+  let offset = abs(v($port) - v(vdd) / 2)
+  if offset > worst
+    let worst = offset
+  end
+end
+if worst > 0.1
+  echo "a port lies $&worst V from mid-supply: the operating point failed"
+  quit 1
+end
+
+* Find A's peak and then B's in a coarse sweep, checking both before use since a failed meas
+* keeps its old value. A result is read from its own analysis by that analysis' name.
+ac lin 2001 300meg 550meg
+let za = mag(v(pa) - v(na))
 let fa = -1
-let fb = -1
 meas ac fa max_at za
+set plotA = $curplot
+alter iaca acmag = 0
+alter iacb acmag = 1
+alter choldpa = 1
+alter choldna = 1
+alter choldpb = 1e-18
+alter choldnb = 1e-18
+ac lin 2001 300meg 550meg
+let zb = mag(v(pb) - v(nb))
+let fb = -1
 meas ac fb max_at zb
+let fa = {$plotA}.fa
 if fa < 301meg | fa > 549meg | fb < 301meg | fb > 549meg
   echo "a resonance lies outside 300 to 550 MHz: A $&fa Hz, B $&fb Hz"
   quit 1
 end
 
-* Sweep again around both peaks in 5 kHz steps
+* Sweep B again around both peaks in 5 kHz steps, then A
 let low = min(fa, fb) - 1.5meg
 let high = max(fa, fb) + 1.5meg
 let points = floor((high - low) / 5k) + 1
-ac lin $&points $&low $&high
-let za = mag(v(pa1) - v(na1))
-let zb = mag(v(pb2) - v(nb2))
+set sweep = "$&points $&low $&high"
+ac lin $sweep
+let zb = mag(v(pb) - v(nb))
+let fb = -1
+meas ac fb max_at zb
+set plotB = $curplot
+alter iacb acmag = 0
+alter iaca acmag = 1
+alter choldpb = 1
+alter choldnb = 1
+alter choldpa = 1e-18
+alter choldna = 1e-18
+ac lin $sweep
+let za = mag(v(pa) - v(na))
+let fa = -1
+meas ac fa max_at za
+let fb = {$plotB}.fb
 let first = real(frequency[0])
 let last = real(frequency[length(frequency) - 1])
-let fa = -1
-let fb = -1
-meas ac fa max_at za
-meas ac fb max_at zb
 if fa <= first | fa >= last | fb <= first | fb >= last
   echo "a resonance left the fine sweep: A $&fa Hz, B $&fb Hz"
   quit 1

@@ -28,11 +28,11 @@ proc rect {layer x1 y1 x2 y2} {
 set amplifierTable {
     M0 n 2.0  2.0 1 ib   ib   vss
     M5 n 2.0  2.0 1 tail ib   vss
-    M1 n 4.0  1.0 1 d1   inp  tail
-    M2 n 4.0  1.0 1 d2   inn  tail
-    M3 p 2.0  2.0 1 d1   d1   vdd
-    M4 p 2.0  2.0 1 d2   d2   vdd
-    M6 p 2.0  2.0 1 out  d1   vdd
+    M1 n 2.0  1.0 1 d1   inp  tail
+    M2 n 2.0  1.0 1 d2   inn  tail
+    M3 p 6.0  1.0 1 d1   d1   vdd
+    M4 p 6.0  1.0 1 d2   d2   vdd
+    M6 p 6.0  1.0 1 out  d1   vdd
     M7 n 0.33 0.5 1 out  out  vss
 }
 
@@ -137,9 +137,9 @@ set capacitors(ai) {
 
 # List the transistors of ai_bias, with dummies of each matched group's finger
 set transistors(ai_bias) {
-    MBN   n 0.33 0.5   14 ibf    vgn    vss
-    MBC   n 0.33 0.5   14 dp     vgn    vss
-    MBP   p 1.41 0.5   14 dp     vgp    vdd
+    MBN   n 0.33 0.5    7 ibf    vgn    vss
+    MBC   n 0.33 0.5    2 dp     vgn    vss
+    MBP   p 1.41 0.5    2 dp     vgp    vdd
     MPD   p 1.41 0.5    1 vgp    vgp    vdd
     MX    n 0.33 0.5    1 vgp    vx     vss
     MT1   n 0.33 0.5    2 vt     vgn    vss
@@ -150,7 +150,6 @@ set transistors(ai_bias) {
     MTB2  p 1.41 0.5    2 icmb2  vt     vdd
     MTN   p 1.41 0.5    2 icmn   vt     vdd
     MTP   p 1.41 0.5    2 icmp   vt     vdd
-    MSU   p 0.15 20     1 icmn   vss    vdd
     MQN   n 4.0  0.5    4 ibq    ibq    vss
     MQC   n 4.0  0.5    4 vqp    ibq    vss
     MQP   p 6.0  0.5    8 vqp    vqp    vdd
@@ -158,7 +157,6 @@ set transistors(ai_bias) {
     DP    p 1.41 0.5    1 vdd    vdd    vdd
     DQN   n 4.0  0.5    1 vss    vss    vss
     DQP   p 6.0  0.5    1 vdd    vdd    vdd
-    DSU   p 0.15 20     1 vdd    vdd    vdd
 }
 set amplifiers(ai_bias) {
     AN {inp ibf inn vref out vgn ib icmn}
@@ -171,8 +169,8 @@ set columns(ai_bias) {
     {nmos {ANM0:APM0 ANM5:APM5 ANM1:APM1 ANM2:APM2 ANM7:APM7} pmos {ANM3:APM3 ANM4:APM4 ANM6:APM6}}
     {nmos {DQN:DQN {MQN MQC}} pmos {DQP:DQP MQP}}
     {nmos {DN:DN MT1} pmos {DP:DP MTN:MTP MTA1:MTB1 MTA2:MTB2 MT2}}
-    {nmos {MX:DN DN:DN {MBN MBC}} pmos {MSU:DSU DP:DP MPD:DP MBP} highCaps {CN:CP}
-     lowBars {RR1a:RR1c RR2a:RR2c RR1b:RR1d RR2b:RR2d}}
+    {nmos {MX:DN DN:DN {MBN MBC}} pmos {DP:DP MPD:DP MBP} highCaps {CN:CP}
+     lowBars {RR1a:RR1c RR2a:RR2c RR1b:RR1d RR2b:RR2d RSNa:RSNb RSNc:RSNd}}
 }
 
 # Split each divider resistor into four bars, so that the pair interleaves about the axis in a
@@ -182,9 +180,11 @@ set resistors(ai_bias) {
     RR2a:RR2c 135/4.0 vref:rr2b rr2a:rr2c
     RR1b:RR1d 135/4.0 rr1b:vref rr1a:rr1c
     RR2b:RR2d 135/4.0 rr2b:vss  rr2a:rr2c
+    RSNa:RSNb 54/4.0  ibf:rsn2  rsn1:rsn1
+    RSNc:RSNd 54/4.0  rsn2:vgn  rsn3:rsn3
 }
 set capacitors(ai_bias) {
-    CN:CP 30 ibf:dp vss:vss
+    CN:CP 26 vgn:vgp ibf:dp
 }
 
 # List the bias lines in their track order at the foot of each cell: the port of ai, and the
