@@ -36,8 +36,8 @@ cloadn outn 0 200f
 
 * Start the operating point at the running state of the bias loop and of the masters' drain loops,
 * which the start-up bench shows are reached from a supply ramp. Without it the search can fail at ss.
-* The nodes named here exist by the same names in the schematic and in the extracted core, since
-* libngspice refuses a nodeset on a node that the netlist does not have.
+* The nodes named here exist by the same names in the schematic, the extracted core and the model
+* filter, since libngspice refuses a nodeset on a node that the netlist does not have.
 .nodeset v(xdut.xbias.ngate)=0.5 v(xdut.xbias.pgate)={vdd-0.55} v(xdut.xbias.degeneration)=0.1
 + v(xdut.xbias.cascode_gate)=0.65 v(xdut.xbias.cascode_source)=0.3 v(xdut.xbias.shift)=0.1 v(xdut.xbias.startup)=0
-+ v(xdut.xcore.vgn)=0.55 v(xdut.xcore.vgp)={vdd-0.6} v(xdut.ibf_core)={vdd/2}
++ v(xdut.ibf_core)={vdd/2}

@@ -17,8 +17,8 @@ sys.path.insert(0, str(ROOT))
 from trim.ngspice import ERROR_PATTERN  # noqa: E402
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-UNIT_A = 0.5e-6
-BASE_UNITS = 63
+UNIT_A = 10e-6 / 18
+BASE_UNITS = 60
 Q_BASE_UNITS = 4
 Q_FIXED_A = 15e-6
 Q_OUTPUT_SHARE = 0.5
@@ -59,8 +59,9 @@ DECK = """* ai block bench
 .include {netlist}
 vsup vdd 0 dc {{vdd}}
 iref_f vdd ibf dc {ibf}
-iref_q vdd ibq dc {ibq}
-xai p n ibf ibq vdd 0 {cell}
+iref_q vdd ibq dc {{2*{ibq}}}
+xbias ibf ibq vgn vgp vqp vref icma1 icma2 icmb1 icmb2 vdd 0 ai_bias
+xai p n xai.p2 xai.n2 vgn vgp ibq vqp vref icma1 icma2 vdd 0 {cell}
 """ + LOADS + """
 xc12p p 0 cap_cmim w={c12_w} l={c12_w}
 xc12n n 0 cap_cmim w={c12_w} l={c12_w}
@@ -76,11 +77,9 @@ CORE_DECK = """* resonator A of the extracted core
 .include {core}
 .include {netlist}
 vsup vdd 0 dc {{vdd}}
-iref_fa vdd ibfa dc {ibf}
-iref_fb vdd ibfb dc {ibf}
-iref_qa vdd ibqa dc {ibq}
-iref_qb vdd ibqb dc {ibq}
-xcore p n pb nb ibfa ibfb ibqa ibqb vdd 0 core
+iref_f vdd ibf dc {ibf}
+iref_q vdd ibq dc {{2*{ibq}}}
+xcore p n pb nb xcore.xa_p2 xcore.xa_n2 pb2 nb2 ibf ibq vdd 0 core
 """ + LOADS + """
 choldp pb 0 1
 choldn nb 0 1

@@ -321,9 +321,9 @@ def model_core(parameters, coupling, large_signal_codes):
     wiring = coupling["total"] - coupling["device"]
     return (f"* core from the Verilog-A model of ai, noise and cubic loss fitted at centre code "
             f"{large_signal_codes[0]}, Q code {large_signal_codes[1]}\n"
-            f".subckt core pa na pb nb pa2 na2 pb2 nb2 ibfa ibfb ibqa ibqb vdd vss\n"
-            f"na pa na ibfa ibqa vdd vss ai_a code_f={{code_f}} code_q={{code_q}}\n"
-            f"nb pb nb ibfb ibqb vdd vss ai_b code_f={{code_f}} code_q={{code_q}}\n"
+            f".subckt core pa na pb nb pa2 na2 pb2 nb2 ibf ibq vdd vss\n"
+            f"na pa na ibf ibq vdd vss ai_a code_f={{code_f}} code_q={{code_q}}\n"
+            f"nb pb nb ibf ibq vdd vss ai_b code_f={{code_f}} code_q={{code_q}}\n"
             f"{MARKER} marker vss dc 0\n"
             + "\n".join(coupling_lines()) + "\n"
             f"cwiringp pa pb {wiring:.6g}\n"
