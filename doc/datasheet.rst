@@ -23,13 +23,19 @@ DAC. A slow loop per port (``cm_amp``) holds the node DC level at vdd/2 through 
 the self and cross NMOS. Every gm device of the resonator is built from one unit finger (NMOS
 0.33 um, PMOS 1.41 um, L = 0.5 um), so the masters and copies scale by finger count.
 
-The centre DAC sets every resonator current through mirrors: 63 base units plus 63 coded units of
-0.5 uA at its 10 uA reference. Its two outputs feed one net, the centre bias of both resonators,
-so that the NMOS masters of A and B share one gate voltage and their mismatch cannot detune A from
-B. The Q DAC takes the centre DAC output plus a fixed 15 uA from the
-bias as its reference (4 base units plus 31 coded units, each 1/32 of the reference). A higher
-centre code raises the centre frequency by 0.4 to 0.7 % per code near 400 MHz, and a higher Q code
-raises the resonator Q and narrows the passband.
+The centre DAC sets every resonator current through mirrors: 60 base units plus 63 coded units of
+0.556 uA at its 10 uA reference. Its output feeds the NMOS master of the bias cell ``ai_bias``,
+which holds the masters of both resonators, drawn once on the axis between them, so that the
+mismatch of the masters moves A and B alike and the centre code takes it out. A slow loop holds
+the drain of the NMOS master at vref, and another the drain of the PMOS master's NMOS copy, so
+that the masters run at the drain voltage of their copies in the resonators and the copies'
+current does not follow the supply through their drain conductance. The Q DAC takes a copy of the
+centre DAC output plus a fixed 15 uA from the bias as its reference (4 base units plus 31 coded
+units, each 1/32 of the reference), and both its outputs feed the shared Q master. A fifth of the
+bias reference's degeneration is rsil, whose temperature coefficient lowers the current hot, so
+that the centre stays within 0.7 % from 0 to 70 C with the codes held. A higher centre code raises
+the centre frequency by 0.4 to 0.8 % per code near 400 MHz, and a higher Q code raises the
+resonator Q and narrows the passband.
 
 Ports
 -----
