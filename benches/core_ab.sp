@@ -19,26 +19,32 @@ choldna na 0 1e-18
 choldpb pb 0 1
 choldnb nb 0 1
 
-* Help each operating point: Newton alone fails on the bias loops of ai_bias, and the transient
-* that ngspice falls back on leaves the held ports where their capacitors start. Gmin stepping
-* from these levels, with 1 Tohm from every node to ground, converges at tt, ss and ff.
+* Help each operating point: Newton alone fails on the bias loops of ai_bias. Gmin stepping from
+* these levels, with more iterations a step and 1 Tohm from every node to ground, converges at
+* tt, ss and ff.
 .nodeset v(ibf)={vdd/2} v(xcore.vref)={vdd/2} v(pa)={vdd/2} v(na)={vdd/2} v(pb)={vdd/2} v(nb)={vdd/2}
-.option rshunt=1e12 noopiter
+.option rshunt=1e12 itl1=1000
 
 .control
-save v(vdd) v(pa) v(na) v(pb) v(nb) v(pa2) v(na2) v(pb2) v(nb2)
-op
+save v(ibf) v(pa) v(na) v(pb) v(nb) v(pa2) v(na2) v(pb2) v(nb2)
 
-* Refuse an operating point that left a port far from mid-supply
+* Solve the operating point twice, with two lengths of the transient that ngspice falls back on
+* when its DC methods fail. That transient leaves the held ports where their capacitors start,
+* and a true DC solution does not depend on its length, so any difference refuses the run.
+optran 0 1 1 100n 10u 0
+op
+set opFirst = $curplot
+optran 0 1 1 100n 20u 0
+op
 let worst = 0
-foreach port pa na pb nb pa2 na2 pb2 nb2
-  let offset = abs(v($port) - v(vdd) / 2)
-  if offset > worst
-    let worst = offset
+foreach node ibf pa na pb nb pa2 na2 pb2 nb2
+  let shift = abs(v($node) - {$opFirst}.v($node))
+  if shift > worst
+    let worst = shift
   end
 end
-if worst > 0.1
-  echo "a port lies $&worst V from mid-supply: the operating point failed"
+if worst > 1u
+  echo "the operating point moved by $&worst V with the fallback transient: no DC solution"
   quit 1
 end
 
