@@ -283,8 +283,88 @@ transistors. It runs the transistor trim on the extracted core, simulates every 
 the trim measured on the model filter in the trim's AC fixture, and prints the largest centre
 difference as ``fc_err_max_pct``. The centres by code are written to ``centres.csv``.
 
-Results from the extracted core
--------------------------------
+Results of the third cut
+------------------------
+
+The third cut shares one bias cell between the resonators and holds the masters' drains at vref.
+These rows come from the sign-off run of ``.ci/run`` in a clean clone of revision f5db4f4 with an
+empty HOME (3197 s on 8 cores). The macro rows simulate the extraction of the drawn core, and the
+loop rows the schematic. Its verdict for biequad_trim was ``SIGNOFF FAIL``, because the pending list
+of that revision did not yet name the stability and drift rows; the list now names every row that
+failed, with the same figures. The core configuration passed (DRC, LVS of 239 devices, extraction,
+both rows and the c12_half fault). The sections after this one keep the figures of the second cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Value
+     - Status
+   * - function_tt, function
+     - trim passes, nominal
+     - pass at tt, ss and ff (0.08, 0.14, 0.19 %)
+     - met
+   * - fc_trimmed
+     - 1.5 % or less, 60 samples at 1.2 V, 27 C
+     - 0 to 0.297 %
+     - met
+   * - bw_trimmed
+     - 16 to 24 MHz, 60 samples
+     - 17.0 to 22.3 MHz in 59, ff sample 12 refused on its gain (5.09 dB)
+     - missed
+   * - yield_slow
+     - 90 % at ss, 1.08 V, 0 and 70 C
+     - 20 of 20 at 0 C, 11 of 20 at 70 C (77.5 %)
+     - missed
+   * - fc_drift
+     - 4 % or less
+     - 2.85 % (tt), 4.24 % (ss), 2.58 % (ff)
+     - missed at ss
+   * - stability
+     - 0.5 or less, nominal
+     - 0.29 (tt), 0.26 (ss), 1.49 (ff, centre code 0)
+     - missed at ff
+   * - stability_slow
+     - 0.5 or less, 40 samples
+     - 0.034 to 1.56, 5 over (ss, 0 C)
+     - missed
+   * - startup
+     - 0.95 to 1.05
+     - 1.000 at tt, ss and ff
+     - met
+   * - power
+     - 4 mW or less at tt
+     - 3.588 mW
+     - met
+   * - dynamic_range
+     - 38 dB or more
+     - 24.55 (tt), 24.95 (ss), 24.91 dB (ff); noise 1.05 to 1.17 mV rms
+     - out of reach
+   * - dynamic_range_hot
+     - 38 dB or more at 70 C
+     - 23.03 (ss), 23.52 dB (ff)
+     - out of reach
+   * - model_fc
+     - 2 % or less
+     - 0.17 to 0.80 %
+     - met
+   * - trim_count (stretch)
+     - 14 or fewer
+     - 11
+     - met
+   * - ab_mismatch, ab_mismatch_samples (core)
+     - 0.5 % nominal, 0.9 % over 20 samples
+     - 0.030 %, 0.866 %
+     - met
+
+The loops, on the schematic: common mode 108.5 to 111.1 degrees with crossover 0.38 to 0.81 MHz,
+NMOS master 86.6 to 89.4 degrees, PMOS master 81.9 to 100.7 degrees, at tt, ss and ff. Over every
+trim of that run the trimmed gain spans -4.9 to 5.1 dB and the passband tilt (``tilt_db``) -0.03 to
+1.53 dB.
+
+Results from the extracted core, second cut
+-------------------------------------------
 
 These rows come from the sign-off run of ``.ci/run`` in a clean clone of revision 30f13eb, which
 ran ``signoff run signoff/biequad_trim.toml`` and ``signoff run signoff/core.toml``. Its verdict was
@@ -444,8 +524,8 @@ fault ``c12_half`` (one C12 drawn at half its area) is caught by LVS, the plante
 ``startup_open`` by the startup row of the macro, and the planted fault ``dac_bits_swapped`` (the
 8 and 16 unit groups of the centre DAC on each other's bit) by the model row, at 3.7 to 5.2 %.
 
-Results from the schematic
---------------------------
+Results from the schematic, second cut
+--------------------------------------
 
 The common-mode loop is broken inside the ``ai`` subcircuit, so its bench runs on the schematic
 core. Its rows come from the same sign-off run, nominal sample at each corner.
