@@ -642,3 +642,53 @@ gyrator current 2.8 % (operating point, schematic core, tt). What-ifs on the dri
 reference current gave -1.0 % at 1.08 V and +2.4 % at 1.32 V, and a fixed vref of 0.6 V on top of
 it -1.2 % and +2.3 %, against -1.6 % and +2.9 % with neither. The rest lies in the resonator and its
 loads, whose drain junctions and gate networks see the supply. Not mended in this revision.
+
+Loss ledger of the third cut
+----------------------------
+``make ai-ledger CODES=24,24`` on revision 1ba3256 (extracted core, tt, 1.2 V, 27 C, seeds 1 to 10,
+the trimmed codes of the nominal sample) reads, against the second cut at its own trimmed codes:
+
+.. list-table:: Ledger figures, third cut against second cut, tt
+   :header-rows: 1
+
+   * - Figure
+     - Second cut
+     - Third cut
+   * - Net 1/Q, mean (sigma)
+     - 0.0269 (0.0090)
+     - 0.0299 (0.0078)
+   * - Share of the variance of 1/Q from the self-over-cross NMOS
+     - 87 %
+     - 86 %
+   * - 1/Q at Q code 31, centre code 0, mean (sigma), lowest
+     - 0.0143 (0.0101), -0.0078
+     - 0.0139 (0.0093), -0.0077
+   * - 1/Q at Q code 31, centre code 63, mean (sigma), lowest
+     - 0.0209 (0.0082), +0.0030
+     - 0.0243 (0.0066), +0.0102
+   * - A/B centre difference, sigma (largest)
+     - 0.62 % (1.52 %)
+     - 0.40 % (0.83 %)
+   * - Largest node offset from its port's mean, port 1 / port 2
+     - 36 / 48 mV
+     - 33 / 44 mV
+   * - Common-mode step, largest late over early
+     - 0.005
+     - 0.0065
+
+The shared masters took the masters out of the A/B difference: what is left follows the gyrator
+NMOS copies themselves (sigma 0.41 %, correlation 0.92), not the PMOS line (0.12 %), and it is over
+the 0.3 % budget. The spread of 1/Q is still set by the self-over-cross excess of the NMOS pairs.
+Their larger fingers (0.54u/1u) did cut it, but raised the node capacitance, the trimmed current by
+17 % and the power to 4.2 mW, over the power row, so they were taken back. The node DC levels are
+unchanged, since no DC hold is built.
+
+Step at the highest Q code grows at ff and centre code 0
+---------------------------------------------------------
+In the sign-off run of f5db4f4 the step at Q code 31 and centre code 0 grows at ff, 1.32 V, 0 C
+(late over early 1.49 on the energy of both resonators), and in 5 of the 20 samples at ss and 0 C
+(0.58 to 1.56), while ss at 70 C trims under-coupled at Q code 31 in 8 of 20 samples. The Q span
+no longer fits between the two ends: at ff and centre code 0 the Q pairs cancel more than the whole
+loss at code 31, at ss and 70 C not enough. The second cut's stability row was met with the earlier
+step bench, whose 30 ns windows and Gear integration damp a growing ring. Not mended: the rows stay
+pending, and a Q reference that follows the loss over corner and temperature is the next change.
