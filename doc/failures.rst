@@ -679,8 +679,9 @@ the trimmed codes of the nominal sample) reads, against the second cut at its ow
 The shared masters took the masters out of the A/B difference: what is left follows the gyrator
 NMOS copies themselves (sigma 0.41 %, correlation 0.92), not the PMOS line (0.12 %), and it is over
 the 0.3 % budget. The spread of 1/Q is still set by the self-over-cross excess of the NMOS pairs.
-Their larger fingers (0.54u/1u) did cut it, but raised the node capacitance, the trimmed current by
-17 % and the power to 4.2 mW, over the power row, so they were taken back. The node DC levels are
+Larger fingers for them (0.54u/1u, 3.3 times the gate area) raised the node capacitance, the
+trimmed current by 17 % and the power to 4.2 mW, over the power row (power bench, tt, extracted
+core), so they were taken back before the ledger measured them. The node DC levels are
 unchanged, since no DC hold is built.
 
 Step at the highest Q code grows at ff and centre code 0
