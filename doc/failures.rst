@@ -676,6 +676,15 @@ the trimmed codes of the nominal sample) reads, against the second cut at its ow
      - 0.005
      - 0.0065
 
+At ss and 1.08 V (``make ai-ledger CORNER=ss TEMPS=0,70 CODES=46,23``, same revision and seeds),
+1/Q rises from 0.0290 (sigma 0.0106) at 0 C to 0.0483 (sigma 0.0104) at 70 C, +0.019 against the
+second cut's +0.036 and the budget of 0.005. The rise now comes mostly from the gyrator NMOS drains
+(+0.010) and the PMOS drains (+0.005), with the Q pairs taking off 0.007. At Q code 31 the mean 1/Q
+is 0.0157 and 0.0121 at 0 C (centre codes 0 and 63, lowest samples -0.011 and -0.016) and 0.035
+and 0.029 at 70 C. The A/B difference has a sigma of 0.41 % at 0 C and 0.34 % at 70 C. The port
+means sit 0 to 65 mV above vdd/2 at 0 C, over the 50 mV budget: the common-mode amplifier's
+narrower input pair, taken for the loop crossover at ff, left less loop gain at ss.
+
 The shared masters took the masters out of the A/B difference: what is left follows the gyrator
 NMOS copies themselves (sigma 0.41 %, correlation 0.92), not the PMOS line (0.12 %), and it is over
 the 0.3 % budget. The spread of 1/Q is still set by the self-over-cross excess of the NMOS pairs.
