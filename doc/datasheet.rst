@@ -33,8 +33,9 @@ current does not follow the supply through their drain conductance. The Q DAC ta
 centre DAC output plus a fixed 15 uA from the bias as its reference (4 base units plus 31 coded
 units, each 1/32 of the reference), and both its outputs feed the shared Q master. A fifth of the
 bias reference's degeneration is rsil, whose temperature coefficient lowers the current hot, so
-that the centre stays within 0.7 % from 0 to 70 C with the codes held. A higher centre code raises
-the centre frequency by 0.4 to 0.8 % per code near 400 MHz, and a higher Q code raises the
+that the centre stays within 0.7 % from 0 to 70 C with the codes held (drift bench, tt, on the
+schematic core with 100 fF per node). A higher centre code raises the centre frequency by about
+half a percent per code near 400 MHz, and a higher Q code raises the
 resonator Q and narrows the passband.
 
 Ports

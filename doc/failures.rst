@@ -603,9 +603,12 @@ Operating point of the master loops did not converge at ss
 With the NMOS master driven only by its amplifier, gmin and source stepping both failed at ss,
 1.08 V and 0 C, and ngspice fell back to a transient operating point, which the trim refuses. The
 NMOS master loop alone caused it (replacing it with a diode connection converged). A 400 kohm rhigh
-from the master's drain to its gate gives Newton a DC path, converges at every corner, and also
-starts the loop and the amplifier tails from the DAC current at power-up, so the weak start-up
-device first drawn for that was removed. It carries about 0.1 uA of the 96 uA master current.
+from the master's drain to its gate gave Newton a DC path and converged on the schematic, but the
+extracted core still fell back to a transient operating point at ss (trim at ss, ``signoff sim``).
+There 270 kohm in parallel converged, so the path is now 160 kohm (54 um of rhigh). It also starts
+the loop and the amplifier tails from the DAC current at power-up, so the weak start-up device
+first drawn for that was removed. It carries under 0.1 uA of the master current, and it lowers the
+loop gain to 12 to 14 dB (loop bench, ``--loop master_n``, tt, ss and ff).
 
 Common-mode amplifier input pair in triode when hot
 ---------------------------------------------------
@@ -702,3 +705,20 @@ no longer fits between the two ends: at ff and centre code 0 the Q pairs cancel 
 loss at code 31, at ss and 70 C not enough. The second cut's stability row was met with the earlier
 step bench, whose 30 ns windows and Gear integration damp a growing ring. Not mended: the rows stay
 pending, and a Q reference that follows the loss over corner and temperature is the next change.
+
+Centre DAC range moved off the trimmed codes
+--------------------------------------------
+Widened first to a 0.59 uA unit on 56 base units, the DAC put the extracted core's trim at code 62
+at ss, 1.08 V and 0 C, with no room for mismatch above it. A 0.625 uA unit on 60 base units then
+put ff, 1.32 V and 0 C at code 0 once the long self and cross fingers were taken back. The unit is
+now 0.556 uA on 60 base units: the nominal trims land at codes 24 (tt), 46 (ss) and 7 (ff), and
+every sample of the sign-off run trimmed inside the range.
+
+A/B bench compared two bias cells
+---------------------------------
+The core bench first compared resonator A of one core with resonator B of a second core. With the
+masters shared, each core has its own ai_bias and its own mismatch draw, so the 20-sample row read
+0.12 to 6.0 %, the difference of two bias cells. The bench now drives A and then B of one core,
+switching the holding capacitors with ``alter``, and reads 0.87 % at worst. Its operating point is
+solved twice with two lengths of the fallback transient and refused when the levels differ, since a
+fallback transient had left the held ports where their capacitors started.

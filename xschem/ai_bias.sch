@@ -168,7 +168,7 @@ T {mid-supply reference} 2860 -100 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 2900 0 0 0 {name=RR1 w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 -30 0 0 {name=lRR1a lab=vdd}
 C {lab_pin.sym} 2900 30 0 0 {name=lRR1b lab=vref}
-T {400k} 2940 -20 0 0 0.2 0.2 {}
+T {400k, the vdd/2 reference} 2940 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 3000 0 0 0 {name=RR2 w=0.5u l=135u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -30 0 0 {name=lRR2a lab=vref}
 C {lab_pin.sym} 3000 30 0 0 {name=lRR2b lab=vss}
