@@ -45,9 +45,10 @@ build/tt/header.spice build/tt/.spiceinit:
 	@printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/libs.tech/ngspice/osdi/psp103.osdi\nosdi %s/libs.tech/ngspice/osdi/psp103_nqs.osdi\nosdi %s/libs.tech/ngspice/osdi/r3_cmc.osdi\nosdi %s/libs.tech/ngspice/osdi/mosvar.osdi\n' \
 	    $(KIT) $(KIT) $(KIT) $(KIT) > build/tt/.spiceinit
 
-trim: netlists build/tt/header.spice build/tt/.spiceinit
+# Trim of the macro with the drawn core's extraction, at the typical corner
+trim: build/extracted_cells.spice build/tt/header.spice build/tt/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) -m trim --header build/tt/header.spice \
-	    --netlist build/cells.spice --workdir build/tt/trim --vdd 1.2
+	    --netlist build/extracted_cells.spice --workdir build/tt/trim --vdd 1.2
 
 ai-bench: extracted build/tt/header.spice build/tt/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/ai_bench.py --header build/tt/header.spice \
@@ -117,12 +118,22 @@ plots: netlists model $(RECORD_RUNS)
 	$(PYTHON) doc/plots.py --runs $(PLOT_RUNS) --model-runs build/records --output doc
 
 # Cells with the extracted core first, so that the macro benches simulate it and not the
-# schematic core that the fixtures include after it
+# schematic core that the fixtures include after it. The file rules draw and extract the core only
+# where it is missing or older than its sources; the phony targets always do.
 .PHONY: extracted
 extracted: netlists layout
-	signoff extract signoff/core.toml core
+	$(MAKE) --no-print-directory build/extracted_cells.spice
+
+build/extracted_cells.spice: build/extracted/core.spice build/cells.spice
 	@printf '* cells with the extracted core\n.include "%s"\n.include "%s"\n' \
-	    $(CURDIR)/build/extracted/core.spice $(CURDIR)/build/cells.spice > build/extracted_cells.spice
+	    $(CURDIR)/build/extracted/core.spice $(CURDIR)/build/cells.spice > $@
+
+build/extracted/core.spice: build/layout/core.gds $(NETLISTS) spice/core.spice signoff/core.toml
+	signoff extract signoff/core.toml core
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+build/layout/core.gds: layout/core.tcl layout/resistor_layers.py
+	$(MAKE) --no-print-directory layout
 
 # Shortest bench of each block at the corner crossings, outside CI (logs in build/crossings)
 .PHONY: crossings
