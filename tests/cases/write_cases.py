@@ -6,8 +6,9 @@ a = k / x, scaled so that the peak at critical coupling (x = 1) is the given gai
 800 MHz sweep of the trim, written as ngspice's wrdata writes them (frequency in Hz, linear
 magnitude). The tilted_* responses are a pair with unequal resonators, whose answers come from a
 fine search of the transfer function itself. The driver_* decks test the ngspice session. Their
-fixture has the source and output names of the AC fixture around a parallel RLC tank with a known
-centre and bandwidth, and no filter.
+fixtures have the source and output names of the AC fixture, with no filter: driver_fixture.sp
+holds a parallel RLC tank with a known centre and bandwidth, and driver_pair.sp two such tanks
+coupled by capacitors, whose answers come from a nodal solution of the same circuit.
 """
 
 import math
@@ -28,6 +29,15 @@ TANK_OHM = 10e3
 SOURCE_OHM = 100.0
 BUFFER_GAIN = 1.5
 HOT_TC1 = 0.01
+
+# driver pair: two tanks of the same node capacitance, coupled by COUPLING through a capacitor
+# on each side, each with the loss of the source and the first tank, so under-coupled at r = 1.45
+PAIR_FARAD = TANK_FARAD
+PAIR_SIDE_FARAD = 2.0 * COUPLING * PAIR_FARAD
+PAIR_TANK_FARAD = PAIR_FARAD - 0.5 * PAIR_SIDE_FARAD
+PAIR_LOSS_OHM = 1.0 / (1.0 / TANK_OHM + 1.0 / SOURCE_OHM)
+PAIR_GROUND_OHM = 1e6
+PAIR_BUFFER_GAIN = 1.7
 
 # known answers
 KNOWN = {
@@ -121,6 +131,16 @@ def tilted_expected(a_hz, detuning):
                 centre_hz=math.sqrt(low_hz * high_hz), bandwidth_hz=high_hz - low_hz, peak_db=TILTED_PEAK_DB)
 
 
+def tilted_critical_gain_db(a_hz, detuning):
+    """Gain of the scaled tilted pair at critical coupling, s / (2k).
+
+    It is the centre gain of the same pair with both resonators at A's frequency and with losses
+    whose product is k^2, which is also its peak, since such a pair has no ripple.
+    """
+    peak = tilted_expected(a_hz, detuning)["peak"]
+    return TILTED_PEAK_DB - 20.0 * math.log10(peak) - 20.0 * math.log10(2.0 * COUPLING)
+
+
 def tilted_response(frequency, a_hz, detuning):
     """Tilted pair scaled so that its exact peak is TILTED_PEAK_DB."""
     peak = tilted_expected(a_hz, detuning)["peak"]
@@ -133,6 +153,79 @@ def tank_expected():
     return dict(centre_hz=1.0 / (2.0 * math.pi * math.sqrt(TANK_HENRY * TANK_FARAD)),
                 bandwidth_hz=1.0 / (2.0 * math.pi * damping * TANK_FARAD),
                 peak_db=20.0 * math.log10(BUFFER_GAIN * damping / SOURCE_OHM))
+
+
+def pair_fixture_response(frequency, loss_siemens=None):
+    """|v(outp) - v(outn)| of the driver pair fixture by nodal analysis.
+
+    loss_siemens replaces the differential loss of each tank, source included, while the source
+    still drives the same current, so that the critical gain can be taken at the same drive.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2.0 * np.pi * frequency
+    source = 2.0 / SOURCE_OHM
+    loss_a = 1.0 / TANK_OHM
+    loss_b = 1.0 / PAIR_LOSS_OHM
+    if loss_siemens is not None:
+        loss_a = loss_siemens - 0.5 * source
+        loss_b = loss_siemens
+    tank = 1.0 / (1j * omega * TANK_HENRY) + 1j * omega * PAIR_TANK_FARAD
+    side = 1j * omega * PAIR_SIDE_FARAD
+    ground = 1.0 / PAIR_GROUND_OHM
+
+    # nodes inp, inn, bp, bn, each branch stamped between two nodes
+    matrix = np.zeros((frequency.size, 4, 4), dtype=complex)
+
+    def stamp(first, second, admittance):
+        matrix[:, first, first] += admittance
+        if second is not None:
+            matrix[:, second, second] += admittance
+            matrix[:, first, second] -= admittance
+            matrix[:, second, first] -= admittance
+
+    stamp(0, None, source + 0 * omega)
+    stamp(1, None, source + 0 * omega)
+    stamp(0, 1, tank + loss_a)
+    stamp(2, 3, tank + loss_b)
+    stamp(0, 2, side)
+    stamp(1, 3, side)
+    stamp(2, None, ground + 0 * omega)
+    stamp(3, None, ground + 0 * omega)
+
+    # each source is 0.5 V behind half the source resistance, the two in antiphase
+    current = np.zeros((frequency.size, 4), dtype=complex)
+    current[:, 0] = 0.5 * source
+    current[:, 1] = -0.5 * source
+    voltage = np.linalg.solve(matrix, current[:, :, None])[:, :, 0]
+    return np.abs(PAIR_BUFFER_GAIN * (voltage[:, 2] - voltage[:, 3]))
+
+
+def pair_expected():
+    """Centre, bandwidth and peak of the driver pair by search and bisection, with r and the gain
+    at critical coupling (the same pair with each tank's loss set to k omega0 C at the same drive)."""
+    def level(frequency):
+        return float(pair_fixture_response([frequency])[0])
+
+    # bracket the peak on a 1 kHz scan, then close in on it
+    scan = np.arange(300e6, 500e6, 1e3)
+    values = pair_fixture_response(scan)
+    top = int(np.argmax(values))
+    peak_hz = _golden_maximum(level, scan[top - 1], scan[top + 1])
+    peak = level(peak_hz)
+
+    # find each half-power crossing between the peak and a scan point beyond it
+    half = peak / math.sqrt(2.0)
+    low_start = scan[np.nonzero(values[:top] < half)[0][-1]]
+    high_end = scan[top + np.nonzero(values[top:] < half)[0][0]]
+    low_hz = _bisect(lambda f: level(f) - half, low_start, peak_hz)
+    high_hz = _bisect(lambda f: level(f) - half, peak_hz, high_end)
+
+    # the same pair at critical coupling
+    node_siemens = 2.0 * math.pi * 400e6 * PAIR_FARAD
+    critical = pair_fixture_response(scan, COUPLING * node_siemens).max()
+    return dict(centre_hz=math.sqrt(low_hz * high_hz), bandwidth_hz=high_hz - low_hz,
+                peak_db=20.0 * math.log10(peak), r=1.0 / (PAIR_LOSS_OHM * COUPLING * node_siemens),
+                critical_gain_db=20.0 * math.log10(critical))
 
 
 def driver_decks():
@@ -152,6 +245,20 @@ def driver_decks():
                               f"eoutp outp 0 inp 0 {BUFFER_GAIN:g}\neoutn outn 0 inn 0 {BUFFER_GAIN:g}\n"
                               "clp outp 0 200f\ncln outn 0 200f\n"
                               "xprobe vdd t driver_probe\n"),
+        "driver_pair.sp": ("* driver fixture with a coupled pair\n"
+                           "vsup vdd 0 dc {vdd}\n"
+                           f"{sources}"
+                           "vinp sp 0 dc 0 ac 0.5\nvinn sn 0 dc 0 ac 0.5 180\n"
+                           f"rsp sp inp {SOURCE_OHM / 2:g}\nrsn sn inn {SOURCE_OHM / 2:g}\n"
+                           f"la inp inn {TANK_HENRY:.9g}\nca inp inn {PAIR_TANK_FARAD:.9g}\n"
+                           f"ra inp inn {TANK_OHM:g}\n"
+                           f"csp inp bp {PAIR_SIDE_FARAD:.9g}\ncsn inn bn {PAIR_SIDE_FARAD:.9g}\n"
+                           f"lb bp bn {TANK_HENRY:.9g}\ncb bp bn {PAIR_TANK_FARAD:.9g}\n"
+                           f"rb bp bn {PAIR_LOSS_OHM:.9g}\n"
+                           f"rgp bp 0 {PAIR_GROUND_OHM:g}\nrgn bn 0 {PAIR_GROUND_OHM:g}\n"
+                           f"eoutp outp 0 bp 0 {PAIR_BUFFER_GAIN:g}\neoutn outn 0 bn 0 {PAIR_BUFFER_GAIN:g}\n"
+                           "clp outp 0 200f\ncln outn 0 200f\n"
+                           "xprobe vdd t driver_probe\n"),
         "driver_no_output.sp": "* driver fixture without outputs\nvsup vdd 0 dc {vdd}\n"
                                + sources + "rload vdd 0 1k\n",
         "driver_missing_include.spice": "* driver netlist with a missing file\n.include no_such_file.spice\n",
