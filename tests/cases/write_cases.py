@@ -183,14 +183,14 @@ def pair_fixture_response(frequency, loss_siemens=None):
             matrix[:, first, second] -= admittance
             matrix[:, second, first] -= admittance
 
-    stamp(0, None, source + 0 * omega)
-    stamp(1, None, source + 0 * omega)
+    stamp(0, None, source)
+    stamp(1, None, source)
     stamp(0, 1, tank + loss_a)
     stamp(2, 3, tank + loss_b)
     stamp(0, 2, side)
     stamp(1, 3, side)
-    stamp(2, None, ground + 0 * omega)
-    stamp(3, None, ground + 0 * omega)
+    stamp(2, None, ground)
+    stamp(3, None, ground)
 
     # each source is 0.5 V behind half the source resistance, the two in antiphase
     current = np.zeros((frequency.size, 4), dtype=complex)
