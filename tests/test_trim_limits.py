@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from trim import GainError, LimitError, Response, TrimResult, check_limits, meets_limits
+from trim import Coupling, GainError, LimitError, Response, TrimResult, check_limits, meets_limits
 from trim.response import SWEEP
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +27,8 @@ def trimmed(centre_mhz, bandwidth_mhz):
     response = Response(centre_hz=centre_hz, bandwidth_hz=bandwidth_hz, low_hz=centre_hz - bandwidth_hz / 2,
                         high_hz=centre_hz + bandwidth_hz / 2, peak_db=1.5, ripple_db=0.0,
                         frequency_hz=SWEEP.frequencies(), magnitude_db=np.zeros(SWEEP.points))
-    return TrimResult(code_f=28, code_q=25, response=response, measurements=12)
+    return TrimResult(code_f=28, code_q=25, response=response, measurements=12,
+                      coupling=Coupling(r=1.0, peak_db=1.5, referred_gain_db=1.5), step_max_pct=0.5)
 
 
 @pytest.mark.parametrize("centre_mhz, bandwidth_mhz", [(400.77, 19.8), (405.99, 20.0), (394.01, 20.0),
@@ -110,7 +111,7 @@ def test_bench_stops_on_a_missed_trim(name, case, monkeypatch, capsys):
 
 @pytest.mark.parametrize("name", BENCHES)
 def test_bench_stops_on_a_refused_trim(name, monkeypatch, capsys):
-    refusal = GainError("trimmed peak gain -4.20 dB is outside -1 to 4.8 dB")
+    refusal = GainError("trimmed referred gain -4.20 dB (peak -6.90 dB, r=1.500) is outside -1 to 4.5 dB")
     assert run_bench(name, refusal, monkeypatch) == 1
     output = capsys.readouterr()
     print(output.err, end="")

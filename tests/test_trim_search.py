@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 import write_cases
-from trim import GAIN_WINDOW_DB, GainError, analyse, trim
+from trim import GAIN_WINDOW_DB, GainError, analyse, meets_limits, trim
 from trim.response import SWEEP
-from trim.search import MIN_BANDWIDTH_HZ, RIPPLE_DB, START_CODE_Q, search_q
+from trim.search import MIN_BANDWIDTH_HZ, RIPPLE_DB, START_CODE_Q, TARGET_HZ, search_q
 
 FREQUENCY = SWEEP.frequencies()
 TRIMMED_Q = 27
@@ -147,7 +147,7 @@ def test_recheck_reuses_the_q_measurement(k, trials, total, moves):
 @pytest.mark.parametrize("total, count", [(0.0, 12), (5e-3, 13)])
 def test_recheck_measures_q_code_zero(total, count):
     # k = 0.1 over-couples the pair at every Q code (x = 1.2 at code 0), so every Q trial fails
-    model = ModelFilter(37.3, q_pull=pull(total), k=0.1, critical_gain_db=MIDDLE_DB - 20 * np.log10(1.2))
+    model = ModelFilter(37.3, q_pull=pull(total), k=0.1)
     result = run(model)
     assert result.code_q == 0 and model.calls[11] == (model.calls[6][0], 0)
     assert result.measurements == count
@@ -214,12 +214,24 @@ def test_centre_out_of_range_takes_code_zero():
     assert result.measurements in (11, 12)
 
 
-def test_final_window_refuses_a_hot_trim():
+def test_final_window_refers_an_over_coupled_trim():
     # 2 dB under the top of the window at critical coupling, but a ripple of 0.5 dB lets the trim
-    # reach x = 1.4, which is 2.9 dB over it
-    with pytest.raises(GainError, match="trimmed peak gain") as refusal:
-        run(ModelFilter(37.3, critical_gain_db=GAIN_WINDOW_DB[1] - 2.0), ripple_db=0.5)
+    # reach x = 1.4, whose peak lies 0.9 dB over it
+    top_db = GAIN_WINDOW_DB[1]
+    result = run(ModelFilter(37.3, critical_gain_db=top_db - 2.0), ripple_db=0.5)
+    print(f"peak {result.gain_db:.2f} dB, r={result.r:.3f}, referred {result.referred_gain_db:.2f} dB")
+    assert result.gain_db > top_db + 0.5 and result.r < 0.8
+    assert result.referred_gain_db == pytest.approx(top_db - 2.0, abs=0.3)
+
+
+def test_final_window_refuses_a_hot_trim():
+    # 0.5 dB over the top of the window at critical coupling, trimmed over-coupled as above
+    lines = []
+    with pytest.raises(GainError, match="referred gain") as refusal:
+        trim(ModelFilter(37.3, critical_gain_db=GAIN_WINDOW_DB[1] + 0.5), ripple_db=0.5,
+             report=lambda line: (lines.append(line), print(line)))
     print(refusal.value)
+    assert lines[-1].startswith("pair fit: ") and "referred gain=" in lines[-1]
 
 
 class Scaled:
@@ -242,7 +254,7 @@ class Scaled:
 def test_scaled_trimmed_response_refused(scale, total):
     healthy = run(ModelFilter(37.3, q_pull=pull(total)))
     codes = (healthy.code_f, healthy.code_q)
-    with pytest.raises(GainError, match="trimmed peak gain") as refusal:
+    with pytest.raises(GainError, match="referred gain") as refusal:
         trim(Scaled(ModelFilter(37.3, q_pull=pull(total)), scale, codes=codes), report=print)
     print(f"codes {codes}, gain {healthy.gain_db:.2f} dB: {refusal.value}")
 
@@ -286,6 +298,107 @@ def test_doubled_response_under_critical_coupling_still_stops_the_trim():
                 return response
             return analyse(FREQUENCY, 2.0 * 10 ** (response.magnitude_db / 20))
 
-    with pytest.raises(GainError, match="trimmed peak gain") as refusal:
+    with pytest.raises(GainError, match="referred gain") as refusal:
         run(Doubled(37.3))
     print(refusal.value)
+
+
+STEP_ACCURACY_PCT = 0.002
+
+
+def exact_centre_hz(model, code_f):
+    """Geometric mean of the exact -3 dB crossings at the starting Q code."""
+    return write_cases.expected(model.centre_hz(code_f, START_CODE_Q), model.k * model.quality(START_CODE_Q),
+                                model.k)["centre_hz"]
+
+
+def visited_steps(model):
+    """Exact centre step per code between neighbouring codes of the centre search, in percent of 400 MHz."""
+    codes = sorted(code_f for code_f, _ in model.calls[:6])
+    return {(low, high): 100 * (exact_centre_hz(model, high) - exact_centre_hz(model, low)) / (high - low) / TARGET_HZ
+            for low, high in zip(codes, codes[1:])}
+
+
+def test_largest_step_of_a_straight_law():
+    model = ModelFilter(37.3, bow=0.0, q_pull=pull(5e-3))
+    result = run(model)
+    want = max(visited_steps(model).values())
+    print(f"largest step {result.step_max_pct:.4f} % per code, exact {want:.4f} %, law {100 * model.slope:.4f} %")
+    assert result.step_max_pct == pytest.approx(want, abs=STEP_ACCURACY_PCT)
+    assert result.step_max_pct == pytest.approx(100 * model.slope, rel=1e-3)
+
+
+@pytest.mark.parametrize("crossing_code", [5.3, 37.3, 58.6])
+def test_largest_step_of_a_bowed_law(crossing_code):
+    # the steps shrink along the code, so the largest one lies at the lowest codes visited
+    model = ModelFilter(crossing_code, bow=-2e-5)
+    result = run(model)
+    steps = visited_steps(model)
+    lowest = min(steps)
+    print(f"crossing {crossing_code}: steps {', '.join(f'{low}-{high}: {step:.4f}' for (low, high), step in steps.items())}; "
+          f"largest {result.step_max_pct:.4f} %")
+    assert steps[lowest] == max(steps.values())
+    assert result.step_max_pct == pytest.approx(steps[lowest], abs=STEP_ACCURACY_PCT)
+
+
+def test_largest_step_finds_a_jump():
+    # codes 0 to 36 sit 1.2 % low, so the step from 36 to 37 is about 1.7 % instead of 0.52 %
+    model = ModelFilter(37.3, bow=0.0, glitch=(0, 36, 1 - 0.012))
+    result = run(model)
+    want = visited_steps(model)[36, 37]
+    print(f"largest step {result.step_max_pct:.4f} %, exact step 36 to 37 {want:.4f} %")
+    assert result.step_max_pct == pytest.approx(want, abs=STEP_ACCURACY_PCT)
+
+
+class UnderCoupled(ModelFilter):
+    """A pair that stays under-coupled at Q code 31, at r31 = 1 / (k Q) there."""
+
+    def __init__(self, crossing_code, r31, **options):
+        super().__init__(crossing_code, **options)
+        self.r31 = r31
+
+    def quality(self, code_q):
+        top = 1 / (self.k * self.r31)
+        return 1 / (1 / 12 - (1 / 12 - 1 / top) * code_q / 31)
+
+
+def held_out_plants(count=40, seed=7):
+    """Under-coupled plants over k, r at Q code 31, crossing code, pull and gain at critical coupling."""
+    rng = np.random.default_rng(seed)
+    return [UnderCoupled(rng.uniform(6, 58), rng.uniform(1.05, 1.8), k=rng.uniform(0.031, 0.036),
+                         q_pull=pull(rng.uniform(-5e-3, 5e-3)),
+                         critical_gain_db=rng.uniform(GAIN_WINDOW_DB[0] + 0.5, GAIN_WINDOW_DB[1] - 0.5))
+            for _ in range(count)]
+
+
+class ScaledAll:
+    """Every response of a plant times a factor."""
+
+    def __init__(self, model, scale):
+        self.model, self.scale = model, scale
+
+    def __call__(self, code_f, code_q):
+        response = self.model.response(code_f, code_q)
+        return analyse(response.frequency_hz, self.scale * 10 ** (response.magnitude_db / 20))
+
+
+def test_held_out_under_coupled_plants():
+    plants = held_out_plants()
+    accepted, refused, peak_outside, errors = 0, {2.0: 0, 0.5: 0}, 0, []
+    for plant in plants:
+        result = trim(plant, report=lambda line: None)
+        assert result.code_q == 31 and result.r > 1.0 and meets_limits(result), \
+            f"r31={plant.r31:.2f} k={plant.k:.4f}: code_q={result.code_q} r={result.r:.3f} bw={result.bandwidth_hz / 1e6:.2f} MHz"
+        errors.append(result.referred_gain_db - plant.critical_gain_db)
+        accepted += 1
+        peak_outside += not GAIN_WINDOW_DB[0] <= result.gain_db <= GAIN_WINDOW_DB[1]
+
+        # the same plant scaled by 2 either way
+        for scale in refused:
+            with pytest.raises(GainError, match="referred gain"):
+                trim(ScaledAll(plant, scale), report=lambda line: None)
+            refused[scale] += 1
+    print(f"{accepted} of {len(plants)} under-coupled plants accepted at Q code 31 "
+          f"({peak_outside} with their peak outside the window), referred gain error "
+          f"{min(errors):+.3f} to {max(errors):+.3f} dB; refused scaled by 2: {refused[2.0]}, by 1/2: {refused[0.5]}")
+    assert max(map(abs, errors)) < 0.3

@@ -17,6 +17,7 @@ ROOT = CASES.parent.parent
 HEADER = CASES / "driver_header.spice"
 NETLIST = CASES / "driver_netlist.spice"
 FIXTURE = CASES / "driver_fixture.sp"
+PAIR_FIXTURE = CASES / "driver_pair.sp"
 
 
 @pytest.fixture
@@ -104,42 +105,49 @@ def test_missing_output_refused(tmp_path):
 def trim_command(tmp_path, *arguments, environment=None):
     env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     env.update(environment or {})
-    command = [sys.executable, "-m", "trim", "--header", str(HEADER), "--fixture", str(FIXTURE), *arguments]
+    command = [sys.executable, "-m", "trim", "--header", str(HEADER), "--fixture", str(PAIR_FIXTURE), *arguments]
     finished = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
     print(finished.stdout + finished.stderr)
     return finished
 
 
-def check_tank_gain():
-    tank_db = write_cases.tank_expected()["peak_db"]
-    assert GAIN_WINDOW_DB[0] <= tank_db <= GAIN_WINDOW_DB[1], \
-        f"the driver tank's gain of {tank_db:.2f} dB must lie in the gain window: set BUFFER_GAIN in write_cases.py"
+def check_pair_gain():
+    pair_db = write_cases.pair_expected()["critical_gain_db"]
+    assert GAIN_WINDOW_DB[0] + 0.5 <= pair_db <= GAIN_WINDOW_DB[1] - 0.5, \
+        f"the driver pair's critical gain of {pair_db:.2f} dB must lie in the gain window: set PAIR_BUFFER_GAIN in write_cases.py"
 
 
 def test_command_line_trim(tmp_path):
-    check_tank_gain()
+    check_pair_gain()
     finished = trim_command(tmp_path, "--netlist", str(NETLIST), "--workdir", str(tmp_path))
     assert finished.returncode == 0
     lines = finished.stdout.splitlines()
 
-    # The tank ignores the codes, so every Q trial passes and the re-check takes the last one.
+    # The pair ignores the codes, so every Q trial passes and the re-check takes the last one.
     assert [line.split(":")[0] for line in lines[:11]] == [f"measurement {n}" for n in range(1, 12)]
     assert lines[11] == "reuse of measurement 11: code_f=0 code_q=31"
-    figures = dict(line.split(" = ") for line in lines[12:])
-    assert list(figures) == ["fc_mhz", "fc_err_pct", "bw_mhz", "gain_db", "tilt_db", "code_f", "code_q",
-                             "measurements", "pass"]
-    want = write_cases.tank_expected()
+    assert lines[12].startswith("pair fit: code_f=0 code_q=31 r=")
+    figures = dict(line.split(" = ") for line in lines[13:])
+    assert list(figures) == ["fc_mhz", "fc_err_pct", "bw_mhz", "gain_db", "r", "referred_gain_db", "tilt_db",
+                             "code_f", "code_q", "step_max_pct", "measurements", "pass"]
+
+    # an under-coupled pair whose peak lies under the window, accepted on its referred gain
+    want = write_cases.pair_expected()
     assert float(figures["fc_mhz"]) == pytest.approx(want["centre_hz"] / 1e6, rel=5e-4)
     assert float(figures["bw_mhz"]) == pytest.approx(want["bandwidth_hz"] / 1e6, rel=5e-3)
     assert float(figures["gain_db"]) == pytest.approx(want["peak_db"], abs=0.005)
-    assert abs(float(figures["tilt_db"])) < 0.1
+    assert float(figures["gain_db"]) < GAIN_WINDOW_DB[0]
+    assert float(figures["r"]) == pytest.approx(want["r"], rel=0.02)
+    assert float(figures["referred_gain_db"]) == pytest.approx(want["critical_gain_db"], abs=0.3)
+    assert abs(float(figures["tilt_db"])) < 0.2
+    assert figures["step_max_pct"] == "0.000"
     assert figures["measurements"] == "11" and figures["pass"] == "1"
     assert len(list(tmp_path.glob("response_*.txt"))) == 11
     assert (tmp_path / "trim.sp").read_text().startswith("* biequad_trim trim\n.include ")
 
 
 def test_command_line_prefers_signoff_dir(tmp_path):
-    check_tank_gain()
+    check_pair_gain()
     finished = trim_command(tmp_path, "--netlist", str(NETLIST), "--workdir", str(tmp_path / "given"),
                             environment={"SIGNOFF_DIR": str(tmp_path / "run")})
     assert finished.returncode == 0

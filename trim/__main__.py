@@ -34,9 +34,12 @@ def main(argv=None):
     print(f"fc_err_pct = {centre_error_pct(result):.3f}")
     print(f"bw_mhz = {result.bandwidth_hz / 1e6:.3f}")
     print(f"gain_db = {result.gain_db:.3f}")
+    print(f"r = {result.r:.3f}")
+    print(f"referred_gain_db = {result.referred_gain_db:.3f}")
     print(f"tilt_db = {result.response.tilt_db:.3f}")
     print(f"code_f = {result.code_f}")
     print(f"code_q = {result.code_q}")
+    print(f"step_max_pct = {result.step_max_pct:.3f}")
     print(f"measurements = {result.measurements}")
     print(f"pass = {int(meets_limits(result))}")
     return 0

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from .gain import check_gain
+from .gain import Coupling, check_gain, fit_pair
 from .response import Response, TrimError
 
 TARGET_HZ = 400e6
@@ -19,6 +19,8 @@ class TrimResult:
     code_q: int
     response: Response
     measurements: int
+    coupling: Coupling
+    step_max_pct: float
     log: list = field(default_factory=list)
 
     @property
@@ -32,6 +34,14 @@ class TrimResult:
     @property
     def gain_db(self):
         return self.response.peak_db
+
+    @property
+    def r(self):
+        return self.coupling.r
+
+    @property
+    def referred_gain_db(self):
+        return self.coupling.referred_gain_db
 
 
 class _Measurements:
@@ -129,6 +139,13 @@ def _slope(centres, code):
     return (centres[high] - centres[low]) / (high - low)
 
 
+def largest_step_pct(centres, target=TARGET_HZ):
+    """Largest centre step per code between neighbouring measured codes, in percent of the target."""
+    codes = sorted(centres)
+    steps = [abs(centres[high] - centres[low]) / (high - low) for low, high in zip(codes, codes[1:])]
+    return 100.0 * max(steps) / target
+
+
 def trim(measure, ripple_db=RIPPLE_DB, target=TARGET_HZ, report=print):
     """Run the whole trim through measure(code_f, code_q) -> Response.
 
@@ -159,7 +176,10 @@ def trim(measure, ripple_db=RIPPLE_DB, target=TARGET_HZ, report=print):
         if abs(moved.centre_hz - target) < abs(error):
             code_f, response = moved_code, moved
 
-    # judge the gain of the trimmed response only
-    check_gain(response)
+    # Judge the gain of the trimmed response only, referred to critical coupling. The log takes
+    # the fit first, so that a refused trim still shows its figures.
+    coupling = fit_pair(response)
+    measurements._note(f"pair fit: code_f={code_f} code_q={code_q} {coupling.summary()}")
+    check_gain(coupling)
     return TrimResult(code_f=code_f, code_q=code_q, response=response, measurements=measurements.count,
-                      log=measurements.log)
+                      coupling=coupling, step_max_pct=largest_step_pct(centres, target), log=measurements.log)
