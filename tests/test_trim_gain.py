@@ -95,6 +95,23 @@ def test_tilted_pair_referred(name):
     assert coupling.referred_gain_db == pytest.approx(known_db, abs=0.5)
 
 
+@pytest.fixture(scope="module")
+def capacitive_pair():
+    return write_cases.pair_expected()
+
+
+@pytest.mark.parametrize("r", [0.8, 1.0, 1.45, 2.0])
+def test_capacitive_pair_referred(r, capacitive_pair):
+    # the driver pair's coupling capacitors tilt it, and its tanks are not the narrow-band model
+    node_siemens = 2 * math.pi * 400e6 * write_cases.PAIR_FARAD
+    response = analyse(FREQUENCY, write_cases.pair_fixture_response(FREQUENCY, r * write_cases.COUPLING * node_siemens))
+    coupling = fit_pair(response)
+    known_db = capacitive_pair["critical_gain_db"]
+    print(f"capacitive pair at r={r}: {coupling.summary()}, known {known_db:.2f} dB, tilt {response.tilt_db:.2f} dB")
+    assert coupling.r == pytest.approx(r, rel=0.03)
+    assert coupling.referred_gain_db == pytest.approx(known_db, abs=0.3)
+
+
 @pytest.mark.parametrize("name", ["flipped.txt", "truncated_before_upper_crossing.txt",
                                   "truncated_after_crossings.txt", "garbled.txt"])
 def test_broken_cases_stay_refused(name):

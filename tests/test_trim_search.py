@@ -384,7 +384,7 @@ class ScaledAll:
 
 def test_held_out_under_coupled_plants():
     plants = held_out_plants()
-    accepted, refused, peak_outside, errors = 0, {2.0: 0, 0.5: 0}, 0, []
+    accepted, refused, peak_outside, scaled_peak_inside, errors = 0, {2.0: 0, 0.5: 0}, 0, 0, []
     for plant in plants:
         result = trim(plant, report=lambda line: None)
         assert result.code_q == 31 and result.r > 1.0 and meets_limits(result), \
@@ -398,7 +398,9 @@ def test_held_out_under_coupled_plants():
             with pytest.raises(GainError, match="referred gain"):
                 trim(ScaledAll(plant, scale), report=lambda line: None)
             refused[scale] += 1
+            scaled_peak_inside += GAIN_WINDOW_DB[0] <= result.gain_db + 20 * np.log10(scale) <= GAIN_WINDOW_DB[1]
     print(f"{accepted} of {len(plants)} under-coupled plants accepted at Q code 31 "
           f"({peak_outside} with their peak outside the window), referred gain error "
-          f"{min(errors):+.3f} to {max(errors):+.3f} dB; refused scaled by 2: {refused[2.0]}, by 1/2: {refused[0.5]}")
+          f"{min(errors):+.3f} to {max(errors):+.3f} dB; refused scaled by 2: {refused[2.0]}, by 1/2: {refused[0.5]} "
+          f"({scaled_peak_inside} with their peak inside the window)")
     assert max(map(abs, errors)) < 0.3
