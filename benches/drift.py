@@ -16,15 +16,21 @@ SUPPLIES = (1.08, 1.2, 1.32)
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.2
 
-# The reference's output copy into the centre DAC, read from its own operating point
+# Read at each operating point: the reference's copy into the centre DAC and the DAC's output to the core
 REFERENCE_CURRENT = "@n.xdut.xbias.xmibf.nsg13_lv_pmos[ids]"
+CENTRE_CURRENT = "@n.xdut.xdacf.xm4.nsg13_lv_pmos[ids]"
 
 
-def reference_current(session):
-    current = abs(float(session.vector(REFERENCE_CURRENT)[0]))
+def device_current(session, vector, name):
+    current = abs(float(session.vector(vector)[0]))
     if not math.isfinite(current) or current <= 0.0:
-        raise TrimError(f"reference current reads {current} A")
+        raise TrimError(f"{name} current reads {current} A")
     return current
+
+
+def currents(session):
+    return (device_current(session, REFERENCE_CURRENT, "reference"),
+            device_current(session, CENTRE_CURRENT, "centre DAC"))
 
 
 def main():
@@ -34,13 +40,13 @@ def main():
         session.set_supply(TRIM_SUPPLY)
         result = session.trim(report=lambda line: print(line, flush=True))
         check_limits(result)
-        reference = result.centre_hz
+        trimmed_centre = result.centre_hz
 
-        # read the reference current at the trim point
+        # read the currents at the trim point
         session.measure()
-        trim_current = reference_current(session)
-        print(f"reference current at {TRIM_TEMPERATURE:.0f} C {TRIM_SUPPLY:.2f} V: "
-              f"{trim_current * 1e6:.3f} uA", flush=True)
+        trim_reference, trim_centre = currents(session)
+        print(f"at {TRIM_TEMPERATURE:.0f} C {TRIM_SUPPLY:.2f} V: reference {trim_reference * 1e6:.3f} uA, "
+              f"centre DAC {trim_centre * 1e6:.3f} uA", flush=True)
 
         # hold the codes and sweep supply and temperature
         shifts = {}
@@ -48,12 +54,14 @@ def main():
             session.set_temperature(temperature)
             session.set_supply(supply)
             response = session.measure()
-            current = reference_current(session)
-            shift = (response.centre_hz / reference - 1.0) * 100.0
-            current_shift = (current / trim_current - 1.0) * 100.0
+            reference_now, centre_now = currents(session)
+            shift = (response.centre_hz / trimmed_centre - 1.0) * 100.0
+            reference_shift = (reference_now / trim_reference - 1.0) * 100.0
+            centre_shift = (centre_now / trim_centre - 1.0) * 100.0
             shifts[temperature, supply] = shift
             print(f"{temperature:4.0f} C {supply:.2f} V: fc={response.centre_hz / 1e6:.2f} MHz "
-                  f"shift={shift:+.2f} % iref={current * 1e6:.3f} uA ({current_shift:+.2f} %)", flush=True)
+                  f"shift={shift:+.2f} % iref={reference_now * 1e6:.3f} uA ({reference_shift:+.2f} %) "
+                  f"idac={centre_now * 1e6:.2f} uA ({centre_shift:+.2f} %)", flush=True)
     except TrimError as error:
         print(f"drift failed: {error}", file=sys.stderr, flush=True)
         return 1
