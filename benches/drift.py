@@ -59,7 +59,8 @@ def main():
             reference_shift = (reference_now / trim_reference - 1.0) * 100.0
             centre_shift = (centre_now / trim_centre - 1.0) * 100.0
             shifts[temperature, supply] = shift
-            print(f"{temperature:4.0f} C {supply:.2f} V: {response.summary()} shift={shift:+.2f} % iref={reference_now * 1e6:.3f} uA ({reference_shift:+.2f} %) "
+            print(f"{temperature:4.0f} C {supply:.2f} V: {response.summary()} shift={shift:+.2f} % "
+                  f"iref={reference_now * 1e6:.3f} uA ({reference_shift:+.2f} %) "
                   f"idac={centre_now * 1e6:.2f} uA ({centre_shift:+.2f} %)", flush=True)
     except TrimError as error:
         print(f"drift failed: {error}", file=sys.stderr, flush=True)
