@@ -133,27 +133,30 @@ C {lab_pin.sym} -380 30 0 1 {name=p28 sig_type=std_logic lab=degeneration}
 C {lab_pin.sym} -380 0 0 1 {name=p29 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -380 130 0 0 {name=R1
 w=1u
-l=31.8u
+l=36.7u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {10 uA at tt, gm of M1 is 0.84 to 0.88 / (R1 + R1s)} -290 150 0 0 0.2 0.2 {}
+T {10 uA at tt, gm of M1 is 0.84 to 0.88 / (R1 + R1s).
+9.50 kohm, lengthened as R1s was cut so that the sum stays 10.2 kohm
+and the current at tt moves by under 0.4 %} -290 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} -380 100 0 1 {name=p30 sig_type=std_logic lab=degeneration}
 C {lab_pin.sym} -380 160 0 1 {name=p31 sig_type=std_logic lab=rmid}
 C {sg13g2_pr/rsil.sym} -380 260 0 0 {name=R1s
 w=0.5u
-l=143u
+l=51u
 model=rsil
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm of rsil, a fifth of the degeneration: its +3100 ppm/K lowers the current hot
-by the share that holds the centre within 0.7 % from 0 to 70 C with the codes held} -290 280 0 0 0.2 0.2 {}
+T {0.70 kohm of rsil, 7 % of the degeneration. Its +3100 ppm/K sets the current's rise hot.
+At ss the centre falls most at 1.08 V and 70 C, so the share is cut until that point
+and 1.08 V at 0 C read alike with the codes held (-3.4 % each)} -290 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} -380 230 0 1 {name=p30s sig_type=std_logic lab=rmid}
 C {lab_pin.sym} -380 290 0 1 {name=p31s sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M4
