@@ -633,9 +633,10 @@ Centre drift over temperature with the constant-gm bias
 With the codes held, the centre rose 2.6 % from 27 to 70 C at 1.2 V and fell 0.7 % at 0 C (drift
 bench on the schematic core with 100 fF per node, tt), so 70 C and 1.32 V read 4.0 %. A what-if with
 an ideal, temperature-flat reference current moved the centre -7.7 % at 70 C, so the bias sets the
-slope. A fifth of the reference's degeneration is now rsil (+3100 ppm/K against +170 ppm/K for
-rppd), which lowers the current hot: the centre now moves +0.7 % at 0 C and +0.5 % at 70 C, and the
-drift bench reads 2.8 %, set by the supply (-1.7 % at 1.08 V and +2.8 % at 1.32 V).
+slope. A fifth of the reference's degeneration was then made rsil (+3100 ppm/K against +170 ppm/K
+for rppd), which lowers the current hot: the centre moved +0.7 % at 0 C and +0.5 % at 70 C, and the
+drift bench read 2.8 %, set by the supply (-1.7 % at 1.08 V and +2.8 % at 1.32 V). The share was
+later cut to 7 % (see Centre drift at ss, hot and at 1.08 V).
 
 Centre drift over supply
 ------------------------
@@ -645,6 +646,134 @@ gyrator current 2.8 % (operating point, schematic core, tt). What-ifs on the dri
 reference current gave -1.0 % at 1.08 V and +2.4 % at 1.32 V, and a fixed vref of 0.6 V on top of
 it -1.2 % and +2.3 %, against -1.6 % and +2.9 % with neither. The rest lies in the resonator and its
 loads, whose drain junctions and gate networks see the supply. Not mended in this revision.
+
+Centre drift at ss, hot and at 1.08 V
+-------------------------------------
+With the codes held, the drift bench read 2.85 % at tt, 4.24 % at ss and 2.58 % at ff (extracted
+core, nominal sample, ``signoff sim signoff/biequad_trim.toml drift --corner ss --samples 0 -j 1``
+on revision e1fb1cc). At ss the worst point was 70 C and 1.08 V (-4.24 %), where both terms pulled
+the centre down: -0.49 % from the temperature at 1.2 V, and -3.75 % from the supply at 70 C against
+-2.75 % at 27 C.
+
+The drift bench now reads the reference's copy into the centre DAC (Mibf) and the DAC's output at
+each point. Over the supply the reference moves -1.2 to +1.0 % at every temperature and corner, and
+the DAC output -1.8 to +1.5 % (read after the change below). The centre follows the square root of the DAC current (one code,
+1.2 % more current, raises it 0.6 %), so the bias chain gives about 0.8 % of the fall at 1.08 V.
+The rest comes from the core at a fixed current, about 1.9 % at 27 C and 3.0 to 3.3 % at 70 C at
+ss. Over temperature the reference rose 18.5 % from 27 to 70 C and fell 10.5 % at 0 C, which held
+the centre within 0.5 % at 1.2 V (ss). The reference therefore does not set the supply term, but its
+temperature slope decides whether the temperature term adds to it at the worst point.
+
+The rsil share of the degeneration (R1s) was cut from 19 % (1.94 of 10.18 kohm at 27 C) to 7 %
+(0.70 of 10.20 kohm), and R1 was lengthened to keep the sum. The values are the operating point of
+the two resistors alone with the kit model at res_typ. The reference now rises
+21.8 % at 70 C, which moves the centre at 1.2 V by +1.2 % at 70 C and -0.9 % at 0 C (ss). A share
+of 11 % left ss at -3.68 % (70 C, 1.08 V). At 7 % the two 1.08 V points read -3.36 % (0 C) and
+-3.41 % (70 C) and 27 C at 1.32 V reads +3.31 %, so a slope of the reference alone cannot bring ss
+under about 3.4 %. The reference current at tt moved from 10.246 to 10.211 uA (-0.34 %), and the
+startup row stays met at tt, ss and ff (``signoff sim ... startup``, iref_ratio 1).
+
+.. list-table:: Centre shift with the codes held, before and after the change (drift bench, extracted core)
+   :header-rows: 1
+
+   * - Point (%)
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - 0 C, 1.08 V
+     - -2.04
+     - -2.88
+     - -2.55
+     - -3.36
+     - -1.90
+     - -2.73
+   * - 0 C, 1.20 V
+     - -0.27
+     - -1.15
+     - -0.09
+     - -0.95
+     - +0.73
+     - -0.15
+   * - 0 C, 1.32 V
+     - +2.67
+     - +1.76
+     - +3.30
+     - +2.40
+     - -1.31
+     - +1.15
+   * - 27 C, 1.08 V
+     - -1.93
+     - -1.93
+     - -2.75
+     - -2.77
+     - -1.52
+     - -1.50
+   * - 27 C, 1.20 V
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
+   * - 27 C, 1.32 V
+     - +2.85
+     - +2.84
+     - +3.30
+     - +3.31
+     - +2.58
+     - +2.57
+   * - 70 C, 1.08 V
+     - -2.34
+     - -1.15
+     - -4.24
+     - -3.41
+     - -1.32
+     - -0.06
+   * - 70 C, 1.20 V
+     - -0.04
+     - +1.24
+     - -0.49
+     - +0.74
+     - +0.53
+     - +1.84
+   * - 70 C, 1.32 V
+     - +1.55
+     - +2.88
+     - +1.52
+     - +2.83
+     - +1.85
+     - +3.18
+   * - Temperature term (1.2 V)
+     - 0.27
+     - 1.24
+     - 0.49
+     - 0.95
+     - 0.73
+     - 1.84
+   * - Supply term (27 C)
+     - 2.85
+     - 2.84
+     - 3.30
+     - 3.31
+     - 2.58
+     - 2.57
+   * - fc_drift (worst, signed)
+     - +2.85
+     - -2.88
+     - -4.24
+     - -3.41
+     - +2.58
+     - +3.18
+
+The runs after the change are those of revision 05bdeeb. fc_drift now reads 2.88 % at tt, 3.41 % at
+ss and 3.18 % at ff. What is left at ss is the core's supply term at a fixed current and its growth
+hot, which this change does not touch. Note that with the codes held the response at 1.32 V and 0 C is close to oscillation at every corner (bandwidth
+0.87 MHz at ff, 1.23 MHz at tt and 2.66 MHz at ss, peak 14 to 25 dB), so the centre read there is
+one peak of a pair whose Q span cancels nearly all of its loss, the fault that the stability row
+records at ff. Before the change that point read -1.31 % at ff, on one of two peaks with a 17 dB dip between them.
 
 Loss ledger of the third cut
 ----------------------------
