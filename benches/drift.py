@@ -16,7 +16,7 @@ SUPPLIES = (1.08, 1.2, 1.32)
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.2
 
-# Read at each operating point: the reference's copy into the centre DAC and the DAC's output to the core
+# reference copy into the centre DAC, and the DAC output to the core
 REFERENCE_CURRENT = "@n.xdut.xbias.xmibf.nsg13_lv_pmos[ids]"
 CENTRE_CURRENT = "@n.xdut.xdacf.xm4.nsg13_lv_pmos[ids]"
 
