@@ -64,25 +64,28 @@ on the second cut.
 
 You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45 (its shared library
 `libngspice.so` as well), xschem, Magic, OpenVAF, KLayout's Python module (in `$PYTHON_EXE`),
-Python 3 with NumPy, GNU make and the `signoff` command. To netlist the cells and trim the macro at the
-typical corner on the schematic, run:
+Python 3 with NumPy, GNU make and the `signoff` command. To trim the macro at the typical corner,
+run:
 
 ```
 make trim
 ```
 
-It prints each AC measurement as the search goes and ends with the codes, centre and bandwidth.
-Note that the schematic of the core carries no wiring, so its centre reads about 25 % higher than
-the drawn core's at the same code. To draw the core and extract it, run `make layout` and
-`make extracted`. `make model` compiles the Verilog-A model into `build/model/ai.osdi`. `make ai-ledger` prints the
-loss ledger of resonator A of the extracted core, each loss term per node at f0 with its sigma over
-ten seeded mismatch samples, with the Q range, the A/B difference, the node levels and a
-common-mode step (about 2 minutes at tt on 3 cores; `make ai-ledger CORNER=ss TEMPS=0,70 CODES=F,Q`
-adds the change from 0 to 70 C).
-`make records` fits the model at tt, ss and ff and writes the long records on it into
-`doc/records/` (about an hour on 3 cores). `make plots` redraws the datasheet plots in `doc/`
-from `signoff sim` runs and needs matplotlib (`python3 -m pip install matplotlib`). To run the unit tests (they need pytest, which `python3 -m pip install pytest`
-provides), run:
+It netlists the cells, draws the core and extracts it where they are missing or older than their
+sources, and trims the macro with the extracted core at tt, 1.2 V and 27 C. It prints each AC
+measurement as the search goes, then the fit of the trimmed response to a coupled pair (r = 1/(kQ)
+and the gain referred to critical coupling), and ends with the codes, centre, bandwidth and
+referred gain. In a clean clone it takes about a minute on one core.
+
+To draw the core and extract it alone, run `make layout` and `make extracted`. `make model`
+compiles the Verilog-A model into `build/model/ai.osdi`. `make ai-ledger` prints the loss ledger of
+resonator A of the extracted core, each loss term per node at f0 with its sigma over ten seeded
+mismatch samples, with the Q range, the A/B difference, the node levels and a common-mode step
+(about 2 minutes at tt on 3 cores; `make ai-ledger CORNER=ss TEMPS=0,70 CODES=F,Q` adds the change
+from 0 to 70 C). `make records` fits the model at tt, ss and ff and writes the long records on it
+into `doc/records/` (about an hour on 3 cores). `make plots` redraws the datasheet plots in `doc/`
+from `signoff sim` runs and needs matplotlib (`python3 -m pip install matplotlib`). To run the unit
+tests (they need pytest, which `python3 -m pip install pytest` provides), run:
 
 ```
 make test
