@@ -17,12 +17,13 @@ sys.path.insert(0, str(ROOT))
 from trim.ngspice import ERROR_PATTERN  # noqa: E402
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-UNIT_A = 10e-6 / 18
-BASE_UNITS = 60
+UNIT_A = 10e-6 / 13
+BASE_UNITS = 38
 Q_BASE_UNITS = 4
 Q_FIXED_A = 15e-6
 Q_OUTPUT_SHARE = 0.5
-INPUT_BIAS_A = 10e-6
+# gm_in takes 6 of the 20 fingers of the centre DAC output mirror
+INPUT_SHARE = 6 / 20
 BUFFER_BIAS_A = 10e-6
 CODES_F = (0, 32, 63)
 CODES_Q = (0, 16, 31)
@@ -304,7 +305,7 @@ def main():
 
     def deck(code_f, code_q, extra, control):
         ibf, ibq = currents(code_f, code_q)
-        return DECK.format(header=header, netlist=netlist, cell="ai", ibf=ibf, ibq=ibq, ibin=INPUT_BIAS_A,
+        return DECK.format(header=header, netlist=netlist, cell="ai", ibf=ibf, ibq=ibq, ibin=INPUT_SHARE * ibf,
                            ibuf=BUFFER_BIAS_A, c12_w=c12_w, wire=WIRE_F, extra=extra, control=control)
 
     # node levels at centre code 32, Q code 16
@@ -340,7 +341,7 @@ def main():
     resonance = run(deck(32, 16, IMPEDANCE_EXTRA, IMPEDANCE_CONTROL), workdir / "impedance_32_16.sp")
     ibf, ibq = currents(32, 16)
     values = dict(f_peak=resonance["f_peak"], c12_w=c12_w,
-                  bias=dict(ibf=ibf, ibq=ibq, ibin=INPUT_BIAS_A, ibuf=BUFFER_BIAS_A))
+                  bias=dict(ibf=ibf, ibq=ibq, ibin=INPUT_SHARE * ibf, ibuf=BUFFER_BIAS_A))
     print(f"element conductance at f0 = {resonance['f_peak'] / 1e6:.1f} MHz (real power per |v|^2, positive is loss):", flush=True)
     totals = {}
     for element, net, conductance in element_conductances(header, netlist, workdir, values):
@@ -385,7 +386,7 @@ def extracted_report(header, netlist, core, workdir):
 
     def deck(code_f, code_q, extra, control):
         ibf, ibq = currents(code_f, code_q)
-        return CORE_DECK.format(header=header, core=core, netlist=netlist, ibf=ibf, ibq=ibq, ibin=INPUT_BIAS_A,
+        return CORE_DECK.format(header=header, core=core, netlist=netlist, ibf=ibf, ibq=ibq, ibin=INPUT_SHARE * ibf,
                                 ibuf=BUFFER_BIAS_A, extra=extra, control=control)
 
     for code_f in CODES_F:

@@ -102,8 +102,8 @@ vground vss 0 dc 0
 vsup vdd vss dc {vdd}
 {codes}
 {instances}
-vsink_in ibin vss dc 0
-vsink_ind ibind vss dc 0
+vsink_gm ibf_gm vss dc 0
+vsink_gmd ibf_gmdummy vss dc 0
 vsink_buf ibuf vss dc 0
 vsink_bufd ibufd vss dc 0
 {holds}

@@ -1,19 +1,20 @@
 * Centre-frequency current DAC
 
-.subckt dac_f iref b0 b1 b2 b3 b4 b5 out outq vdd vss
+.subckt dac_f iref b0 b1 b2 b3 b4 b5 out outq outgm outgmdummy vdd vss
 
 * Reference
 * The iref pin doubles as the cascode bias. The 0.15 V drop on 15 kohm of rppd holds the reference device
 * about 55 mV above its saturation voltage at every corner.
 xr1 iref vbn vss rppd w=0.5u l=29u b=0
-* 18 fingers of the unit cascode
-xm1 vbn iref reference_mid vss sg13_lv_nmos w=72u l=1u ng=18 as=15.6p ad=13.7p ps=92.2u pd=78u
-* 18 fingers of the unit device, so 10 uA gives 0.556 uA per unit
-xm2 reference_mid vbn vss vss sg13_lv_nmos w=36u l=8u ng=18 as=7.82p ad=6.86p ps=49.6u pd=43u
+* 13 fingers of the unit cascode
+xm1 vbn iref reference_mid vss sg13_lv_nmos w=52u l=1u ng=13 as=11.27p ad=9.89p ps=66.6u pd=56.3u
+* 13 fingers of the unit device, so 10 uA gives 0.769 uA per unit
+xm2 reference_mid vbn vss vss sg13_lv_nmos w=26u l=8u ng=13 as=5.65p ad=4.95p ps=35.8u pd=31.1u
 
-* Base, 60 units always on. With the 0.556 uA unit, code 0 stays 3 % under 400 MHz at the fast corner and
-* code 63 reaches 3 % over it at the slow corner, 1.08 V and 0 C, with 2.5 % more for mismatch: the
-* extracted core trims at codes 0 (ff, 0 C) and 34 (ss, 0 C) on a 0.625 uA unit.
+* Base, 38 units always on. Code 0 then gives 0.88 and code 63 1.14 times the current of the earlier 60 base units
+* of 0.556 uA, for a centre range of 1.63 to 1. Over 20 samples that DAC left centre code 0 up to 0.75 % above
+* 400 MHz at ff, 1.32 V, 0 C and code 63 down to 1.9 % below it at ss, 1.08 V, 70 C, with a sample spread of
+* 3.4 and 1.7 % (sigma); the new ends move those to -5.6 and +4.6 %. The first step is 1.3 %.
 xbase00 psum vdd vbn iref vdd vss idac_unit
 xbase01 psum vdd vbn iref vdd vss idac_unit
 xbase02 psum vdd vbn iref vdd vss idac_unit
@@ -52,28 +53,6 @@ xbase34 psum vdd vbn iref vdd vss idac_unit
 xbase35 psum vdd vbn iref vdd vss idac_unit
 xbase36 psum vdd vbn iref vdd vss idac_unit
 xbase37 psum vdd vbn iref vdd vss idac_unit
-xbase38 psum vdd vbn iref vdd vss idac_unit
-xbase39 psum vdd vbn iref vdd vss idac_unit
-xbase40 psum vdd vbn iref vdd vss idac_unit
-xbase41 psum vdd vbn iref vdd vss idac_unit
-xbase42 psum vdd vbn iref vdd vss idac_unit
-xbase43 psum vdd vbn iref vdd vss idac_unit
-xbase44 psum vdd vbn iref vdd vss idac_unit
-xbase45 psum vdd vbn iref vdd vss idac_unit
-xbase46 psum vdd vbn iref vdd vss idac_unit
-xbase47 psum vdd vbn iref vdd vss idac_unit
-xbase48 psum vdd vbn iref vdd vss idac_unit
-xbase49 psum vdd vbn iref vdd vss idac_unit
-xbase50 psum vdd vbn iref vdd vss idac_unit
-xbase51 psum vdd vbn iref vdd vss idac_unit
-xbase52 psum vdd vbn iref vdd vss idac_unit
-xbase53 psum vdd vbn iref vdd vss idac_unit
-xbase54 psum vdd vbn iref vdd vss idac_unit
-xbase55 psum vdd vbn iref vdd vss idac_unit
-xbase56 psum vdd vbn iref vdd vss idac_unit
-xbase57 psum vdd vbn iref vdd vss idac_unit
-xbase58 psum vdd vbn iref vdd vss idac_unit
-xbase59 psum vdd vbn iref vdd vss idac_unit
 
 * Bit 0, 1 unit
 xbit0_00 psum b0 vbn iref vdd vss idac_unit
@@ -156,6 +135,10 @@ xbit5_31 psum b5 vbn iref vdd vss idac_unit
 xm3 psum psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 xm4 out psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 xm6 outq psum vdd vdd sg13_lv_pmos w=200u l=5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+* 6 fingers each for gm_in and its dummy, 6/20 of the DAC current. On gm_in's two-finger master that is 1.05 times
+* the gyrator's current per finger, and its pair's gm sets the trimmed gain near where the constant-gm bias had it.
+xm7 outgm psum vdd vdd sg13_lv_pmos w=60u l=5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
+xm8 outgmdummy psum vdd vdd sg13_lv_pmos w=60u l=5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
 * Wire loads
 xc1 psum vss cparasitic c=40f
@@ -163,5 +146,7 @@ xc2 vbn vss cparasitic c=30f
 xc3 iref vss cparasitic c=30f
 xc4 out vss cparasitic c=10f
 xc6 outq vss cparasitic c=10f
+xc7 outgm vss cparasitic c=10f
+xc8 outgmdummy vss cparasitic c=10f
 
 .ends dac_f

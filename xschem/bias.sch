@@ -14,8 +14,6 @@ T {Each MOS overrides the kit format to pass as, ad, ps and pd.
 The values use the diffusion lengths of the kit PCell (0.34 um outer, 0.38 um shared).} -1600 -760 0 0 0.2 0.2 {}
 C {iopin.sym} -1560 -740 0 0 {name=p1 lab=ibf}
 C {iopin.sym} -1560 -710 0 0 {name=p1q lab=ibq}
-C {iopin.sym} -1560 -680 0 0 {name=p2 lab=ibin}
-C {iopin.sym} -1560 -650 0 0 {name=p2d lab=ibind}
 C {iopin.sym} -1560 -620 0 0 {name=p3 lab=ibuf}
 C {iopin.sym} -1560 -590 0 0 {name=p3d lab=ibufd}
 C {iopin.sym} -1560 -560 0 0 {name=p4 lab=vdd}
@@ -263,23 +261,6 @@ C {lab_pin.sym} 820 -430 0 1 {name=p50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -400 0 0 {name=p51 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 820 -370 0 1 {name=p52 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 820 -400 0 1 {name=p53 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=Mibin
-l=4u
-w=32u
-ng=4
-m=1
-as=8.48p
-ad=6.08p
-ps=50.12u
-pd=33.52u
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 1220 -430 0 1 {name=p54 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 -400 0 0 {name=p55 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 1220 -370 0 1 {name=p56 sig_type=std_logic lab=ibin}
-C {lab_pin.sym} 1220 -400 0 1 {name=p57 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=Mibuf
 l=4u
 w=32u
@@ -321,9 +302,6 @@ C {lab_pin.sym} 0 430 0 1 {name=p75 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=Cw8 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 200 370 0 1 {name=p76 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 200 430 0 1 {name=p77 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=Cw9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400 370 0 1 {name=p78 sig_type=std_logic lab=ibin}
-C {lab_pin.sym} 400 430 0 1 {name=p79 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=Cw10 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=p80 sig_type=std_logic lab=ibuf}
 C {lab_pin.sym} 600 430 0 1 {name=p81 sig_type=std_logic lab=vss}
@@ -345,24 +323,6 @@ C {lab_pin.sym} 1980 -400 0 0 {name=p901 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2020 -370 0 1 {name=p902 sig_type=std_logic lab=ibq}
 C {lab_pin.sym} 2020 -400 0 1 {name=p903 sig_type=std_logic lab=vdd}
 T {1.5 units: fixed part of the Q DAC reference} 2050 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=Mibind
-l=4u
-w=32u
-ng=4
-m=1
-as=8.48p
-ad=6.08p
-ps=50.12u
-pd=33.52u
-model=sg13_lv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 2420 -430 0 1 {name=p910 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2380 -400 0 0 {name=p911 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 2420 -370 0 1 {name=p912 sig_type=std_logic lab=ibind}
-C {lab_pin.sym} 2420 -400 0 1 {name=p913 sig_type=std_logic lab=vdd}
-T {for the input dummy on B} 2450 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=Mibufd
 l=4u
 w=32u

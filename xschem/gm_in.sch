@@ -13,14 +13,15 @@ C {iopin.sym} 20 20 0 0 {name=p5 lab=ib}
 C {iopin.sym} 20 40 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 20 60 0 0 {name=p7 lab=vss}
 T {bias} 200 -100 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MB0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MB0 l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2244p ad=0.1122p ps=2.68u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vss}
-T {master, 1:2 to each input device, the same 2u length} 290 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {master, two of the gyrator's 0.33u/0.5u fingers, 1:1 to each input device.
+ib is 6/20 of the centre DAC current, 1.05 times the gyrator's current per finger} 290 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 120 0 0 {name=MB1 l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2244p ad=0.1122p ps=2.68u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 260 90 0 1 {name=l5 lab=nbp}
 C {lab_pin.sym} 220 120 0 0 {name=l6 lab=ib}
@@ -49,14 +50,17 @@ C {sg13g2_pr/rppd.sym} 400 120 0 0 {name=Rn w=0.5u l=190u model=rppd body=vss sp
 C {lab_pin.sym} 400 90 0 0 {name=l19 lab=gn}
 C {lab_pin.sym} 400 150 0 0 {name=l20 lab=ib}
 T {100k, input corner at 8 MHz} 320 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2244p ad=0.1122p ps=2.68u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 -30 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 680 0 0 0 {name=l22 lab=gp}
 C {lab_pin.sym} 720 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 720 0 0 1 {name=l24 lab=vss}
-T {2u/2u at 20 uA: 0.3 V of overdrive keeps its own IM3 near -60 dBc at 50 mV per tone, and its 120 uS sets the trimmed gain} 750 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
+T {two gyrator fingers at about its current per finger, so their gm follows the gyrator's over corners
+and the trimmed gain does not follow the centre code. Two fingers give about the 120 uS of the earlier 2u/2u pair
+at tt, which sets the trimmed gain. The pair's a3/a1 is -0.05 to -0.16 /V^2 (differential gate volts),
+so its own IM3 is near -70 dBc or lower at 50 mV per tone} 750 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MN l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2244p ad=0.1122p ps=2.68u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 90 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} 680 120 0 0 {name=l26 lab=gn}
