@@ -23,6 +23,8 @@ TARGET_DBC = -40.0
 FIRST_TONE_V = 0.03
 CODE_SOURCES = ("vf0", "vf1", "vf2", "vf3", "vf4", "vf5", "vq0", "vq1", "vq2", "vq3", "vq4")
 NODES = ("v(xdut.pa)", "v(xdut.na)", "v(xdut.pb)", "v(xdut.nb)")
+# Channel currents of gm_in's input pair (MN drives pa, MP drives na)
+INPUT_PAIR = ("@n.xdut.xgm.xmn.nsg13_lv_nmos[ids]", "@n.xdut.xgm.xmp.nsg13_lv_nmos[ids]")
 
 
 class BenchError(TrimError):
@@ -43,22 +45,24 @@ def tone_amplitudes(time, signal):
 
 
 def two_tone(session, amplitude, workdir):
-    """Run one two-tone transient; return output tone, IM3 in dBc, A/B swing ratio and node shift."""
+    """Run one two-tone transient; return output tone, IM3 in dBc, A/B swing ratio, node shift and
+    gm_in's IM3 in dBc."""
     session.command(f"alter @vsp[sin] = [ 0 {amplitude / 2:g} {TONES_HZ[0]:g} ]")
     session.command(f"alter @vsn[sin] = [ 0 {-amplitude / 2:g} {TONES_HZ[0]:g} ]")
     session.command(f"alter @vtonep[sin] = [ 0 {amplitude / 2:g} {TONES_HZ[1]:g} ]")
     session.command(f"alter @vtonen[sin] = [ 0 {-amplitude / 2:g} {TONES_HZ[1]:g} ]")
     stop = SETTLE_S + WINDOW_S
-    session.command(f"save v(outp) v(outn) {' '.join(NODES)}")
+    session.command(f"save v(outp) v(outn) {' '.join(NODES)} {' '.join(INPUT_PAIR)}")
     session.analyse(f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}")
-    session.command(f"linearize v(outp) v(outn) {' '.join(NODES)}")
+    session.command(f"linearize v(outp) v(outn) {' '.join(NODES)} {' '.join(INPUT_PAIR)}")
+    session.command(f"let input_current = {INPUT_PAIR[0]} - {INPUT_PAIR[1]}")
     path = workdir / f"two_tone_{amplitude * 1e3:.1f}mV.txt"
     if path.exists():
         path.unlink()
     session.command(f"wrdata {path} v(outp)-v(outn) v(xdut.pa)-v(xdut.na) v(xdut.pb)-v(xdut.nb) "
-                    "v(xdut.pa)+v(xdut.na) v(xdut.pb)+v(xdut.nb)")
+                    "v(xdut.pa)+v(xdut.na) v(xdut.pb)+v(xdut.nb) input_current")
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 10 or not np.all(np.isfinite(data)):
+    if data.ndim != 2 or data.shape[1] != 12 or not np.all(np.isfinite(data)):
         raise BenchError(f"unreadable transient data in {path}")
     time = data[:, 0]
     output = tone_amplitudes(time, data[:, 1])
@@ -68,10 +72,20 @@ def two_tone(session, amplitude, workdir):
     product = max(output[PRODUCTS_HZ[0]], output[PRODUCTS_HZ[1]])
     if not tone > 0.0 or not product > 0.0:
         raise BenchError("no tone or no product in the output spectrum")
+
+    # gm_in's IM3 from its differential channel current. Its products enter resonator A as its tones
+    # do, and both lie in the passband, so the output's IM3 is the resonators' own where gm_in's
+    # reads well below it.
+    current = tone_amplitudes(time, data[:, 11])
+    input_tone = 0.5 * (current[TONES_HZ[0]] + current[TONES_HZ[1]])
+    input_product = max(current[PRODUCTS_HZ[0]], current[PRODUCTS_HZ[1]])
+    if not input_tone > 0.0 or not input_product > 0.0:
+        raise BenchError("no tone or no product in gm_in's drain current")
+    input_im3 = 20.0 * math.log10(input_product / input_tone)
     swing_ratio = (node_a[TONES_HZ[0]] + node_a[TONES_HZ[1]]) / (node_b[TONES_HZ[0]] + node_b[TONES_HZ[1]])
     window = time >= SETTLE_S
     levels = (data[window, 7].mean() / 2.0, data[window, 9].mean() / 2.0)
-    return tone, 20.0 * math.log10(product / tone), swing_ratio, levels
+    return tone, 20.0 * math.log10(product / tone), swing_ratio, levels, input_im3
 
 
 def hold_codes(session):
@@ -123,7 +137,8 @@ def main():
 
         # two levels, the second aimed at -40 dBc
         first = two_tone(session, FIRST_TONE_V, workdir)
-        print(f"input {FIRST_TONE_V * 1e3:.1f} mV per tone: output {first[0] * 1e3:.2f} mV, IM3 {first[1]:.1f} dBc", flush=True)
+        print(f"input {FIRST_TONE_V * 1e3:.1f} mV per tone: output {first[0] * 1e3:.2f} mV, IM3 {first[1]:.1f} dBc, "
+              f"gm_in IM3 {first[4]:.1f} dBc", flush=True)
         factor = min(max(10 ** ((TARGET_DBC - first[1]) / 40.0), 0.5), 4.0)
         # Keep the two levels at least 3 dB apart, so that the slope between them is well defined
         # when the first level already lies near -40 dBc.
@@ -131,7 +146,8 @@ def main():
             factor = 10 ** (-3.0 / 20) if first[1] > TARGET_DBC else 10 ** (3.0 / 20)
         second_amplitude = FIRST_TONE_V * factor
         second = two_tone(session, second_amplitude, workdir)
-        print(f"input {second_amplitude * 1e3:.1f} mV per tone: output {second[0] * 1e3:.2f} mV, IM3 {second[1]:.1f} dBc", flush=True)
+        print(f"input {second_amplitude * 1e3:.1f} mV per tone: output {second[0] * 1e3:.2f} mV, IM3 {second[1]:.1f} dBc, "
+              f"gm_in IM3 {second[4]:.1f} dBc", flush=True)
 
         # interpolate the output level at -40 dBc
         level_1, level_2 = 20 * math.log10(first[0]), 20 * math.log10(second[0])
@@ -154,6 +170,8 @@ def main():
     print(f"noise_uv = {noise_v * 1e6:.3f}")
     print(f"swing_ratio_ab = {second[2]:.3f}")
     print(f"node_shift_mv = {shift_mv:.2f}")
+    print(f"im3_output_dbc = {second[1]:.3f}")
+    print(f"im3_gm_in_dbc = {second[4]:.3f}")
     print(f"dr_db = {20 * math.log10(tone_rms / noise_v):.3f}")
     return 0
 
