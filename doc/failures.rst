@@ -722,3 +722,55 @@ masters shared, each core has its own ai_bias and its own mismatch draw, so the 
 switching the holding capacitors with ``alter``, and reads 0.87 % at worst. Its operating point is
 solved twice with two lengths of the fallback transient and refused when the levels differ, since a
 fallback transient had left the held ports where their capacitors started.
+
+Trimmed gain followed the centre code
+-------------------------------------
+With gm_in on a constant-gm current, the nominal trims read a peak gain of 1.00 dB at ss (centre
+code 47), 1.67 dB at tt (code 23) and 3.73 dB at ff (code 7) on the extracted core. An operating
+point at each trimmed pair of codes shows the cause: gm_in's input device read 108, 117 and 136 uS
+at ss, tt and ff, while one gyrator NMOS finger read 48.8, 48.6 and 49.5 uS, since the trim sets
+the gyrator's gm for 400 MHz and leaves gm_in's to the bias. Their ratio moved from 2.22 to 2.76,
+1.9 dB. gm_in now takes 6 of the 20 fingers of the centre DAC output mirror into a master of two
+of the gyrator's 0.33u/0.5u fingers, 1.05 times the gyrator's current per finger, and each input
+device is two such fingers. The ratio then reads 2.04, 2.08 and 2.14 (0.4 dB), and the nominal
+trims read 0.95 dB at ss (code 39), 1.38 dB at tt (code 22) and 2.15 dB at ff (code 10). What is
+left follows the coupling factor, as the narrower critical bandwidth at ff shows, and the Q code
+that the trim lands on, which moves the peak gain by about 0.7 dB a step. A copy of 8 fingers
+(1.4 times the gyrator's density) put tt at 2.94 dB and was taken back.
+
+Centre range ran out at both ends
+---------------------------------
+With the codes held at Q code 14 (range bench, 20 samples, extracted core), centre code 0 read
+-11.65 to +0.75 % from 400 MHz at ff, 1.32 V and 0 C (mean -4.08 %, sigma 3.32 %), so 10 samples
+lay above the -3 % that the trim needs, and code 63 read -1.91 to +6.08 % at ss, 1.08 V and 70 C
+(mean 2.39 %, sigma 1.73 %), 13 samples under +3 %. The centre follows the DAC current with an
+exponent of 0.50 (code 63 over code 0 read 1.431 at a current ratio of 2.05 in the nominal ff
+sample), so code 0 needed 0.88 times the old current and code 63 1.14 times. The unit is now
+0.769 uA (13 reference fingers at 10 uA) on 38 base units, which spans 29.5 to 78.4 uA (dac_f
+alone, ideal 10 uA reference, one mismatch sample at tt, ss and ff), 2.64 to 1. Every step of
+that sample lies between 0.66 and 0.80 uA, and the reference device keeps 55 to 58 mV above its
+saturation voltage, as before. The
+first step grows to about 1.3 % in the centre, over the 1.05 % of the plan, since the sample
+spread at both ends is wider than the plan assumed.
+
+Centre range capped by the core at ss, 1.08 V and 70 C
+------------------------------------------------------
+With the wider centre DAC the range bench (20 samples, extracted core) reads code 0 at -18.13 to
+-2.32 % at ff, 1.32 V, 0 C, one sample 0.68 % short of -3 %, and code 63 at +0.87 to +12.56 % at
+ss, 1.08 V, 70 C, six samples under +3 %. Code 0 moved with the square root of the current (the
+ss mean by 0.938 for 0.877 times the current), but the mean at code 63 rose only 3.0 % for 1.137
+times the current, an exponent of 0.23. An operating point of the nominal sample at ss, 1.08 V,
+70 C and Q code 14 shows why: from centre code 31 up, the NMOS master's drain (``ibf_core``) sits
+83 to 137 mV above vref while its gate line rises only from 0.63 to 0.70 V, and one PMOS gyrator
+finger carries 6.8 to 7.8 uA against the NMOS finger's 7.5 to 10.8 uA, so the port level falls
+from 0.58 to 0.54 V. The lowest sample (seed 7) at code 63 has 6.6 uA in the PMOS finger and
+10.4 uA in the NMOS finger. More DAC current at the top therefore buys little centre there. Not
+mended: the masters' loops and the PMOS line of the core set this end.
+
+Step at centre code 0 and ff grows faster with the wider DAC
+------------------------------------------------------------
+At ff, 1.32 V, 0 C and Q code 31 the step at centre code 0 read 1.49 late over early with the
+0.556 uA unit on 60 base units and reads 1.98 with the 0.769 uA unit on 38 base units (step bench,
+nominal sample, extracted core), while code 63 decays (0.10). Code 0 now runs the resonators on
+0.88 times the current, where the Q span already ran ahead of the loss (see the step at the
+highest Q code above). Not mended: the row stays pending until the Q reference follows the loss.
