@@ -75,7 +75,8 @@ def two_tone(session, amplitude, workdir):
 
     # gm_in's IM3 from its differential channel current. Its products enter resonator A as its tones
     # do, and both lie in the passband, so the output's IM3 is the resonators' own where gm_in's
-    # reads well below it.
+    # reads well below it. The channel current also carries the drain conductance's share of the
+    # node's own products, so the figure is an upper bound.
     current = tone_amplitudes(time, data[:, 11])
     input_tone = 0.5 * (current[TONES_HZ[0]] + current[TONES_HZ[1]])
     input_product = max(current[PRODUCTS_HZ[0]], current[PRODUCTS_HZ[1]])

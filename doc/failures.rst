@@ -769,8 +769,10 @@ mended: the masters' loops and the PMOS line of the core set this end.
 
 Step at centre code 0 and ff grows faster with the wider DAC
 ------------------------------------------------------------
-At ff, 1.32 V, 0 C and Q code 31 the step at centre code 0 read 1.49 late over early with the
-0.556 uA unit on 60 base units and reads 1.98 with the 0.769 uA unit on 38 base units (step bench,
-nominal sample, extracted core), while code 63 decays (0.10). Code 0 now runs the resonators on
-0.88 times the current, where the Q span already ran ahead of the loss (see the step at the
-highest Q code above). Not mended: the row stays pending until the Q reference follows the loss.
+At ff, 1.32 V, 0 C and Q code 31 the step at centre code 0 read 1.49 late over early with the 0.556
+uA unit on 60 base units and reads 1.98 with the 0.769 uA unit on 38 base units (step bench,
+nominal sample, extracted core), while code 63 decays (0.10). The same bench at tt and ss rises
+from 0.29 to 0.40 and from 0.26 to 0.33, still under 0.5, and code 0 sets both. Code 0 now runs the
+resonators on 0.88 times the current, where the Q span already ran ahead of the loss (see the step
+at the highest Q code above). Not mended: the row stays pending until the Q reference follows the
+loss.

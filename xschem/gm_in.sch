@@ -57,9 +57,9 @@ C {lab_pin.sym} 680 0 0 0 {name=l22 lab=gp}
 C {lab_pin.sym} 720 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 720 0 0 1 {name=l24 lab=vss}
 T {two gyrator fingers at about its current per finger, so their gm follows the gyrator's over corners
-and the trimmed gain does not follow the centre code. Two fingers give about the 120 uS of the earlier 2u/2u pair
-at tt, which sets the trimmed gain. The pair's a3/a1 is -0.05 to -0.16 /V^2 (differential gate volts),
-so its own IM3 is near -70 dBc or lower at 50 mV per tone} 750 -20 0 0 0.2 0.2 {}
+and the trimmed gain does not follow the centre code. Two fingers give 101 uS at tt and centre code 22
+(the earlier 2u/2u pair gave 117 uS), for a trimmed peak gain of 1.4 dB. The pair's a3/a1 is -0.05 to -0.16 /V^2 (differential gate volts),
+so with its drains held its own IM3 is near -70 dBc or lower at 50 mV per tone} 750 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MN l=0.5u w=0.66u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=0.2244p ad=0.1122p ps=2.68u pd=1.34u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 720 90 0 1 {name=l25 lab=outp}
