@@ -11,10 +11,10 @@ xm1 vbn iref reference_mid vss sg13_lv_nmos w=52u l=1u ng=13 as=11.27p ad=9.89p 
 * 13 fingers of the unit device, so 10 uA gives 0.769 uA per unit
 xm2 reference_mid vbn vss vss sg13_lv_nmos w=26u l=8u ng=13 as=5.65p ad=4.95p ps=35.8u pd=31.1u
 
-* Base, 38 units always on. Code 0 then gives 0.88 and code 63 1.14 times the current of the earlier 60 base units
-* of 0.556 uA, for a centre range of 1.63 to 1. Over 20 samples that DAC left centre code 0 up to 0.75 % above
-* 400 MHz at ff, 1.32 V, 0 C and code 63 down to 1.9 % below it at ss, 1.08 V, 70 C, with a sample spread of
-* 3.4 and 1.7 % (sigma); the new ends move those to -5.6 and +4.6 %. The first step is 1.3 %.
+* Base, 38 units always on, for 29.5 uA at code 0 and 78 uA at code 63. The earlier 60 units of 0.556 uA left
+* code 0 up to 0.75 % above 400 MHz at ff, 1.32 V, 0 C over 20 samples, and code 63 down to 1.9 % below it at
+* ss, 1.08 V, 70 C. Code 0 now reads -2.3 % at most there, and code 63 +0.9 % at least, since at ss and 70 C the
+* core's masters run out of range at the top codes and more current buys little centre. The first step is 1.3 %.
 xbase00 psum vdd vbn iref vdd vss idac_unit
 xbase01 psum vdd vbn iref vdd vss idac_unit
 xbase02 psum vdd vbn iref vdd vss idac_unit
