@@ -368,3 +368,98 @@ schematic that only tested ideas. The revised plan was then read by hand once mo
      - The dynamic range rows are marked out of reach with three recorded attempts and stay printed
        with their best figure.
      - rows ``dynamic_range`` and ``dynamic_range_hot``
+
+Review of the third cut
+-----------------------
+
+The third cut's landing was run again in a clean clone and the trim log of every sample was read,
+with the macro's supply current split by block at tt. Findings 47 to 56 come from that reading and
+from one more reading of the revised plan by hand. Findings 50 to 52 are fixed by the Q reference
+that follows the loss, which is not built yet, so their rows stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - The dynamic range rows listed their three attempts as sentences where the out-of-reach
+       entry must name record files, so the rows could not run as written.
+     - medium
+     - The rows name the three records in ``doc/records/dynamic_range/``.
+     - rows ``dynamic_range`` and ``dynamic_range_hot``, unmet and out of reach
+   * - 48
+     - At ss, 1.08 V and 70 C, 8 of 20 samples were refused on their peak gain (-1.2 to -4.9 dB)
+       while their centre lay within 0.1 % of 400 MHz and their bandwidth at 21.4 to 22.5 MHz.
+       They were under-coupled at Q code 31, which lowers the peak by 20 log((1 + r^2)/2) and
+       widens the band by only 1 to 8 %.
+     - high
+     - The trim fits the trimmed response to a symmetric coupled pair and judges the gain referred
+       to critical coupling. An under-coupled response at the highest Q code is accepted where its
+       centre, bandwidth and referred gain meet their limits.
+     - ``tests/test_trim_gain.py`` (pairs at r = 1.0 to 2.0, scaled by 2 and by 1/2, tilted and
+       capacitive pairs), ``test_held_out_under_coupled_plants``; row ``yield_slow``
+   * - 49
+     - The Q window was written against critical coupling, which is stricter than the
+       bandwidth row: an under-coupled pair up to r = 1.8 still meets it where the critical
+       bandwidth is 21 MHz or less.
+     - high
+     - The window at Q code 31 runs from the stability edge (0.0023 f0/f for the step bench's
+       0.5 over 120 ns) to r = 1.8, about 0.060, written as a sum of five sigma, the tracking
+       spread and the A/B load difference.
+     - rows ``stability_slow``, ``bw_trimmed`` and ``yield_slow``
+   * - 50
+     - The Q span does not track the loss. At ss and 1.08 V the step at Q code 31 rings on in 5 of
+       20 samples at 0 C while 8 of 20 trims end under-coupled at 70 C, and at ff the nominal
+       sample grows at 1.32 V, 0 C and centre code 0. The loss is mostly drain conductance, which
+       follows the current, the drain voltage and the temperature, while the Q reference is a
+       copy of the centre current plus a fixed current.
+     - high
+     - The Q pairs' gm follows the loss through a replica loop in ai_bias (not built yet).
+     - rows ``stability``, ``stability_slow`` and ``yield_slow``
+   * - 51
+     - A Q current proportional to the centre current still leaves 1/Q at Q code 31 about 0.02
+       higher at the codes where ss trims than at code 0, since the Q pairs' gm goes as the square
+       root of their current.
+     - high
+     - The fix acts on the Q pairs' gm, not their current, and the code spread is a line of the
+       window sum (not built yet).
+     - ``make ai-ledger`` at centre codes 0 and 63
+   * - 52
+     - A drain conductance read as two currents 0.1 V apart is about 1.7 % of the replica current,
+       so 1 mV of offset between the replicas moves it by a third.
+     - medium
+     - The read-out is sized so that its offset moves the Q span by under 5 % (not built yet).
+     - ``make ai-ledger``, sigma of the Q span
+   * - 53
+     - The centre range ran out at both ends: two ff samples trimmed at code 0 (0.62 and 0.75 %
+       off) and one ss sample at 70 C at code 63 (2.2 % low).
+     - medium
+     - The centre DAC's base and unit put code 0 3 % below 400 MHz at ff, 1.32 V, 0 C and code 63
+       3 % above it at ss, 1.08 V, 70 C. The trim prints the largest step it visited
+       (``step_max_pct``), and the error sum carries half of it.
+     - rows ``range_low`` and ``range_high``; ``test_largest_step_finds_a_jump``
+   * - 54
+     - The trimmed peak gain followed the trimmed centre current (0.4 to 5.1 dB at ff, -0.8 to
+       2.3 dB at ss), since gm_in took a constant-gm current while the gyrator gm it drives is set
+       by the centre code. ff sample 12 was refused at 5.09 dB.
+     - high
+     - gm_in takes a copy of the centre DAC output into devices of the gyrator's kind and density,
+       so the passband gain is a ratio of like transconductances.
+     - row ``bw_trimmed``; the referred gain over the trim rows
+   * - 55
+     - A stand-in for the output buffer on A that draws no current cannot present a follower's
+       negative input conductance, so A would be 0.005 to 0.011 lossier in 1/Q than B.
+     - medium
+     - Dropped. The stand-in keeps its current and its copy of the output load.
+     - ``make ai-ledger`` (A/B load difference); row ``ab_mismatch_samples`` of the core
+   * - 56
+     - An under-coupled sample swings A about r times B, so the dynamic range bench's A/B swing
+       budget of 20 % holds only near critical coupling.
+     - low
+     - The budget applies to the nominal sample's trim.
+     - ``dr`` (``swing_ratio_ab``, nominal sample)

@@ -37,8 +37,8 @@ cb bp bn 7.63866736e-11
 rb bp bn 99.009901
 rgp bp 0 1e+06
 rgn bn 0 1e+06
-eoutp outp 0 bp 0 1.7
-eoutn outn 0 bn 0 1.7
+eoutp outp 0 bp 0 1.25
+eoutn outn 0 bn 0 1.25
 clp outp 0 200f
 cln outn 0 200f
 xprobe vdd t driver_probe
