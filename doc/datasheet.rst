@@ -23,18 +23,21 @@ DAC. A slow loop per port (``cm_amp``) holds the node DC level at vdd/2 through 
 the self and cross NMOS. Every gm device of the resonator is built from one unit finger (NMOS
 0.33 um, PMOS 1.41 um, L = 0.5 um), so the masters and copies scale by finger count.
 
-The centre DAC sets every resonator current through mirrors: 60 base units plus 63 coded units of
-0.556 uA at its 10 uA reference. Its output feeds the NMOS master of the bias cell ``ai_bias``,
-which holds the masters of both resonators, drawn once on the axis between them, so that the
-mismatch of the masters moves A and B alike and the centre code takes it out. A slow loop holds
+The centre DAC sets every resonator current through mirrors: 38 base units plus 63 coded units of
+0.769 uA at its 10 uA reference, 29.5 to 78.4 uA. Its output feeds the NMOS master of the bias cell
+``ai_bias``, which holds the masters of both resonators, drawn once on the axis between them, so that
+the mismatch of the masters moves A and B alike and the centre code takes it out. A slow loop holds
 the drain of the NMOS master at vref, and another the drain of the PMOS master's NMOS copy, so
 that the masters run at the drain voltage of their copies in the resonators and the copies'
-current does not follow the supply through their drain conductance. The Q DAC takes a copy of the
+current does not follow the supply through their drain conductance. Two more outputs of the centre
+DAC, each 6/20 of its current, bias the input transconductor and its dummy on B. Their input
+devices are fingers of the gyrator's own kind at its current per finger, so the passband gain is a
+ratio of like transconductances and does not follow the centre code. The Q DAC takes a copy of the
 centre DAC output plus a fixed 15 uA from the bias as its reference (4 base units plus 31 coded
-units, each 1/32 of the reference), and both its outputs feed the shared Q master. A fifth of the
-bias reference's degeneration is rsil, whose temperature coefficient lowers the current hot, so
-that the centre stays within 0.7 % from 0 to 70 C with the codes held (drift bench, tt, on the
-schematic core with 100 fF per node). A higher centre code raises the centre frequency by about
+units, each 1/32 of the reference), and both its outputs feed the shared Q master. About 7 % of the
+bias reference's degeneration is rsil. Its temperature coefficient sets the reference's slope so
+that, with the codes held, the cold and hot centre at 1.08 V lie about equally far from the trimmed
+one at ss, where the core's own supply term is largest. A higher centre code raises the centre frequency by about
 half a percent per code near 400 MHz, and a higher Q code raises the
 resonator Q and narrows the passband.
 
@@ -82,8 +85,8 @@ Trimming
 --------
 
 You trim the macro with ``python3 -m trim --header H --netlist N --vdd V``, or with ``make trim``
-at the typical corner on the schematic. Note that the schematic core carries no wiring, so its
-centre reads about 25 % higher than the drawn core's at the same code.
+at the typical corner, which draws and extracts the core where needed and trims the macro with the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -131,6 +134,15 @@ trim ends with these figures:
      - -3 dB bandwidth
    * - ``gain_db``
      - peak gain of the trimmed response
+   * - ``r``
+     - 1/(kQ) of the symmetric coupled pair fitted to the trimmed response, above 1 where it is
+       under-coupled
+   * - ``referred_gain_db``
+     - gain referred to critical coupling, ``gain_db`` plus 20 log((1 + r^2)/2) where r is 1 or
+       more, plus 20 log r where r is under 1
+   * - ``step_max_pct``
+     - largest centre step per code between neighbouring codes that the centre search visited, in
+       percent of 400 MHz
    * - ``tilt_db``
      - passband tilt, the level at the upper -1 dB edge minus the level at the lower one, where the
        edges are those of a maximally flat pair with the same -3 dB crossings (0.357 bandwidths
@@ -154,8 +166,11 @@ is 14.50 % from 400 MHz, over 1.5 %``) and measure nothing. The refusals are:
    * - Refusal
      - Cause
    * - trimmed gain
-     - peak gain of the trimmed response outside -1 to 4.8 dB, a window narrower than 6 dB, so that
-       a response scaled by 2 either way is refused
+     - referred gain of the trimmed response outside -2.95 to 1.15 dB, a window narrower than 6 dB,
+       so that a response scaled by 2 either way is refused
+   * - pair fit
+     - a trimmed response that no symmetric coupled pair describes (fewer than 7 samples within 8 dB
+       of the peak, or a fit with no real solution, such as a single resonance)
    * - sweep
      - a response that is not exactly the 601 points from 200 to 800 MHz asked for
    * - response
@@ -168,13 +183,30 @@ is 14.50 % from 400 MHz, over 1.5 %``) and measure nothing. The refusals are:
      - a missing header, netlist or fixture, no work folder, or a work folder whose path holds white
        space
 
+The gain is judged once, on the trimmed response, and never during the search. An under-coupled
+pair loses peak gain as 20 log((1 + r^2)/2) while its band widens only by a few percent, so the
+peak alone would refuse healthy responses that stay under-coupled at Q code 31 and accept some
+that are scaled by 2. The trim therefore fits the passband (the samples within 8 dB of the peak)
+to a symmetric coupled pair, prints ``r`` and the referred gain in a ``pair fit:`` line, and then
+judges the referred gain. On the extracted core the fit reads r of 0.70 to 1.27, below 1 even where
+the samples show no ripple, because the two modes of the pair see unequal losses, which fills the
+dip. The referred gain is still a measure of scale that does not follow the coupling: refitting
+the 11 responses of one trim at tt gave -1.00 to -0.22 dB over Q codes 14 to 28, while the peak
+moved from -4.2 to 4.8 dB. The window holds the referred gain of every trim of the trim rows on the
+extracted core (-2.42 to 0.64 dB over tt, ss and ff, 20 samples each, and ss at 0 and 70 C) with
+0.5 dB each side.
+
 Note that the coupling tilts the passband up towards its high edge (about 1 dB at tt, see the
 trimmed response below), so a dip shallower than the tilt shows no local minimum and reads as no
 ripple. In the runs behind the plots, the Q search at every corner stopped on the ripple rule. The
 bandwidth floor refused a Q trial in only 21 of the 109 trims that finished in the sign-off run,
 all of them mismatch samples.
 
-The nominal trims of the sign-off run of revision 30f13eb on the extracted core were:
+The nominal trims of ``signoff sim signoff/biequad_trim.toml trim --samples 20`` on revision 67e7f2f
+(extracted core) were as below. That run judged the gain with a provisional window of -1 to 4.5 dB,
+which refused the tt and ss trims and 111 of the 160 samples, so their figures are read from the
+trim logs. Under the present window every one of the 163 trims of that run meets the centre,
+bandwidth and gain limits.
 
 .. list-table::
    :header-rows: 1
@@ -183,26 +215,34 @@ The nominal trims of the sign-off run of revision 30f13eb on the extracted core 
      - Codes (centre/Q)
      - Centre
      - Bandwidth
-     - Gain
+     - Peak gain
+     - r
+     - Referred gain
      - Measurements
    * - tt, 1.2 V, 27 C
-     - 28/25
-     - 400.77 MHz
-     - 19.77 MHz
-     - 1.58 dB
-     - 12
-   * - ss, 1.08 V, 0 C
-     - 60/23
-     - 400.27 MHz
-     - 21.21 MHz
-     - 0.54 dB
-     - 12
-   * - ff, 1.32 V, 0 C
-     - 7/21
-     - 398.69 MHz
-     - 18.18 MHz
-     - 3.17 dB
+     - 22/24
+     - 399.51 MHz
+     - 19.60 MHz
+     - 1.36 dB
+     - 0.76
+     - -1.02 dB
      - 11
+   * - ss, 1.08 V, 0 C
+     - 40/23
+     - 399.05 MHz
+     - 21.00 MHz
+     - 0.90 dB
+     - 0.74
+     - -1.70 dB
+     - 11
+   * - ff, 1.32 V, 0 C
+     - 12/18
+     - 401.87 MHz
+     - 18.32 MHz
+     - 1.97 dB
+     - 0.80
+     - 0.07 dB
+     - 12
 
 Verilog-A model of ai
 ---------------------
