@@ -905,3 +905,8 @@ from 0.29 to 0.40 and from 0.26 to 0.33, still under 0.5, and code 0 sets both. 
 resonators on 0.88 times the current, where the Q span already ran ahead of the loss (see the step
 at the highest Q code above). Not mended: the row stays pending until the Q reference follows the
 loss.
+
+With the smaller rsil share of the reference (see the drift note above), which lowers the current
+cold by about 1.5 % and raises it hot, the range bench reads code 0 at -19.54 to -3.74 % at ff,
+1.32 V, 0 C, every sample within its limit, and code 63 at +1.72 to +13.44 % at ss, 1.08 V, 70 C,
+three samples under +3 % (20 samples each, extracted core, revision fee0599).
