@@ -896,6 +896,11 @@ from 0.58 to 0.54 V. The lowest sample (seed 7) at code 63 has 6.6 uA in the PMO
 10.4 uA in the NMOS finger. More DAC current at the top therefore buys little centre there. Not
 mended: the masters' loops and the PMOS line of the core set this end.
 
+With the smaller rsil share of the reference (see the drift note above), which lowers the current
+cold by about 1.5 % and raises it hot, the range bench reads code 0 at -19.54 to -3.74 % at ff,
+1.32 V, 0 C, every sample within its limit, and code 63 at +1.72 to +13.44 % at ss, 1.08 V, 70 C,
+three samples under +3 % (20 samples each, extracted core, revision fee0599).
+
 Step at centre code 0 and ff grows faster with the wider DAC
 ------------------------------------------------------------
 At ff, 1.32 V, 0 C and Q code 31 the step at centre code 0 read 1.49 late over early with the 0.556
@@ -905,8 +910,3 @@ from 0.29 to 0.40 and from 0.26 to 0.33, still under 0.5, and code 0 sets both. 
 resonators on 0.88 times the current, where the Q span already ran ahead of the loss (see the step
 at the highest Q code above). Not mended: the row stays pending until the Q reference follows the
 loss.
-
-With the smaller rsil share of the reference (see the drift note above), which lowers the current
-cold by about 1.5 % and raises it hot, the range bench reads code 0 at -19.54 to -3.74 % at ff,
-1.32 V, 0 C, every sample within its limit, and code 63 at +1.72 to +13.44 % at ss, 1.08 V, 70 C,
-three samples under +3 % (20 samples each, extracted core, revision fee0599).
