@@ -12,11 +12,12 @@ are too long for CI.
 ```
   inp,inn                         C12 (cap_cmim, each side)
  100 ohm --> gm_in --> [ ai A ] ========================= [ ai B ] --> buf --> outp,outn (200 fF each)
-                         |  ^                               |  ^
+               ^         |  ^                               |  ^
+               | (copies)|  |                               |  |
   f[5:0] --> dac_f ------+--|-------------------------------+  |
                | (copy)     |                                  |
   q[4:0] --> dac_q ---------+----------------------------------+
-  bias (constant gm, rppd, start-up) --> dac_f, dac_q, gm_in, buf (and their dummies)
+  bias (constant gm, rppd, start-up) --> dac_f, dac_q, buf (and its dummy)
 ```
 
 Each resonator carries, at every node, the gyrator's class-AB pairs (split gates coupled through
@@ -25,7 +26,9 @@ Q cross pair fed by the Q DAC. A slow loop per port (`cm_amp`) holds the node DC
 One bias cell, `ai_bias`, drawn on the axis between the two resonators, holds the masters of both:
 their mismatch moves A and B alike, so the centre code takes it out. A slow loop holds the drain of
 each gyrator master at vref, where its copies' drains sit, so that the copies' current does not
-follow the supply through their drain conductance.
+follow the supply through their drain conductance. The input transconductor takes a copy of
+the centre DAC's current into fingers of the gyrator's own kind, so that the passband gain is a
+ratio of like transconductances and does not follow the centre code.
 
 ## Results
 
