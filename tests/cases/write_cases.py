@@ -109,24 +109,30 @@ def _bisect(function, low, high, tolerance_hz=1e-3):
     return 0.5 * (low + high)
 
 
-def tilted_expected(a_hz, detuning):
-    """Peak, half-power crossings, centre and bandwidth of a tilted pair, by search and bisection."""
+def _band_by_search(response):
+    """Peak and half-power crossings of a response function by scan, golden section and bisection."""
     def level(frequency):
-        return float(pair_response([frequency], a_hz, detuning)[0])
+        return float(response(np.array([frequency]))[0])
 
     # bracket the peak on a 1 kHz scan, then close in on it
     scan = np.arange(300e6, 500e6, 1e3)
-    values = pair_response(scan, a_hz, detuning)
+    values = response(scan)
     top = int(np.argmax(values))
     peak_hz = _golden_maximum(level, scan[top - 1], scan[top + 1])
     peak = level(peak_hz)
 
-    # find each half-power crossing between the peak and a scan point below it
+    # find each half-power crossing between the peak and a scan point beyond it
     half = peak / math.sqrt(2.0)
     low_start = scan[np.nonzero(values[:top] < half)[0][-1]]
     high_end = scan[top + np.nonzero(values[top:] < half)[0][0]]
     low_hz = _bisect(lambda f: level(f) - half, low_start, peak_hz)
     high_hz = _bisect(lambda f: level(f) - half, peak_hz, high_end)
+    return peak_hz, peak, low_hz, high_hz
+
+
+def tilted_expected(a_hz, detuning):
+    """Peak, half-power crossings, centre and bandwidth of a tilted pair, by search and bisection."""
+    peak_hz, peak, low_hz, high_hz = _band_by_search(lambda frequency: pair_response(frequency, a_hz, detuning))
     return dict(peak_hz=peak_hz, peak=peak, low_hz=low_hz, high_hz=high_hz,
                 centre_hz=math.sqrt(low_hz * high_hz), bandwidth_hz=high_hz - low_hz, peak_db=TILTED_PEAK_DB)
 
@@ -203,25 +209,11 @@ def pair_fixture_response(frequency, loss_siemens=None):
 def pair_expected():
     """Centre, bandwidth and peak of the driver pair by search and bisection, with r and the gain
     at critical coupling (the same pair with each tank's loss set to k omega0 C at the same drive)."""
-    def level(frequency):
-        return float(pair_fixture_response([frequency])[0])
-
-    # bracket the peak on a 1 kHz scan, then close in on it
-    scan = np.arange(300e6, 500e6, 1e3)
-    values = pair_fixture_response(scan)
-    top = int(np.argmax(values))
-    peak_hz = _golden_maximum(level, scan[top - 1], scan[top + 1])
-    peak = level(peak_hz)
-
-    # find each half-power crossing between the peak and a scan point beyond it
-    half = peak / math.sqrt(2.0)
-    low_start = scan[np.nonzero(values[:top] < half)[0][-1]]
-    high_end = scan[top + np.nonzero(values[top:] < half)[0][0]]
-    low_hz = _bisect(lambda f: level(f) - half, low_start, peak_hz)
-    high_hz = _bisect(lambda f: level(f) - half, peak_hz, high_end)
+    peak_hz, peak, low_hz, high_hz = _band_by_search(pair_fixture_response)
 
     # the same pair at critical coupling
     node_siemens = 2.0 * math.pi * 400e6 * PAIR_FARAD
+    scan = np.arange(300e6, 500e6, 1e3)
     critical = pair_fixture_response(scan, COUPLING * node_siemens).max()
     return dict(centre_hz=math.sqrt(low_hz * high_hz), bandwidth_hz=high_hz - low_hz,
                 peak_db=20.0 * math.log10(peak), r=1.0 / (PAIR_LOSS_OHM * COUPLING * node_siemens),
