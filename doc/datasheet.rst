@@ -202,11 +202,9 @@ ripple. In the runs behind the plots, the Q search at every corner stopped on th
 bandwidth floor refused a Q trial in only 21 of the 109 trims that finished in the sign-off run,
 all of them mismatch samples.
 
-The nominal trims of ``signoff sim signoff/biequad_trim.toml trim --samples 20`` on revision 67e7f2f
-(extracted core) were as below. That run judged the gain with a provisional window of -1 to 4.5 dB,
-which refused the tt and ss trims and 111 of the 160 samples, so their figures are read from the
-trim logs. Under the present window every one of the 163 trims of that run meets the centre,
-bandwidth and gain limits.
+The nominal trims of the sign-off run of ``.ci/run`` in a clean clone of revision 10b5fce
+(extracted core) were as below. Every one of the 163 trims of that run meets the centre, bandwidth
+and gain limits.
 
 .. list-table::
    :header-rows: 1
@@ -323,6 +321,96 @@ C12 of ``spice/core.spice`` and the measured wiring coupling beside it, and with
 transistors. It runs the transistor trim on the extracted core, simulates every pair of codes that
 the trim measured on the model filter in the trim's AC fixture, and prints the largest centre
 difference as ``fc_err_max_pct``. The centres by code are written to ``centres.csv``.
+
+Results with the referred-gain trim
+-----------------------------------
+
+In this revision the trim judges the gain referred to critical coupling, the input transconductor
+takes copies of the centre DAC current, the centre DAC spans 29.5 to 78.4 uA, and about 7 % of the
+bias reference's degeneration is rsil. These rows come from the sign-off run of ``.ci/run`` in a
+clean clone of revision 10b5fce with an empty HOME (3151 s on 8 cores), which ended biequad_trim
+``SIGNOFF OPEN`` with every failure on the pending list and core ``SIGNOFF PASS`` (DRC, LVS,
+extraction, both rows and the c12_half fault). The macro rows simulate the extraction of the drawn
+core, and the loop rows the schematic. The section after this one keeps the third cut's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Value
+     - Status
+   * - function_tt, function
+     - trim passes, nominal
+     - pass at tt, ss and ff (0.12, 0.24, 0.47 %)
+     - met
+   * - fc_trimmed
+     - 1.5 % or less, 60 samples at 1.2 V, 27 C
+     - 0.017 to 0.482 %
+     - met
+   * - bw_trimmed
+     - 16 to 24 MHz, 60 samples
+     - 17.2 to 21.9 MHz
+     - met
+   * - yield_slow
+     - 90 % at ss, 1.08 V, 0 and 70 C
+     - 20 of 20 at 0 C, 20 of 20 at 70 C
+     - met
+   * - fc_drift
+     - 4 % or less
+     - 2.87 % (tt), 3.41 % (ss), 3.08 % (ff)
+     - met
+   * - stability
+     - 0.5 or less, nominal
+     - 0.40 (tt), 0.32 (ss), 1.86 (ff, centre code 0)
+     - missed at ff
+   * - stability_slow
+     - 0.5 or less, 40 samples
+     - 0.033 to 4.32, 7 over (ss, 0 C)
+     - missed
+   * - startup
+     - 0.95 to 1.05
+     - 1.000 at tt, ss and ff
+     - met
+   * - power
+     - 4 mW or less at tt
+     - 3.543 mW
+     - met
+   * - dynamic_range
+     - 38 dB or more
+     - 24.42 (tt), 24.89 (ss), 26.01 dB (ff); noise 1.04 to 1.14 mV rms
+     - out of reach
+   * - dynamic_range_hot
+     - 38 dB or more at 70 C
+     - 23.29 (ss), 23.58 dB (ff)
+     - out of reach
+   * - model_fc
+     - 2 % or less
+     - 0.19 to 1.31 %
+     - met
+   * - range_low (project row)
+     - code 0 at -3 % or lower, ff, 1.32 V, 0 C, 20 samples
+     - -19.54 to -3.74 %
+     - met
+   * - range_high (project row)
+     - code 63 at +3 % or higher, ss, 1.08 V, 70 C, 20 samples
+     - +1.72 to +13.44 %, 3 under
+     - missed
+   * - trim_count (stretch)
+     - 14 or fewer
+     - 11 to 12
+     - met
+   * - ab_mismatch, ab_mismatch_samples (core)
+     - 0.5 % nominal, 0.9 % over 20 samples
+     - 0.030 %, 0.866 %
+     - met
+
+The loops, on the schematic: common mode 108.6 to 111.3 degrees with crossover 0.38 to 0.81 MHz,
+NMOS master 86.4 to 89.4 degrees, PMOS master 81.9 to 102.6 degrees, at tt, ss and ff. Over every
+trim of that run the referred gain spans -2.42 to 0.64 dB, the fitted r 0.70 to 1.27, the passband
+tilt (``tilt_db``) -0.04 to 1.29 dB and the largest centre step visited (``step_max_pct``) 0.37 to
+1.31 %. In the dr runs the input transconductor's own IM3, taken from its channel current, lies at
+-68.1 to -73.0 dBc against -42.1 to -43.6 dBc at the output, so the resonators set the linearity.
 
 Results of the third cut
 ------------------------
