@@ -257,7 +257,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-T {plain long L for all three outputs: a cascode
+T {plain long L for every output: a cascode
 needs two saturation voltages, more than the
 0.3 V left at 1.08 V with the pin at vdd - 0.3 V} 760 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -430 0 1 {name=p50 sig_type=std_logic lab=vdd}
