@@ -55,20 +55,30 @@ ai-bench: extracted build/tt/header.spice build/tt/.spiceinit
 	    --netlist build/cells.spice --extracted build/extracted/core.spice --workdir build/tt/ai_bench
 
 # Loss ledger of resonator A in the extracted core over seeded mismatch samples, one ngspice run per
-# seed, JOBS at a time. TEMPS (as 0,70) runs several temperatures in each seed's run instead of TEMP.
+# seed, JOBS at a time. TEMPS (as 0,70) runs several temperatures in each seed's run instead of TEMP,
+# and CODES then takes one trimmed pair per temperature (as 40,23:53,31). VDD defaults to the
+# corner's supply.
 CORNER ?= tt
 TEMP ?= 27
 TEMPS ?=
+VDD ?=
 SEEDS ?= 10
-CODES ?= 28,25
+CODES ?= 22,24
 JOBS ?= 3
-LEDGER_DIR ?= build/ledger_$(CORNER)
+LEDGER_DIR ?= build/ledger_$(CORNER)$(if $(VDD),_$(VDD))
 
-.PHONY: ai-ledger
+.PHONY: ai-ledger ai-ledger-window
 ai-ledger: extracted build/tt/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/ai_bench.py --ledger --corner $(CORNER) \
-	    $(if $(TEMPS),--temps $(TEMPS),--temp $(TEMP)) --seeds $(SEEDS) --codes $(CODES) --jobs $(JOBS) \
-	    --netlist build/cells.spice --extracted build/extracted/core.spice --workdir $(LEDGER_DIR)
+	    $(if $(TEMPS),--temps $(TEMPS),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) --seeds $(SEEDS) \
+	    --codes $(CODES) --jobs $(JOBS) --netlist build/cells.spice --extracted build/extracted/core.spice \
+	    --workdir $(LEDGER_DIR)
+
+# Window sum at Q code 31 over the ledger runs in build (or those named in LEDGER_RUNS)
+LEDGER_RUNS ?= $(wildcard build/ledger_*/qwindow.json)
+
+ai-ledger-window:
+	$(PYTHON) benches/ai_bench.py --window $(or $(LEDGER_RUNS),$(error no ledger run in build; run make ai-ledger first))
 
 test:
 	$(PYTHON) -m pytest -q tests

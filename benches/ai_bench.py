@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import json
 import os
 import re
 import subprocess
@@ -265,8 +266,8 @@ def ring_down(path):
 def main():
     parser = argparse.ArgumentParser(description="Resonance, loss, node capacitance and large-signal terms of one ai cell.")
     parser.add_argument("--header", help="deck header of the corner (not used by --ledger, which writes its own)")
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--workdir", required=True)
+    parser.add_argument("--netlist")
+    parser.add_argument("--workdir")
     parser.add_argument("--extracted", help="extracted core netlist, for the same figures on resonator A of the drawn core")
     parser.add_argument("--ledger", action="store_true",
                         help="loss ledger of resonator A in the extracted core over seeded mismatch samples")
@@ -276,21 +277,33 @@ def main():
     parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
     parser.add_argument("--seeds", type=int, default=10)
     parser.add_argument("--first-seed", type=int, default=1)
-    parser.add_argument("--codes", default=",".join(map(str, LEDGER_CODES)), help="centre and Q code, as 28,25")
+    parser.add_argument("--codes", default=",".join(map(str, LEDGER_CODES)),
+                        help="trimmed centre and Q code, as 28,25, or one pair per temperature, as 40,23:53,31")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time, one thread each")
+    parser.add_argument("--window", nargs="+", metavar="SUMMARY",
+                        help=f"the Q code {TOP_Q_CODE} window sum over the {WINDOW_FILE} files of ledger runs")
     options = parser.parse_args()
+    if options.window:
+        try:
+            return window_main([Path(path) for path in options.window])
+        except LedgerError as error:
+            print(f"window sum stopped: {error}", flush=True)
+            return 1
+    if not options.netlist or not options.workdir:
+        parser.error("--netlist and --workdir are required outside --window")
     if options.ledger:
         if not options.extracted:
             parser.error("--ledger needs --extracted")
         if options.seeds < 2 or options.jobs < 1:
             parser.error("--ledger needs two seeds or more and one job or more")
-        options.codes = tuple(int(code) for code in options.codes.split(","))
-        if len(options.codes) != 2 or not (0 <= options.codes[0] <= 63 and 0 <= options.codes[1] <= 31):
-            parser.error("--codes takes a centre code 0 to 63 and a Q code 0 to 31")
         if options.temps:
             options.temperatures = [float(value) for value in options.temps.split(",")]
         else:
             options.temperatures = [options.temp if options.temp is not None else LEDGER_CORNERS[options.corner][3]]
+        try:
+            options.codes = parse_codes(options.codes, len(options.temperatures))
+        except ValueError as error:
+            parser.error(str(error))
         try:
             return ledger_main(options)
         except LedgerError as error:
@@ -411,6 +424,13 @@ LEDGER_CORNERS = {"tt": ("tt", "typ", 1.2, 27.0), "ss": ("ss", "wcs", 1.08, 0.0)
 LEDGER_CODES = (28, 25)
 TOP_Q_CODE = 31
 TOP_Q_CENTRES = (0, 63)
+
+# Window at the top Q code: the step bench's stability edge at 400 MHz and the under-coupled edge
+NOMINAL_F0 = 400e6
+STABILITY_EDGE = 0.0023
+UNDER_COUPLED_R = 1.8
+SIGMA_COUNT = 5
+WINDOW_FILE = "qwindow.json"
 MACRO = ROOT / "spice" / "biequad_trim.spice"
 DACS = (ROOT / "spice" / "dac_f.spice", ROOT / "spice" / "dac_q.spice")
 FIXTURE = ROOT / "benches" / "ac_fixture.sp"
@@ -457,10 +477,56 @@ TERMS = (
     ("wiring and C12", "a parasitic capacitor or C12 on the node"),
     ("other", ""),
 )
+DRAIN_TERMS = tuple(name for name, _ in TERMS if name.endswith("drain"))
+Q_PAIR_TERMS = ("Q pairs NMOS", "Q pairs PMOS")
 OPERATING_VALUES = ("gds", "gjd", "cdd", "cjd", "cgdol")
 OPERATING_LINE = re.compile(r"^@n\.xcore\.(\S+)\.nsg13_lv_[np]mos\[(\w+)\]\s*=\s*(\S+)\s*$", re.M)
 MARKER_LINE = re.compile(r"^ledger point (\S+)\s*$", re.M)
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = ([-0-9.]+)")
+
+
+def parse_codes(text, count):
+    """Trimmed centre and Q codes, one pair per temperature."""
+    pairs = []
+    for item in text.split(":"):
+        fields = item.split(",")
+        if len(fields) != 2 or not all(field.strip().isdigit() for field in fields):
+            raise ValueError(f"--codes takes centre,Q pairs separated by ':', not {item!r}")
+        code_f, code_q = (int(field) for field in fields)
+        if not (0 <= code_f <= 63 and 0 <= code_q <= 31):
+            raise ValueError(f"--codes takes a centre code 0 to 63 and a Q code 0 to 31, not {item}")
+        pairs.append((code_f, code_q))
+    if len(pairs) == 1:
+        pairs *= count
+    if len(pairs) != count:
+        raise ValueError(f"--codes gives {len(pairs)} code pairs for {count} temperatures")
+    return pairs
+
+
+def top_points(trimmed):
+    """The top Q code at centre codes 0, the trimmed one and 63."""
+    return [(centre, TOP_Q_CODE) for centre in sorted({*TOP_Q_CENTRES, trimmed[0]})]
+
+
+def code_points(trimmed):
+    """The trimmed codes and the top points, each pair once."""
+    return list(dict.fromkeys([tuple(trimmed)] + top_points(trimmed)))
+
+
+def point_tag(tag, pair):
+    return f"{tag}_f{pair[0]}_q{pair[1]}"
+
+
+def revision():
+    """Short commit of the project, marked dirty where tracked files differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                 text=True, cwd=ROOT, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return commit + ("-dirty" if changed else "")
 
 
 class Element:
@@ -555,9 +621,10 @@ def fixture_nodesets():
 class Tap:
     """One terminal of one element on a resonator node, with the ledger terms it feeds."""
 
-    def __init__(self, element, position, label, term, drain_term=None, driver=None):
+    def __init__(self, element, position, label, term, drain_term=None, driver=None, coupling=0):
         self.element, self.position, self.label = element, position, label
         self.term, self.drain_term, self.driver = term, drain_term, driver
+        self.coupling = coupling
         self.source = None
 
 
@@ -580,7 +647,7 @@ def sense_path(element, node, elements):
 def classify(elements, nodes, coupled):
     """Every terminal on the four nodes of one resonator, sorted into the ledger's terms.
 
-    coupled holds the other resonator's port nodes, which C12 joins to this one.
+    coupled maps the other resonator's port nodes, which C12 joins to this one, to their labels.
     """
     label_of = {net: label for label, net in nodes.items()}
     gate_types = {}
@@ -611,7 +678,7 @@ def classify(elements, nodes, coupled):
             if net not in label_of:
                 continue
             label = label_of[net]
-            term, drain_term, driver = "other", None, None
+            term, drain_term, driver, coupling = "other", None, None, 0
             if element.mos_type and position in (1, 3):
                 other = element.fields[4 - position]
                 gate, kind = element.fields[2], gate_kind(element.fields[2])
@@ -629,9 +696,11 @@ def classify(elements, nodes, coupled):
                 far = element.fields[3 - position]
                 wiring = element.model == "capacitor" or far in coupled
                 term = gate_term(far, label) or ("wiring and C12" if wiring else "other")
+                if far in coupled and label in ("p", "n"):
+                    coupling = 1 if coupled[far] == label else -1
             elif element.model == "rhigh" and position in (1, 2):
                 term = "sense resistor" if sense_path(element, net, elements) else "other"
-            taps.append(Tap(element, position, label, term, drain_term, driver))
+            taps.append(Tap(element, position, label, term, drain_term, driver, coupling))
     return taps
 
 
@@ -695,7 +764,7 @@ class LedgerSetup:
         for port in self.ports:
             if port not in known and not re.fullmatch(r"ib[fq][ab]?", port):
                 raise LedgerError(f"core port {port} is no resonator node, bias port (ibf, ibq) or supply")
-        self.taps = classify(elements, self.nodes["a"], {self.nodes["b"]["p"], self.nodes["b"]["n"]})
+        self.taps = classify(elements, self.nodes["a"], {self.nodes["b"]["p"]: "p", self.nodes["b"]["n"]: "n"})
         check_terms(self.taps, self.nodes["a"])
         self.gyrators = {side: self.gyrator_devices(elements, side) for side in "ab"}
         self.probed = workdir / "probed_core.spice"
@@ -717,8 +786,9 @@ class LedgerSetup:
         self.pins = cores[0][1:-1]
         self.top = {side: {label: self.pins[self.ports.index(net)] if net in self.ports else f"xcore.{net}"
                            for label, net in self.nodes[side].items()} for side in "ab"}
-        label_of = {net: label for label, net in self.top["a"].items() if not net.startswith("xcore.")}
-        self.instances, self.load_taps, self.bias_probes = [], [], []
+        label_of = {side: {net: label for label, net in self.top[side].items() if not net.startswith("xcore.")}
+                    for side in "ab"}
+        self.instances, self.load_taps, self.load_taps_b, self.bias_probes = [], [], [], []
         for fields in body:
             fields = list(fields)
             named = [index for index, field in enumerate(fields) if "=" in field]
@@ -728,14 +798,22 @@ class LedgerSetup:
                     self.instances.append(f"vledgerbias_{port} {fields[position]} ledger_bias_{port} dc 0")
                     self.bias_probes.append(port)
                     fields[position] = f"ledger_bias_{port}"
-                elif fields[0] != "xcore" and fields[position] in label_of:
+                elif fields[0] != "xcore" and fields[position] in label_of["a"]:
                     source = f"vledgerload{len(self.load_taps)}"
                     self.instances.append(f"{source} {fields[position]} ledger_load{len(self.load_taps)} dc 0")
-                    self.load_taps.append((source, label_of[fields[position]]))
+                    self.load_taps.append((source, label_of["a"][fields[position]]))
                     fields[position] = f"ledger_load{len(self.load_taps) - 1}"
+                elif fields[0] != "xcore" and fields[position] in label_of["b"]:
+                    source = f"vledgerloadb{len(self.load_taps_b)}"
+                    self.instances.append(f"{source} {fields[position]} ledger_loadb{len(self.load_taps_b)} dc 0")
+                    self.load_taps_b.append((source, label_of["b"][fields[position]]))
+                    fields[position] = f"ledger_loadb{len(self.load_taps_b) - 1}"
             self.instances.append(" ".join(fields))
-        if not {label for _, label in self.load_taps} >= {"p", "n"}:
-            raise LedgerError("no load of the macro on the ports of A (looked for instances on pa and na)")
+        for side, taps in (("a", self.load_taps), ("b", self.load_taps_b)):
+            labels = {label for _, label in taps}
+            if labels != {"p", "n"}:
+                raise LedgerError(f"the macro's loads on resonator {side.upper()} sit on {sorted(labels)}, not on "
+                                  f"its port 1 (looked for instances on {self.top[side]['p']} and {self.top[side]['n']})")
 
     def gyrator_devices(self, elements, side):
         """Gyrator devices by transconductor (1 drives port 2, 2 drives port 1) and type."""
@@ -833,24 +911,32 @@ class LedgerSetup:
                 f"alter chold{driven}p = {OPEN_F}", f"alter chold{driven}n = {OPEN_F}",
                 f"alter chold{held}p = {HOLD_F}", f"alter chold{held}n = {HOLD_F}"]
 
+    def point_loads_b(self, tag):
+        """B's port voltages and the currents into its macro loads at A's f0, with B driven."""
+        b = self.top["b"]
+        vectors = [f"v({b['p']})", f"v({b['n']})"] + [f"i({source})" for source, _ in self.load_taps_b]
+        return ["ac lin 1 $f0 $f0", f"wrdata {self.workdir / f'{tag}_loads_b.txt'} " + " ".join(vectors),
+                "destroy all"]
+
     def control(self, seed):
         lines = []
         for index, temperature in enumerate(self.temperatures):
             tag = f"s{seed}_t{index}"
-            lines += [f"option temp={temperature}"] + self.set_codes(*self.codes)
-            lines += self.point_operating(tag)
-            lines += self.sweep("a", self.workdir / f"{tag}_a.txt", keep="f0")
-            lines += self.point_ledger(tag)
-            lines += self.drive("b") + self.sweep("b", self.workdir / f"{tag}_b.txt", near="f0") + self.drive("a")
-            for centre in TOP_Q_CENTRES:
-                lines += self.set_codes(centre, TOP_Q_CODE)
-                lines += self.sweep("a", self.workdir / f"{tag}_top_{centre}.txt")
+            lines.append(f"option temp={temperature}")
+            for pair in code_points(self.codes[index]):
+                point = point_tag(tag, pair)
+                lines += self.set_codes(*pair) + self.point_operating(point)
+                lines += self.sweep("a", self.workdir / f"{point}_a.txt", keep="f0")
+                lines += self.point_ledger(point) + self.drive("b")
+                if pair == self.codes[index]:
+                    lines += self.sweep("b", self.workdir / f"{point}_b.txt", near="f0")
+                lines += self.point_loads_b(point) + self.drive("a")
         a = self.top["a"]
         saved = " ".join(f"v({net})" for net in a.values())
         lines += [f"save {saved}"]
         for index, temperature in enumerate(self.temperatures):
             tag = f"s{seed}_t{index}"
-            lines += [f"option temp={temperature}"] + self.set_codes(*self.codes)
+            lines += [f"option temp={temperature}"] + self.set_codes(*self.codes[index])
             lines += [f"tran {KICK_STEP_S:g} {KICK_STOP_S:g} 0 {KICK_STEP_S:g}",
                       f"linearize {saved}", f"wrdata {self.workdir / f'{tag}_kick.txt'} {saved}", "destroy all"]
         return "\n".join(lines)
@@ -874,7 +960,7 @@ def run_seed(setup, seed):
 
 
 def operating_points(log, setup, seed):
-    """Node levels and device operating values of each temperature, from one seed's log."""
+    """Node levels and device operating values of each temperature and code pair, from one seed's log."""
     points = {}
     marks = list(MARKER_LINE.finditer(log))
     for index, mark in enumerate(marks):
@@ -884,8 +970,9 @@ def operating_points(log, setup, seed):
         for name, value_name, value in OPERATING_LINE.findall(text):
             devices.setdefault(name, {})[value_name] = float(value)
         points[mark.group(1)] = (levels, devices)
-    for index in range(len(setup.temperatures)):
-        tag = f"s{seed}_t{index}"
+    tags = [point_tag(f"s{seed}_t{index}", pair) for index, codes in enumerate(setup.codes)
+            for pair in code_points(codes)]
+    for tag in tags:
         if tag not in points:
             raise LedgerError(f"seed {seed}: no operating point printed for {tag}")
         levels, devices = points[tag]
@@ -957,16 +1044,21 @@ def ledger_terms(setup, tag, devices):
     omega = 2.0 * np.pi * frequency
     terms = {label: {name: 0.0 for name, _ in TERMS} for label in NODE_LABELS}
     capacitance = dict.fromkeys(NODE_LABELS, 0.0)
+    load_capacitance = dict.fromkeys(NODE_LABELS, 0.0)
+    coupling = dict.fromkeys(NODE_LABELS, 0.0)
     others, drawn = set(), 0.0
-    taps = [(tap.label, tap.term, tap.drain_term, tap.driver, tap.element) for tap in setup.taps]
-    taps += [(label, "macro loads", None, None, None) for _, label in setup.load_taps]
-    for (label, term, drain_term, driver, element), current in zip(taps, currents_at):
+    taps = [(tap.label, tap.term, tap.drain_term, tap.driver, tap.element, tap.coupling) for tap in setup.taps]
+    taps += [(label, "macro loads", None, None, None, 0) for _, label in setup.load_taps]
+    for (label, term, drain_term, driver, element, sign), current in zip(taps, currents_at):
         volt = volts[label]
         power = current * np.conj(volt) / abs(volt) ** 2
         drawn += (current * np.conj(volt)).real
         if not drain_term:
             terms[label][term] += power.real
             capacitance[label] += power.imag / omega
+            coupling[label] += sign * power.imag / omega
+            if term == "macro loads":
+                load_capacitance[label] += power.imag / omega
             if term == "other":
                 others.add(element.name)
             continue
@@ -983,8 +1075,31 @@ def ledger_terms(setup, tag, devices):
         capacitance[label] += values["cdd"] + values["cjd"] + values["cgdol"]
     shares = {name: 0.5 * sum(terms[label][name] / (omega * capacitance[label]) for label in NODE_LABELS)
               for name, _ in TERMS}
-    return dict(frequency=frequency, terms=terms, capacitance=capacitance, shares=shares,
+    # B's ports are held at AC ground, so C12 reads as capacitance from each port node of A.
+    k = 0.5 * sum(coupling[label] / capacitance[label] for label in ("p", "n"))
+    return dict(frequency=frequency, terms=terms, capacitance=capacitance, shares=shares, k=k,
+                load_capacitance=load_capacitance,
                 inverse_q=sum(shares.values()), closure=drawn / (volts["p"] - volts["n"]).real - 1.0, others=others)
+
+
+def load_difference(setup, tag, ledger):
+    """A's macro loads less B's at A's f0 on each node of port 1, and what they make in 1/Q and in centre."""
+    path = setup.workdir / f"{tag}_loads_b.txt"
+    frequency, columns = complex_columns([path], 2 + len(setup.load_taps_b))
+    if abs(frequency / ledger["frequency"] - 1.0) > 1e-6:
+        raise LedgerError(f"{path.name} is at {frequency / 1e6:.3f} MHz, not at A's f0 {ledger['frequency'] / 1e6:.3f} MHz")
+    omega = 2.0 * np.pi * frequency
+    volts = dict(zip(("p", "n"), columns[:2]))
+    conductance = {label: ledger["terms"][label]["macro loads"] for label in ("p", "n")}
+    capacitance = {label: ledger["load_capacitance"][label] for label in ("p", "n")}
+    for (_, label), current in zip(setup.load_taps_b, columns[2:]):
+        power = current * np.conj(volts[label]) / abs(volts[label]) ** 2
+        conductance[label] -= power.real
+        capacitance[label] -= power.imag / omega
+    node = ledger["capacitance"]
+    return dict(conductance=conductance, capacitance=capacitance,
+                inverse_q=0.5 * sum(conductance[label] / (omega * node[label]) for label in ("p", "n")),
+                centre=-0.25 * sum(capacitance[label] / node[label] for label in ("p", "n")))
 
 
 def kick_decay(path):
@@ -1022,16 +1137,21 @@ def seed_results(setup, seed, log):
     results = []
     for index, temperature in enumerate(setup.temperatures):
         tag = f"s{seed}_t{index}"
-        levels, devices = points[tag]
-        centre, inverse_q = resonance(setup.workdir / f"{tag}_a.txt")
-        centre_b, _ = resonance(setup.workdir / f"{tag}_b.txt")
-        ledger = ledger_terms(setup, tag, devices)
-        top = {code: resonance(setup.workdir / f"{tag}_top_{code}.txt")[1] for code in TOP_Q_CENTRES}
+        codes = {}
+        for pair in code_points(setup.codes[index]):
+            point = point_tag(tag, pair)
+            centre, inverse_q = resonance(setup.workdir / f"{point}_a.txt")
+            ledger = ledger_terms(setup, point, points[point][1])
+            codes[pair] = dict(f0=centre, inverse_q=inverse_q, ledger=ledger, loads=load_difference(setup, point, ledger))
+        trimmed = point_tag(tag, setup.codes[index])
+        levels, devices = points[trimmed]
+        centre, inverse_q, ledger = (codes[setup.codes[index]][key] for key in ("f0", "inverse_q", "ledger"))
+        centre_b, _ = resonance(setup.workdir / f"{trimmed}_b.txt")
         gyrators = {side: {key: (sum(devices[name]["gm"] for name, _ in group),
                                  sum(abs(devices[name]["ids"]) for name, _ in group))
                            for key, group in setup.gyrators[side].items()} for side in "ab"}
         results.append(dict(seed=seed, temperature=temperature, f0=centre, f0_b=centre_b, inverse_q=inverse_q,
-                            ledger=ledger, top=top, levels=levels, gyrators=gyrators,
+                            ledger=ledger, codes=codes, levels=levels, gyrators=gyrators,
                             kick=kick_decay(setup.workdir / f"{tag}_kick.txt")))
     return results
 
@@ -1093,10 +1213,98 @@ def print_ledger(samples, setup, heading):
           flush=True)
 
 
+def window_edges(f0, k):
+    return STABILITY_EDGE * NOMINAL_F0 / f0, UNDER_COUPLED_R * k
+
+
+def print_codes(samples, setup, index):
+    """1/Q at the top Q code and the trimmed codes, with its drain and Q pair terms, the A/B load
+    difference and the window; returns the figures of the top points for the window sum."""
+    trimmed = setup.codes[index]
+    pairs = top_points(trimmed) + ([trimmed] if trimmed[1] != TOP_Q_CODE else [])
+    print(f"  1/Q at Q code {TOP_Q_CODE} and at the trimmed codes, mean (sigma) over the seeds; terms as shares of 1/Q",
+          flush=True)
+    print(f"  {'centre/Q code':34s}" + "".join(f"{f'{f}/{q}' + (' trimmed' if (f, q) == trimmed else ''):>20s}"
+                                             for f, q in pairs), flush=True)
+
+    def row(label, cell):
+        print(f"  {label:34s}" + "".join(f"{cell([sample['codes'][pair] for sample in samples]):>20s}"
+                                         for pair in pairs), flush=True)
+
+    def mean_sigma(values, scale=1.0, digits=4, sign="+"):
+        mean, sigma = spread(values)
+        return f"{mean * scale:{sign}.{digits}f} ({sigma * scale:.{digits}f})"
+
+    row("f0 (MHz)", lambda points: mean_sigma([point["f0"] for point in points], 1e-6, 2, ""))
+    row("1/Q, -3 dB width", lambda points: mean_sigma([point["inverse_q"] for point in points]))
+    row("1/Q, lowest to highest", lambda points: "{:+.4f} to {:+.4f}".format(
+        min(point["inverse_q"] for point in points), max(point["inverse_q"] for point in points)))
+    row("1/Q, sum of the ledger", lambda points: mean_sigma([point["ledger"]["inverse_q"] for point in points]))
+    for name in DRAIN_TERMS:
+        row(name, lambda points, name=name: mean_sigma([point["ledger"]["shares"][name] for point in points]))
+    row("drain terms together", lambda points: mean_sigma(
+        [sum(point["ledger"]["shares"][name] for name in DRAIN_TERMS) for point in points]))
+    for name in Q_PAIR_TERMS:
+        row(name, lambda points, name=name: mean_sigma([point["ledger"]["shares"][name] for point in points]))
+    row("Q pairs together", lambda points: mean_sigma(
+        [sum(point["ledger"]["shares"][name] for name in Q_PAIR_TERMS) for point in points]))
+    for label in ("p", "n"):
+        row(f"A/B loads at {label}, G (uS)", lambda points, label=label: mean_sigma(
+            [point["loads"]["conductance"][label] for point in points], 1e6, 2))
+        row(f"A/B loads at {label}, C (fF)", lambda points, label=label: mean_sigma(
+            [point["loads"]["capacitance"][label] for point in points], 1e15, 2))
+    row("A/B loads in 1/Q", lambda points: mean_sigma([point["loads"]["inverse_q"] for point in points]))
+    row("A/B loads in centre (%)", lambda points: mean_sigma([point["loads"]["centre"] for point in points], 100.0, 3))
+    row("k = C12 / Cnode", lambda points: mean_sigma([point["ledger"]["k"] for point in points], sign=""))
+
+    # Window of each top point
+    tops = []
+    for pair in top_points(trimmed):
+        points = [sample["codes"][pair] for sample in samples]
+        values = [point["inverse_q"] for point in points]
+        mean, sigma = spread(values)
+        low, high = window_edges(spread([point["f0"] for point in points])[0],
+                                 spread([point["ledger"]["k"] for point in points])[0])
+        tops.append(dict(code_f=pair[0], code_q=pair[1], f0=spread([point["f0"] for point in points])[0],
+                         mean=mean, sigma=sigma, lowest=min(values), highest=max(values), low=low, high=high,
+                         loads=max((point["loads"]["inverse_q"] for point in points), key=abs),
+                         under=int(sum(value < low for value in values)), over=int(sum(value > high for value in values))))
+    print(f"  window at Q code {TOP_Q_CODE}: from {STABILITY_EDGE} f0/f (stability) to {UNDER_COUPLED_R} k "
+          f"(r = 1/(kQ) = {UNDER_COUPLED_R}), with f and k the means at each centre code", flush=True)
+    for top in tops:
+        place = (top["mean"] - top["low"]) / (top["high"] - top["low"])
+        print(f"    centre code {top['code_f']:2d}: {top['low']:.4f} to {top['high']:.4f}, mean {top['mean']:+.4f} "
+              f"lies {place:.2f} of the way up ({top['mean'] - top['low']:+.4f} over the low edge, "
+              f"{top['high'] - top['mean']:+.4f} under the high edge); {top['under']} seeds under it, "
+              f"{top['over']} over it", flush=True)
+    print_sum(tops, "  window sum at this point, tracking over its centre codes")
+    return tops
+
+
+def print_sum(tops, heading):
+    """Five sigma, the spread of the mean and the A/B loads against the narrowest window."""
+    widest = max(tops, key=lambda top: top["sigma"])
+    highest, lowest = max(tops, key=lambda top: top["mean"]), min(tops, key=lambda top: top["mean"])
+    loads = max(tops, key=lambda top: abs(top["loads"]))
+    low, high = max(top["low"] for top in tops), min(top["high"] for top in tops)
+    total = SIGMA_COUNT * widest["sigma"] + highest["mean"] - lowest["mean"] + abs(loads["loads"])
+    width = high - low
+
+    def where(top):
+        return f"{top.get('point', '') + ', ' if top.get('point') else ''}centre code {top['code_f']}"
+
+    verdict = f"fits with {width - total:.4f} to spare" if total <= width else f"over by {total - width:.4f}"
+    print(f"{heading}: {SIGMA_COUNT} sigma {SIGMA_COUNT * widest['sigma']:.4f} ({where(widest)}) + tracking "
+          f"{highest['mean'] - lowest['mean']:.4f} ({where(lowest)} to {where(highest)}) + A/B loads "
+          f"{abs(loads['loads']):.4f} ({where(loads)}) = {total:.4f} against a window of {width:.4f} "
+          f"({low:.4f} to {high:.4f}): {verdict}", flush=True)
+
+
 def print_change(first, second, setup):
-    """Each term's change between two temperatures at the same codes, seed by seed."""
-    print(f"change from {first[0]['temperature']:g} C to {second[0]['temperature']:g} C at the same codes, "
-          f"mean (sigma) over the seeds, per node in uS and in the share of 1/Q", flush=True)
+    """Each term's change between two temperatures at their trimmed codes, seed by seed."""
+    (code_f, code_q), (last_f, last_q) = setup.codes[0], setup.codes[-1]
+    print(f"change from {first[0]['temperature']:g} C at codes {code_f}/{code_q} to {second[0]['temperature']:g} C "
+          f"at codes {last_f}/{last_q}, mean (sigma) over the seeds, per node in uS and in the share of 1/Q", flush=True)
     for name, _ in TERMS:
         changes = [[b["ledger"]["terms"][label][name] - a["ledger"]["terms"][label][name] for a, b in zip(first, second)]
                    for label in NODE_LABELS]
@@ -1116,16 +1324,10 @@ def print_change(first, second, setup):
 
 
 def print_extras(samples, setup):
-    """Bias, Q range, A/B difference, node levels and the common-mode kick at one temperature."""
+    """Bias, A/B difference, node levels and the common-mode kick at one temperature."""
     print("  bias into the core from the DACs: " + ", ".join(
         "{} {:.2f} uA (sigma {:.2f})".format(port, *(value * 1e6 for value in spread(
             [sample["levels"][f"bias_{port}"] for sample in samples]))) for port in setup.bias_probes), flush=True)
-    for code in TOP_Q_CENTRES:
-        values = [sample["top"][code] for sample in samples]
-        mean, sigma = spread(values)
-        print(f"  1/Q at Q code {TOP_Q_CODE}, centre code {code}: mean {mean:+.4f}, sigma {sigma:.4f}, "
-              f"from {min(values):+.4f} to {max(values):+.4f}, "
-              f"mean over sigma {mean / sigma if sigma else float('inf'):+.1f}", flush=True)
 
     # A/B difference and its part from the gyrator gm
     differences, predicted, parts = [], [], {"NMOS": [], "PMOS": []}
@@ -1199,10 +1401,13 @@ def ledger_main(options):
     setup = LedgerSetup(options, workdir)
     process, passives, _, _ = LEDGER_CORNERS[options.corner]
     seeds = list(range(options.first_seed, options.first_seed + options.seeds))
-    print(f"loss ledger of resonator A in {options.extracted}, core ports {' '.join(setup.ports)}", flush=True)
+    built = revision()
+    print(f"loss ledger of resonator A in {options.extracted}, core ports {' '.join(setup.ports)}, revision {built}",
+          flush=True)
     print(f"corner {options.corner} ({setup.vdd:g} V, mismatch sections mos_{process}_mismatch "
-          f"res_{passives}_mismatch cap_{passives}_mismatch), temperatures {', '.join(f'{t:g}' for t in setup.temperatures)} C, "
-          f"centre code {setup.codes[0]}, Q code {setup.codes[1]}, seeds {seeds[0]} to {seeds[-1]}", flush=True)
+          f"res_{passives}_mismatch cap_{passives}_mismatch), trimmed codes "
+          + ", ".join(f"{f}/{q} at {t:g} C" for t, (f, q) in zip(setup.temperatures, setup.codes))
+          + f", seeds {seeds[0]} to {seeds[-1]}", flush=True)
     print("nodes of A: " + ", ".join(f"{label} = {net}" for label, net in setup.nodes["a"].items())
           + f"; {len(setup.taps)} element terminals on them", flush=True)
     print(f"the core runs from the macro's own bias, DACs and loads ({MACRO.name}), with resonator B's ports "
@@ -1222,19 +1427,57 @@ def ledger_main(options):
             print(f"seed {seed:3d} done in {seconds:.0f} s: " + "; ".join(
                 f"{sample['temperature']:g} C f0 {sample['f0'] / 1e6:.2f} MHz 1/Q {sample['inverse_q']:+.4f} "
                 f"(ledger {sample['ledger']['inverse_q']:+.4f}) self over cross NMOS at p "
-                f"{sample['ledger']['terms']['p']['self over cross NMOS'] * 1e6:+.2f} uS" for sample in results[seed]),
-                flush=True)
+                f"{sample['ledger']['terms']['p']['self over cross NMOS'] * 1e6:+.2f} uS, 1/Q at Q code {TOP_Q_CODE} "
+                + " ".join(f"{pair[0]}:{sample['codes'][pair]['inverse_q']:+.4f}" for pair in top_points(codes))
+                for sample, codes in zip(results[seed], setup.codes)), flush=True)
 
+    summary = []
     for index, temperature in enumerate(setup.temperatures):
         samples = [results[seed][index] for seed in seeds]
+        code_f, code_q = setup.codes[index]
         print_ledger(samples, setup, f"loss ledger at {options.corner}, {setup.vdd:g} V, {temperature:g} C, "
-                                     f"centre code {setup.codes[0]}, Q code {setup.codes[1]}, {len(seeds)} seeds "
+                                     f"centre code {code_f}, Q code {code_q}, {len(seeds)} seeds "
                                      f"(resonator A, extracted core)")
         print_extras(samples, setup)
+        tops = print_codes(samples, setup, index)
+        summary.append(dict(corner=options.corner, vdd=setup.vdd, temperature=temperature, codes=[code_f, code_q],
+                            seeds=seeds, revision=built, core=str(Path(options.extracted).resolve()), tops=tops))
     if len(setup.temperatures) > 1:
         print_change([results[seed][0] for seed in seeds], [results[seed][-1] for seed in seeds], setup)
+    (workdir / WINDOW_FILE).write_text(json.dumps(summary, indent=1) + "\n")
+    print(f"window figures written to {workdir / WINDOW_FILE}", flush=True)
     print(f"ledger done: {len(seeds)} ngspice runs of {min(timings):.0f} to {max(timings):.0f} s, "
           f"{time.monotonic() - started:.0f} s in all on {options.jobs} jobs", flush=True)
+    return 0
+
+
+def window_main(paths):
+    """The window sum at the top Q code over the points of several ledger runs."""
+    points = []
+    for path in paths:
+        try:
+            points += json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise LedgerError(f"cannot read {path}: {error}")
+    if not points:
+        raise LedgerError("no ledger points in " + " ".join(map(str, paths)))
+    revisions = sorted({point["revision"] for point in points})
+    if len(revisions) != 1 or revisions[0] == "unknown" or revisions[0].endswith("-dirty"):
+        raise LedgerError(f"the points come from revisions {', '.join(revisions)}, not from one committed revision")
+    print(f"window sum at Q code {TOP_Q_CODE} over {len(points)} ledger points of revision {revisions[0]} "
+          f"(resonator A, extracted core)", flush=True)
+    print(f"  {'point':28s}{'codes':>8s}{'f0 (MHz)':>10s}{'mean':>9s}{'sigma':>8s}{'lowest':>9s}{'highest':>9s}"
+          f"{'low edge':>10s}{'high edge':>10s}{'place':>7s}{'A/B loads':>11s}", flush=True)
+    tops = []
+    for point in points:
+        label = f"{point['corner']} {point['vdd']:g} V {point['temperature']:g} C"
+        for top in point["tops"]:
+            place = (top["mean"] - top["low"]) / (top["high"] - top["low"])
+            print(f"  {label:28s}{str(top['code_f']) + '/' + str(top['code_q']):>8s}{top['f0'] / 1e6:10.2f}"
+                  f"{top['mean']:+9.4f}{top['sigma']:8.4f}{top['lowest']:+9.4f}{top['highest']:+9.4f}"
+                  f"{top['low']:10.4f}{top['high']:10.4f}{place:7.2f}{top['loads']:+11.4f}", flush=True)
+            tops.append(dict(top, point=label))
+    print_sum(tops, "window sum over every point and centre code")
     return 0
 
 
