@@ -56,10 +56,10 @@ ai-bench: extracted build/tt/header.spice build/tt/.spiceinit
 
 # Loss ledger of resonator A in the extracted core over seeded mismatch samples, one ngspice run per
 # seed, JOBS at a time. TEMPS (as 0,70) runs several temperatures in each seed's run instead of TEMP,
-# and CODES then takes one trimmed pair per temperature (as 40,23:53,31). VDD defaults to the
-# corner's supply.
+# and CODES then takes one trimmed pair per temperature (as 40,23:53,31). TEMP and VDD default to the
+# corner's temperature and supply.
 CORNER ?= tt
-TEMP ?= 27
+TEMP ?=
 TEMPS ?=
 VDD ?=
 SEEDS ?= 10
@@ -70,7 +70,7 @@ LEDGER_DIR ?= build/ledger_$(CORNER)$(if $(VDD),_$(VDD))
 .PHONY: ai-ledger ai-ledger-window
 ai-ledger: extracted build/tt/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/ai_bench.py --ledger --corner $(CORNER) \
-	    $(if $(TEMPS),--temps $(TEMPS),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) --seeds $(SEEDS) \
+	    $(if $(TEMPS),--temps $(TEMPS),$(if $(TEMP),--temp $(TEMP))) $(if $(VDD),--vdd $(VDD)) --seeds $(SEEDS) \
 	    --codes $(CODES) --jobs $(JOBS) --netlist build/cells.spice --extracted build/extracted/core.spice \
 	    --workdir $(LEDGER_DIR)
 

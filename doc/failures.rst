@@ -910,3 +910,178 @@ from 0.29 to 0.40 and from 0.26 to 0.33, still under 0.5, and code 0 sets both. 
 resonators on 0.88 times the current, where the Q span already ran ahead of the loss (see the step
 at the highest Q code above). Not mended: the row stays pending until the Q reference follows the
 loss.
+
+Loss ledger of the present cut at ss and ff
+-------------------------------------------
+The ledger now also measures resonator A at Q code 31 and centre codes 0, 63 and the trimmed one,
+with the whole ledger, the coupling factor k (C12 over the port node's capacitance, from the
+probed currents) and the A/B difference of the macro loads at f0 at each of them. The load
+difference is taken with B driven and A held, at A's f0, and turned into 1/Q and centre with A's
+node capacitances. The window at Q code 31 runs from 0.0023 f0/f, where f is the mean resonance at
+that centre code, to 1.8 k. The window sum is five times the largest sigma, plus the spread of the
+mean, plus the largest A/B load difference over the seeds, against the narrowest window.
+
+The five points below were run on revision c6eb055 (extracted core, seeds 1 to 10, two jobs each)
+with the nominal trimmed codes of each point. The codes at ss, 70 C and at ff, 1.2 V, 27 C come
+from one trim each on the same revision (``signoff sim signoff/biequad_trim.toml trim --corner ss
+--at temp=70 --samples 0 -j 1`` and the same at ``--corner ff --at vdd=1.2 --at temp=27``), which
+ended at 44/31 (r 0.829) and 11/30 (r 0.779). On that revision ``make ai-ledger`` took 27 C where
+TEMP was not given, so the ff run at 1.32 V names TEMP=0. The default is now the corner's
+temperature.
+
+.. code-block:: sh
+
+   make ai-ledger CODES=22,24 JOBS=2
+   make ai-ledger CORNER=ss TEMPS=0,70 CODES=40,23:44,31 JOBS=2
+   make ai-ledger CORNER=ff TEMP=0 CODES=12,18 JOBS=2
+   make ai-ledger CORNER=ff VDD=1.2 TEMP=27 CODES=11,30 JOBS=2
+   make ai-ledger-window
+
+.. list-table:: 1/Q at Q code 31, mean (sigma) and lowest to highest over ten seeds
+   :header-rows: 1
+
+   * - Point
+     - Centre code 0
+     - Trimmed centre code
+     - Centre code 63
+   * - tt, 1.2 V, 27 C (22/24)
+     - +0.0130 (0.0092), -0.0019 to +0.0281
+     - +0.0175 (0.0083), +0.0039 to +0.0318
+     - +0.0296 (0.0083), +0.0160 to +0.0449
+   * - ss, 1.08 V, 0 C (40/23)
+     - +0.0161 (0.0103), -0.0011 to +0.0322
+     - +0.0151 (0.0095), -0.0030 to +0.0293
+     - +0.0089 (0.0097), -0.0105 to +0.0208
+   * - ss, 1.08 V, 70 C (44/31)
+     - +0.0337 (0.0085), +0.0190 to +0.0474
+     - +0.0299 (0.0090), +0.0122 to +0.0409
+     - +0.0267 (0.0085), +0.0108 to +0.0388
+   * - ff, 1.32 V, 0 C (12/18)
+     - +0.0007 (0.0096), -0.0146 to +0.0166
+     - +0.0029 (0.0089), -0.0112 to +0.0181
+     - +0.0168 (0.0079), +0.0045 to +0.0315
+   * - ff, 1.2 V, 27 C (11/30)
+     - +0.0242 (0.0089), +0.0096 to +0.0390
+     - +0.0274 (0.0084), +0.0136 to +0.0420
+     - +0.0496 (0.0089), +0.0356 to +0.0665
+
+.. list-table:: Shares of 1/Q at Q code 31, mean over ten seeds, centre code 0 / trimmed / 63
+   :header-rows: 1
+
+   * - Point
+     - Drain terms together
+     - Of them the gyrator NMOS
+     - Q pairs together
+     - A/B loads in 1/Q
+     - A/B loads in centre
+     - k
+   * - tt, 1.2 V, 27 C
+     - 0.138 / 0.152 / 0.175
+     - 0.041 / 0.044 / 0.050
+     - -0.125 / -0.117 / -0.113
+     - -0.0001 at each
+     - -0.003 to -0.004 %
+     - 0.038 to 0.037
+   * - ss, 1.08 V, 0 C
+     - 0.135 / 0.151 / 0.152
+     - 0.039 / 0.045 / 0.050
+     - -0.111 / -0.105 / -0.108
+     - -0.0005 at each
+     - -0.010 to -0.019 %
+     - 0.041 to 0.040
+   * - ss, 1.08 V, 70 C
+     - 0.152 / 0.168 / 0.169
+     - 0.045 / 0.059 / 0.069
+     - -0.117 / -0.115 / -0.117
+     - -0.0004 to -0.0005
+     - -0.009 to -0.016 %
+     - 0.041 to 0.040
+   * - ff, 1.32 V, 0 C
+     - 0.130 / 0.137 / 0.164
+     - 0.038 / 0.040 / 0.047
+     - -0.137 / -0.129 / -0.119
+     - +0.0002 to +0.0003
+     - +0.003 to +0.012 %
+     - 0.035 to 0.034
+   * - ff, 1.2 V, 27 C
+     - 0.146 / 0.154 / 0.191
+     - 0.043 / 0.045 / 0.054
+     - -0.133 / -0.127 / -0.119
+     - +0.0002 to +0.0003
+     - +0.003 to +0.011 %
+     - 0.035 to 0.034
+
+At Q code 31 the sigma of the drain terms together is 0.004 to 0.007 and that of the Q pairs 0.003
+to 0.005, while 1/Q keeps a sigma of 0.008 to 0.010. At the trimmed codes the self-over-cross NMOS
+excess still sets the spread, with a share sigma of 0.0043 to 0.0065 and about half of the variance
+of 1/Q at tt and ff (0.51, 0.56 and 0.50), and 0.37 and 0.20 at ss, 0 and 70 C.
+
+.. list-table:: Window sum at Q code 31
+   :header-rows: 1
+
+   * - Point
+     - Five sigma
+     - Tracking over the centre codes
+     - A/B loads
+     - Sum
+     - Window
+     - Seeds under the stability edge (codes 0 / trimmed / 63)
+   * - tt, 1.2 V, 27 C
+     - 0.0459
+     - 0.0167
+     - 0.0007
+     - 0.0633
+     - 0.0634 (0.0029 to 0.0663)
+     - 2 / 0 / 0
+   * - ss, 1.08 V, 0 C
+     - 0.0517
+     - 0.0073
+     - 0.0010
+     - 0.0599
+     - 0.0690 (0.0033 to 0.0723)
+     - 2 / 1 / 2
+   * - ss, 1.08 V, 70 C
+     - 0.0450
+     - 0.0070
+     - 0.0009
+     - 0.0529
+     - 0.0692 (0.0032 to 0.0724)
+     - 0 / 0 / 0
+   * - ff, 1.32 V, 0 C
+     - 0.0481
+     - 0.0161
+     - 0.0011
+     - 0.0653
+     - 0.0582 (0.0026 to 0.0609)
+     - 5 / 4 / 0
+   * - ff, 1.2 V, 27 C
+     - 0.0444
+     - 0.0255
+     - 0.0012
+     - 0.0711
+     - 0.0580 (0.0026 to 0.0606)
+     - 0 / 0 / 0
+   * - All five points
+     - 0.0517
+     - 0.0490
+     - 0.0012
+     - 0.1018
+     - 0.0573 (0.0033 to 0.0606)
+     -
+
+Over the five points the sum is 0.1018 against a window of 0.0573, so it is over by 0.0445. The
+tracking term alone is 0.049 against the target of 0.01. It runs from a mean of +0.0007 at ff,
+1.32 V, 0 C and centre code 0, where five seeds lie under the stability edge and four of them have
+negative loss, to +0.0496 at ff, 1.2 V, 27 C and centre code 63, where one seed lies over the
+under-coupled edge. From centre code 0 to 63 the drain terms rise by 0.034 to 0.045 at tt and ff
+and by 0.017 at ss, led by the gyrator NMOS (+0.009 to +0.024), while the Q pairs cancel up to
+0.018 less. The other terms together (the net 1/Q less the drain and Q pair terms, which this table
+does not split) fall by 0.023 to 0.036 over the same codes, so 1/Q rises by 0.016 to 0.025 at tt
+and ff and falls by 0.007 at ss. From 0 to 70 C at ss the drain terms rise by about 0.017 at every
+centre code and the Q pairs cancel 0.006 to 0.009 more, and 1/Q rises by 0.018 at codes 0 and 63.
+From 1.32 V, 0 C to 1.2 V, 27 C at ff the drain terms rise by 0.016 to 0.027 while the Q pairs
+move by 0.004 or less, and 1/Q rises by 0.024 to 0.033. The A/B load difference is within 0.0005
+in 1/Q and 0.02 % in centre in the mean and 0.0012 in 1/Q at worst over the seeds, inside its
+budget of 0.002 and 0.1 %. The measured k is 0.034 to 0.041, so the under-coupled edge lies at
+0.061 to 0.062 at ff and 0.072 to 0.074 at ss. Not mended: the rows stay pending until the Q pairs' gm follows the
+drain conductance, and five sigma alone already takes 0.045 to 0.052 of the window.

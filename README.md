@@ -81,14 +81,38 @@ and the gain referred to critical coupling), and ends with the codes, centre, ba
 referred gain. In a clean clone it takes about a minute on one core.
 
 To draw the core and extract it alone, run `make layout` and `make extracted`. `make model`
-compiles the Verilog-A model into `build/model/ai.osdi`. `make ai-ledger` prints the loss ledger of
-resonator A of the extracted core, each loss term per node at f0 with its sigma over ten seeded
-mismatch samples, with the Q range, the A/B difference, the node levels and a common-mode step
-(about 2 minutes at tt on 3 cores; `make ai-ledger CORNER=ss TEMPS=0,70 CODES=F,Q` adds the change
-from 0 to 70 C). `make records` fits the model at tt, ss and ff and writes the long records on it
-into `doc/records/` (about an hour on 3 cores). `make plots` redraws the datasheet plots in `doc/`
-from `signoff sim` runs and needs matplotlib (`python3 -m pip install matplotlib`). To run the unit
-tests (they need pytest, which `python3 -m pip install pytest` provides), run:
+compiles the Verilog-A model into `build/model/ai.osdi`. `make records` fits the model at tt, ss and
+ff and writes the long records on it into `doc/records/` (about an hour on 3 cores). `make plots`
+redraws the datasheet plots in `doc/` from `signoff sim` runs and needs matplotlib
+(`python3 -m pip install matplotlib`).
+
+`make ai-ledger` prints the loss ledger of resonator A of the extracted core over ten seeded
+mismatch samples at one corner. At the trimmed codes it gives each loss term per node at f0 with its
+sigma, the A/B difference, the node levels and a common-mode step. At Q code 31 and centre codes 0,
+63 and the trimmed one it gives 1/Q (mean, sigma, lowest and highest), the drain and Q pair terms,
+the A/B difference of the macro loads at f0, the coupling factor k and where the mean lies in the
+window, which runs from 0.0023 f0/f (stability) to 1.8 k (under-coupled at r = 1.8). You give the
+trimmed codes of the point in `CODES`, and `TEMP` and `VDD` where they are not the corner's. With
+`TEMPS` each seed's run covers every temperature, `CODES` takes one pair per temperature, and the
+ledger adds each term's change between them. For example:
+
+```
+make ai-ledger CODES=22,24
+make ai-ledger CORNER=ss TEMPS=0,70 CODES=40,23:44,31
+make ai-ledger CORNER=ff CODES=12,18
+make ai-ledger CORNER=ff VDD=1.2 TEMP=27 CODES=11,30
+make ai-ledger-window
+```
+
+Each run writes into `build/ledger_CORNER` (`build/ledger_CORNER_VDD` where `VDD` is given), and
+`make ai-ledger-window` adds up the window at Q code 31 over every run there: five sigma, the
+spread of the mean over the points and centre codes, and the A/B load difference, against the
+narrowest window. It refuses runs of different or uncommitted revisions. With `JOBS=2` and the
+four runs sharing six cores, one seed's run took 57 to 86 s at tt, 75 to 95 s at ff and 1.32 V, 62
+to 104 s at ff and 1.2 V, and 123 to 176 s at ss with both temperatures, so ten seeds took 6, 7.5, 7
+and 12.5 minutes.
+
+To run the unit tests (they need pytest, which `python3 -m pip install pytest` provides), run:
 
 ```
 make test
