@@ -150,7 +150,7 @@ on the pending list in `signoff/pending`, so the macro is not signed off yet. Th
 | `layout/` | the Magic script that draws the core, and its GDS fix-up and plot |
 | `model/` | the Verilog-A model of `ai` |
 | `trim/` | the production trim (`python3 -m trim`) |
-| `benches/` | sign-off benches (`trim`, `drift`, `step`, `startup`, `dr`, `power`, `cm_loop` with the two master loops, `model`, `core_ab`), the records on the model (`make records`), the `ai` block bench (`make ai-bench`) with its loss ledger over seeded samples (`make ai-ledger`) and the crossings run (`make crossings`) |
+| `benches/` | sign-off benches (`trim`, `drift`, `range`, `step`, `startup`, `dr`, `power`, `cm_loop` with the two master loops, `model`, `core_ab`), the records on the model (`make records`), the `ai` block bench (`make ai-bench`) with its loss ledger over seeded samples (`make ai-ledger`) and the crossings run (`make crossings`) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, corner crossings, records on the model, plots and their generator |
