@@ -1085,3 +1085,25 @@ in 1/Q and 0.02 % in centre in the mean and 0.0012 in 1/Q at worst over the seed
 budget of 0.002 and 0.1 %. The measured k is 0.034 to 0.041, so the under-coupled edge lies at
 0.061 to 0.062 at ff and 0.072 to 0.074 at ss. Not mended: the rows stay pending until the Q pairs' gm follows the
 drain conductance, and five sigma alone already takes 0.045 to 0.052 of the window.
+
+Step at Q code 31 rang on at centre code 0
+------------------------------------------
+The step at Q code 31 grew at ff, 1.32 V, 0 C and centre code 0 (1.86 late over early, nominal
+sample) and rang on in 7 of 20 samples at ss, 1.08 V, 0 C (up to 4.32), all at centre code 0
+(sign-off run of 10b5fce). The ledger above shows why: 1/Q at Q code 31 reads +0.0007 on average
+at ff, 1.32 V, 0 C and centre code 0, with four of ten seeds under the stability edge, and +0.0161
+at ss, 0 C, with its lowest seed at -0.0011. The Q pairs cancel 0.11 to 0.14 there, so the Q span
+ran past the loss. Every trim point still had room on the other side: at the trimmed codes 1/Q at
+Q code 31 read 0.042 at most against an under-coupled edge of 0.061 to 0.074. The Q DAC's reference
+now has 42 fingers in place of 32, so each unit carries iref / 42 and the Q pairs' gm at Q code 31
+falls by about 13 %, which raises 1/Q there by about 0.015 at every point. This moves the mean
+and does not make it track: the window sum stays over (tracking 0.049).
+
+With 42 fingers the step bench reads 0.056 (tt), 0.060 (ss) and 0.193 (ff) on the nominal samples,
+and 0.028 to 0.440 over the 40 samples at ss, 1.08 V, 0 and 70 C (``signoff sim ... step --samples
+20``, extracted core). The trims that end at Q code 31 now stay further under-coupled: at ss,
+1.08 V, 70 C two of 20 samples trim to 24.03 and 24.43 MHz (r of 1.58 and 1.65 in the pair fit),
+over the 24 MHz limit, so the yield there is 18 of 20, exactly the 90 % of the row, and every ff
+trim at 1.2 V and 27 C ends at Q code 31 (``signoff sim ... trim --samples 20``). Both margins are
+thin until the Q reference follows the loss. The referred gain over those 163 trims reads -2.54 to
+0.66 dB, so the trim's window is now -3.05 to 1.2 dB.

@@ -6,10 +6,11 @@
 * The iref pin doubles as the cascode bias. 3.6 kohm of rppd holds the reference in saturation at 32 uA
 * and keeps the pin near 0.7 V at 63.5 uA (ss, 0 C), inside the output window of dac_f.
 xr1 iref vbn vss rppd w=0.5u l=6.75u b=0
-* 32 fingers of the unit cascode
-xm1 vbn iref reference_mid vss sg13_lv_nmos w=128u l=1u ng=32 as=25.52p ad=24.32p ps=148.8u pd=140.2u
-* 32 fingers of the unit device, so each unit carries iref / 32
-xm2 reference_mid vbn vss vss sg13_lv_nmos w=64u l=8u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
+* 42 fingers of the unit cascode
+xm1 vbn iref reference_mid vss sg13_lv_nmos w=168u l=1u ng=42 as=33.5p ad=31.92p ps=195.3u pd=184u
+* 42 fingers of the unit device, so each unit carries iref / 42. At 32 fingers the loss left at Q code 31
+* read 0.0007 at centre code 0 at ff, 1.32 V, 0 C (loss ledger), under the stability edge.
+xm2 reference_mid vbn vss vss sg13_lv_nmos w=84u l=8u ng=42 as=16.75p ad=15.96p ps=106u pd=99.96u
 
 * Base, 4 units always on
 * The cross pairs' excess loss is set by finger count, so the base only trims the loss left at code 0

@@ -9,9 +9,9 @@ from .response import TrimError
 
 # Window on the trimmed gain referred to critical coupling, low and high in dB. The trim rows of the
 # extracted core (tt, ss and ff, 20 samples each, at 1.2 V and 27 C and at each corner's point, and
-# ss at 1.08 V, 0 and 70 C) read -2.42 to 0.64 dB, and the window holds that with 0.5 dB each side.
+# ss at 1.08 V, 0 and 70 C) read -2.54 to 0.66 dB, and the window holds that with 0.5 dB each side.
 # It must stay narrower than 6 dB, so that a response scaled by 2 either way always leaves it.
-GAIN_WINDOW_DB = (-2.95, 1.15)
+GAIN_WINDOW_DB = (-3.05, 1.2)
 
 # Fit only the samples within this depth of the peak. Deeper down the skirts, the tilt of a real
 # pair (detuning, unequal losses, capacitive coupling) pulls the fit away from the symmetric model.
