@@ -1379,6 +1379,13 @@ def print_extras(samples, setup):
         print(f"  port {port} mean from vdd/2: {(min(means) - half_supply) * 1e3:+.1f} to "
               f"{(max(means) - half_supply) * 1e3:+.1f} mV", flush=True)
 
+        # Offset against 1/Q, to tell whether a DC hold would narrow the spread
+        offsets = [sample["levels"][f"dc_a_{first}"] - sample["levels"][f"dc_a_{second}"] for sample in samples]
+        if len(samples) > 2:
+            correlation = np.corrcoef(offsets, [sample["inverse_q"] for sample in samples])[0, 1]
+            print(f"  port {port} offset against 1/Q: correlation {correlation:+.2f}, share of the variance "
+                  f"{correlation ** 2:.2f}", flush=True)
+
     # Common-mode kick
     print(f"  common-mode step of {KICK_A * 1e6:g} uA into each node of port 1: ringing of each port's common mode "
           f"{KICK_LATE_S[0] * 1e9:g} to {KICK_LATE_S[1] * 1e9:g} ns over {KICK_EARLY_S[0] * 1e9:g} to "

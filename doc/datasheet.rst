@@ -166,7 +166,7 @@ is 14.50 % from 400 MHz, over 1.5 %``) and measure nothing. The refusals are:
    * - Refusal
      - Cause
    * - trimmed gain
-     - referred gain of the trimmed response outside -2.95 to 1.15 dB, a window narrower than 6 dB,
+     - referred gain of the trimmed response outside -3.05 to 1.2 dB, a window narrower than 6 dB,
        so that a response scaled by 2 either way is refused
    * - pair fit
      - a trimmed response that no symmetric coupled pair describes (fewer than 7 samples within 8 dB
@@ -193,8 +193,8 @@ the samples show no ripple, because the two modes of the pair see unequal losses
 dip. The referred gain is still a measure of scale that does not follow the coupling: refitting
 the 11 responses of one trim at tt gave -1.00 to -0.22 dB over Q codes 14 to 28, while the peak
 moved from -4.2 to 4.8 dB. The window holds the referred gain of every trim of the trim rows on the
-extracted core (-2.42 to 0.64 dB over tt, ss and ff, 20 samples each, and ss at 0 and 70 C) with
-0.5 dB each side.
+extracted core (-2.54 to 0.66 dB over tt, ss and ff, 20 samples each, and ss at 0 and 70 C, in the
+``signoff sim`` trim runs of revision f091833) with 0.5 dB each side.
 
 Note that the coupling tilts the passband up towards its high edge (about 1 dB at tt, see the
 trimmed response below), so a dip shallower than the tilt shows no local minimum and reads as no

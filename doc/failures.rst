@@ -1107,3 +1107,53 @@ over the 24 MHz limit, so the yield there is 18 of 20, exactly the 90 % of the r
 trim at 1.2 V and 27 C ends at Q code 31 (``signoff sim ... trim --samples 20``). Both margins are
 thin until the Q reference follows the loss. The referred gain over those 163 trims reads -2.54 to
 0.66 dB, so the trim's window is now -3.05 to 1.2 dB.
+
+The ledger was run again with 42 fingers on revision f091833 (extracted core, seeds 1 to 10, two
+jobs each), at the nominal trimmed codes of that revision (``signoff sim ... trim --samples 0`` at
+each point: 22/31 at tt, 40/31 and 44/31 at ss, 0 and 70 C, 12/26 at ff, 1.32 V, 0 C and 11/31 at
+ff, 1.2 V, 27 C). The ledger commands were those above with these codes, and ``make
+ai-ledger-window`` summed them.
+
+.. list-table:: 1/Q at Q code 31 with 42 fingers, mean (sigma) and lowest to highest over ten seeds
+   :header-rows: 1
+
+   * - Point
+     - Centre code 0
+     - Trimmed centre code
+     - Centre code 63
+   * - tt, 1.2 V, 27 C (22/31)
+     - +0.0301 (0.0089), +0.0156 to +0.0445
+     - +0.0331 (0.0080), +0.0198 to +0.0470
+     - +0.0444 (0.0081), +0.0310 to +0.0593
+   * - ss, 1.08 V, 0 C (40/31)
+     - +0.0326 (0.0100), +0.0159 to +0.0479
+     - +0.0300 (0.0093), +0.0124 to +0.0439
+     - +0.0240 (0.0094), +0.0051 to +0.0352
+   * - ss, 1.08 V, 70 C (44/31)
+     - +0.0503 (0.0082), +0.0360 to +0.0635
+     - +0.0454 (0.0087), +0.0284 to +0.0559
+     - +0.0415 (0.0081), +0.0266 to +0.0528
+   * - ff, 1.32 V, 0 C (12/26)
+     - +0.0184 (0.0093), +0.0035 to +0.0335
+     - +0.0195 (0.0086), +0.0057 to +0.0340
+     - +0.0317 (0.0078), +0.0196 to +0.0460
+   * - ff, 1.2 V, 27 C (11/31)
+     - +0.0415 (0.0086), +0.0274 to +0.0557
+     - +0.0438 (0.0082), +0.0303 to +0.0578
+     - +0.0644 (0.0087), +0.0505 to +0.0809
+
+No seed lies under the stability edge at any point and centre code now, and the lowest, +0.0035 at
+ff, 1.32 V, 0 C and centre code 0, is 0.0009 over it. Six seeds of ff, 1.2 V, 27 C lie over the
+under-coupled edge at centre code 63, far from the nominal trim of that point at code 11. The Q pairs together cancel 0.100 at tt and the trimmed code, against 0.117 with 32 fingers.
+Over the five points the window sum reads 0.0500 (five sigma, ss, 0 C, centre code 0) plus 0.0460
+(tracking, from ff, 1.32 V, 0 C, centre code 0 to ff, 1.2 V, 27 C, centre code 63) plus 0.0012
+(A/B loads) = 0.0972 against a window of 0.0574, so it is still over by 0.040. The smaller Q span
+moved the whole spread up into the window and left the tracking as it was.
+
+The same runs give the node levels. Every node lies within 34.3 mV of its port's mean over the five
+points (sigma 7 to 20 mV), inside the 40 mV that a DC hold per node was to reach, so no hold was
+built. The ledger now also prints each port's offset against 1/Q. Read from the logs of those runs
+with the ledger's own parser, port 1 gives correlations of -0.15 to +0.09 and port 2 -0.33 to
+-0.60 at each point, 0.14 of the pooled variance of 1/Q. Ten seeds cannot tell whether the port 2
+offset sets that share or shares a cause with it (the self-over-cross excess moves both), so the
+hold stays a pending part with these figures.
