@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := ai ai_bias cm_amp gm_in buf bias idac_unit
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists model trim test ci ai-bench plots clean
+.PHONY: all netlists model trim test ci ai-bench q-track-bench plots clean
 
 all: netlists model
 
@@ -76,6 +76,15 @@ ai-ledger: extracted build/tt/.spiceinit
 
 # Window sum at Q code 31 over the ledger runs in build (or those named in LEDGER_RUNS)
 LEDGER_RUNS ?= $(wildcard build/ledger_*/qwindow.json)
+
+# The Q reference loop q_track, measured on its own: it is not in the macro (doc/failures.rst, section
+# "Replica loop for the Q reference"). Nominal points, twenty seeds at tt, the loop margins, the ramp.
+q-track-bench: netlists build/q_track.spice build/tt/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/q_track_bench.py --jobs 1 --workdir build/q_track/nominal
+	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/q_track_bench.py --jobs 1 --workdir build/q_track/seeds \
+	    --corners tt --temps 27 --supplies 1.2 --seeds 20
+	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/q_track_loop.py --workdir build/q_track/loop
+	SPICE_USERINIT_DIR=$(CURDIR)/build/tt $(PYTHON) benches/q_track_bench.py --jobs 1 --workdir build/q_track/ramp --ramp
 
 ai-ledger-window:
 	$(PYTHON) benches/ai_bench.py --window $(or $(LEDGER_RUNS),$(error no ledger run in build; run make ai-ledger first))

@@ -113,6 +113,13 @@ four runs sharing six cores, one seed's run took 57 to 86 s at tt, 75 to 95 s at
 to 104 s at ff and 1.2 V, and 123 to 176 s at ss with both temperatures, so ten seeds took 6, 7.5, 7
 and 12.5 minutes.
 
+`make q-track-bench` measures `q_track`, a loop that would hold the Q pairs' gm at a multiple of
+a gyrator replica's drain conductance, on its own with the real bias and DACs: the held ratio at
+the three corners, 0 and 70 C, 1.08 to 1.32 V and centre codes 0 and 63, its spread over twenty
+seeds at tt, both loops' phase margins and a start from a supply ramp. It took 9 minutes on one
+core. The cell is not in the macro, since its read-out's offset moves the ratio far more than the
+Q window allows (`doc/failures.rst`, section "Replica loop for the Q reference").
+
 To run the unit tests (they need pytest, which `python3 -m pip install pytest` provides), run:
 
 ```
@@ -145,12 +152,12 @@ on the pending list in `signoff/pending`, so the macro is not signed off yet. Th
 
 | Folder | Contents |
 | --- | --- |
-| `xschem/` | leaf cells: `ai` (with its two `cm_amp`), `ai_bias` (with two more), `cm_amp`, `gm_in`, `buf`, `bias`, `idac_unit` |
+| `xschem/` | leaf cells: `ai` (with its two `cm_amp`), `ai_bias` (with two more), `cm_amp`, `gm_in`, `buf`, `bias`, `idac_unit`; `q_track`, a Q reference loop measured on its own and not in the macro (`make q-track-bench`) |
 | `spice/` | levels above the leaves: `dac_f`, `dac_q`, `core`, `biequad_trim` |
 | `layout/` | the Magic script that draws the core, and its GDS fix-up and plot |
 | `model/` | the Verilog-A model of `ai` |
 | `trim/` | the production trim (`python3 -m trim`) |
-| `benches/` | sign-off benches (`trim`, `drift`, `range`, `step`, `startup`, `dr`, `power`, `cm_loop` with the two master loops, `model`, `core_ab`), the records on the model (`make records`), the `ai` block bench (`make ai-bench`) with its loss ledger over seeded samples (`make ai-ledger`) and the crossings run (`make crossings`) |
+| `benches/` | sign-off benches (`trim`, `drift`, `range`, `step`, `startup`, `dr`, `power`, `cm_loop` with the two master loops, `model`, `core_ab`), the records on the model (`make records`), the `ai` block bench (`make ai-bench`) with its loss ledger over seeded samples (`make ai-ledger`) and the crossings run (`make crossings`), and the `q_track` bench (`make q-track-bench`) |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, corner crossings, records on the model, plots and their generator |
