@@ -1157,3 +1157,52 @@ with the ledger's own parser, port 1 gives correlations of -0.15 to +0.09 and po
 -0.60 at each point, 0.14 of the pooled variance of 1/Q. Ten seeds cannot tell whether the port 2
 offset sets that share or shares a cause with it (the self-over-cross excess moves both), so the
 hold stays a pending part with these figures.
+
+Replica loop for the Q reference
+--------------------------------
+The Q DAC's reference is a copy of the centre current plus a fixed current, so the Q span does not
+follow the drain conductance that sets most of the loss (ledger above). ``q_track``
+(``xschem/q_track.sch``) is a loop that would: a replica pair of eight Q NMOS fingers, whose tail
+the Q loop sets, takes a gate step of 4 % of vdd from a resistor ladder, and its current
+difference is held equal to the drain-step current of two seven-finger gyrator read-outs that
+carry a copy of the centre current with their drains 30 % of vdd apart. That holds the replica's
+gm at N times the read-out's drain conductance, N near 18, and a copy of the tail feeds the Q DAC.
+A second loop holds the high read-out drain with equal PMOS sources.
+
+The first draft did not regulate, for three causes found on the way. The replica pair drained into
+the two read-out nodes, so its own drain conductance saw the drain step (its current difference
+read 4.2 uA where its gm times the gate step gives about 13 uA at tt, 1.08 V, 0 C); it now drains
+into two equal PMOS diodes whose copies feed the read-out nodes. The equal PMOS sources at L = 2 um
+showed about 5 uS against the read-out's 9.4 uS across the 0.36 V between the two nodes, and a PMOS
+cascode does not fit at 1.08 V, so the sources are 6 um long. cm_amp's NMOS input pair does not
+work at vdd/3, so each loop has its own five-transistor amplifier, with a PMOS pair for the low
+drain.
+
+The cell now regulates (``make q-track-bench`` on revision 0b6fcff, real bias, dac_f and dac_q at
+Q code 31, one core, 9 minutes). With nominal models the held ratio reads 15.6 to 19.6 over tt,
+ss and ff, 0 and 70 C, 1.08 to 1.32 V and centre codes 0 and 63, and the secant read-out agrees
+with the small-signal gds within 1 to 9 %. Both loops cross between 0.42 and 3.24 MHz with at
+least 80.7 degrees (source loop, ff, 1.32 V, 0 C, code 0) and 98.7 degrees (Q loop), and after a
+10 us supply ramp the output equals its operating point at every corner and both codes. The cell
+draws 114 to 863 uA.
+
+Over twenty seeds at tt, 1.2 V, 27 C (mismatch sections of the kit) the held ratio has a sigma of
+39.6 % at centre code 0 and 34.3 % at code 63, from 0.23 to 1.89 times its mean. The read-out's
+threshold difference sets it: an sg13_lv_nmos gyrator finger (0.33/0.5 um, 7 uA, tt, 27 C) has a
+gm/I of 7.0 /V and a gds/I of 0.28 /V, so a threshold difference dV between the two read-outs
+moves the read gds by 25 dV over the drain step. Seven fingers each (1.16 um2, a difference sigma
+of 5.1 mV with the kit's 3.9 mV um) and a 0.36 V step give about 35 %, as measured. The Q pairs
+cancel about 0.10 of 1/Q at tt, so this spread would add a sigma of about 0.035 to 1/Q at Q code
+31, four times the present 0.008 to 0.010 and most of the 0.057 window. Under 5 % needs a
+difference sigma of 0.7 mV, about 64 um2 or 390 fingers per read-out device, which at the
+gyrator's density is about 2.7 mA each, over the power row with 3.53 mW drawn at tt already. The
+read-out must keep the gyrator's length and density to copy its gds, so a longer or slower device
+does not help, and the drain step is held to about 0.36 V by the headroom at 1.08 V.
+
+Drain conductance is also not the whole of the movement. The ledger above shows the other terms
+(gate networks, the self-over-cross excess and the transconductors' phase) falling by 0.023 to
+0.036 from centre code 0 to 63 at every point, so a Q span that followed the drain terms exactly
+would still leave 1/Q at Q code 31 moving by several times the 0.01 of the plan. Not mended:
+``q_track`` stays out of the macro, the Q reference keeps its 42 fingers and its fixed part, and
+the stability rows are met by that smaller span (section above) while the tracking stays on the
+pending list.
