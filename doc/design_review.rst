@@ -421,8 +421,11 @@ not its tracking (Design failures, section "Step at Q code 31 rang on at centre 
        follows the current, the drain voltage and the temperature, while the Q reference is a
        copy of the centre current plus a fixed current.
      - high
-     - The Q pairs' gm follows the loss through a replica loop in ai_bias (not built yet).
-     - rows ``stability``, ``stability_slow`` and ``yield_slow``
+     - The Q pairs' gm follows the loss through a replica loop in ai_bias. Drawn as ``q_track``,
+       which regulates but is not in the macro (finding 52); the Q DAC's reference has 42
+       fingers, which meets the stability rows without tracking (Design failures, section "Step
+       at Q code 31 rang on at centre code 0").
+     - rows ``stability``, ``stability_slow`` and ``yield_slow``; ``make q-track-bench``
    * - 51
      - A Q current proportional to the centre current still leaves 1/Q at Q code 31 about 0.02
        higher at the codes where ss trims than at code 0, since the Q pairs' gm goes as the square
@@ -435,8 +438,11 @@ not its tracking (Design failures, section "Step at Q code 31 rang on at centre 
      - A drain conductance read as two currents 0.1 V apart is about 1.7 % of the replica current,
        so 1 mV of offset between the replicas moves it by a third.
      - medium
-     - The read-out is sized so that its offset moves the Q span by under 5 % (not built yet).
-     - ``make ai-ledger``, sigma of the Q span
+     - The read-out is sized so that its offset moves the Q span by under 5 %. Not met: ``q_track``
+       with seven-finger read-outs and a 0.36 V drain step reads a held-ratio sigma of 34 to 40 %
+       over twenty seeds at tt, and 5 % needs about 2.7 mA per read-out device (Design failures,
+       section "Replica loop for the Q reference").
+     - ``make q-track-bench``, sigma of the held ratio
    * - 53
      - The centre range ran out at both ends: two ff samples trimmed at code 0 (0.62 and 0.75 %
        off) and one ss sample at 70 C at code 63 (2.2 % low).
