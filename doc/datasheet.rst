@@ -202,9 +202,10 @@ ripple. In the runs behind the plots, the Q search at every corner stopped on th
 bandwidth floor refused a Q trial in only 21 of the 109 trims that finished in the sign-off run,
 all of them mismatch samples.
 
-The nominal trims of the sign-off run of ``.ci/run`` in a clean clone of revision 10b5fce
-(extracted core) were as below. Every one of the 163 trims of that run meets the centre, bandwidth
-and gain limits.
+The nominal trims of the sign-off run of ``.ci/run`` in a clean clone of revision 47a59a5
+(extracted core) were as below. Of the 163 trims of that run, 161 meet the centre, bandwidth and
+gain limits; the other two (ss, 1.08 V, 70 C) trim to 24.0 and 24.4 MHz, over the bandwidth
+limit, and the yield row holds there with 18 of 20.
 
 .. list-table::
    :header-rows: 1
@@ -218,28 +219,28 @@ and gain limits.
      - Referred gain
      - Measurements
    * - tt, 1.2 V, 27 C
-     - 22/24
-     - 399.51 MHz
-     - 19.60 MHz
-     - 1.36 dB
-     - 0.76
-     - -1.02 dB
+     - 22/31
+     - 399.59 MHz
+     - 19.85 MHz
+     - 0.52 dB
+     - 0.83
+     - -1.11 dB
      - 11
    * - ss, 1.08 V, 0 C
-     - 40/23
-     - 399.05 MHz
-     - 21.00 MHz
-     - 0.90 dB
-     - 0.74
-     - -1.70 dB
+     - 40/31
+     - 399.07 MHz
+     - 21.07 MHz
+     - 0.73 dB
+     - 0.75
+     - -1.72 dB
      - 11
    * - ff, 1.32 V, 0 C
-     - 12/18
-     - 401.87 MHz
-     - 18.32 MHz
-     - 1.97 dB
-     - 0.80
-     - 0.07 dB
+     - 12/26
+     - 401.81 MHz
+     - 18.11 MHz
+     - 2.74 dB
+     - 0.74
+     - 0.09 dB
      - 12
 
 Verilog-A model of ai
@@ -322,10 +323,101 @@ transistors. It runs the transistor trim on the extracted core, simulates every 
 the trim measured on the model filter in the trim's AC fixture, and prints the largest centre
 difference as ``fc_err_max_pct``. The centres by code are written to ``centres.csv``.
 
+Results with the Q reference at 42 fingers
+------------------------------------------
+
+In this revision the Q DAC's reference has 42 fingers in place of 32, so that Q code 31 no longer
+runs past the loss at centre code 0, and the trim's gain window is -3.05 to 1.2 dB. These rows
+come from the sign-off run of ``.ci/run`` in a clean clone of revision 47a59a5 with an empty HOME
+(3659 s on 8 cores), which ended biequad_trim ``SIGNOFF OPEN`` with every failure on the pending
+list and core ``SIGNOFF PASS`` (DRC, LVS, extraction, both rows and the c12_half fault). The macro
+rows simulate the extraction of the drawn core, and the loop rows the schematic. The sections
+after this one keep the earlier figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Value
+     - Status
+   * - function_tt, function
+     - trim passes, nominal
+     - pass at tt, ss and ff (0.10, 0.23, 0.45 %)
+     - met
+   * - fc_trimmed
+     - 1.5 % or less, 60 samples at 1.2 V, 27 C
+     - 0.004 to 0.489 %
+     - met
+   * - bw_trimmed
+     - 16 to 24 MHz, 60 samples
+     - 17.2 to 22.4 MHz
+     - met
+   * - yield_slow
+     - 90 % at ss, 1.08 V, 0 and 70 C
+     - 20 of 20 at 0 C, 18 of 20 at 70 C (24.0 and 24.4 MHz)
+     - met, with no margin at 70 C
+   * - fc_drift
+     - 4 % or less
+     - 2.87 % (tt), 3.41 % (ss), 3.08 % (ff)
+     - met
+   * - stability
+     - 0.5 or less, nominal
+     - 0.056 (tt), 0.060 (ss), 0.193 (ff)
+     - met
+   * - stability_slow
+     - 0.5 or less, 40 samples
+     - 0.028 to 0.440 (largest at ss, 0 C)
+     - met
+   * - startup
+     - 0.95 to 1.05
+     - 1.000 at tt, ss and ff
+     - met
+   * - power
+     - 4 mW or less at tt
+     - 3.533 mW
+     - met
+   * - dynamic_range
+     - 38 dB or more
+     - 25.16 (tt), 25.03 (ss), 25.38 dB (ff); noise 1.03 to 1.17 mV rms
+     - out of reach
+   * - dynamic_range_hot
+     - 38 dB or more at 70 C
+     - 25.31 (ss), 26.03 dB (ff)
+     - out of reach
+   * - model_fc
+     - 2 % or less
+     - 0.62 (tt), 1.40 (ss), 0.99 % (ff)
+     - met
+   * - range_low (project row)
+     - code 0 at -3 % or lower, ff, 1.32 V, 0 C, 20 samples
+     - -19.43 to -3.64 %
+     - met
+   * - range_high (project row)
+     - code 63 at +3 % or higher, ss, 1.08 V, 70 C, 20 samples
+     - +1.85 to +13.59 %, 3 under
+     - missed
+   * - trim_count (stretch)
+     - 14 or fewer
+     - 11 to 12
+     - met
+   * - ab_mismatch, ab_mismatch_samples (core)
+     - 0.5 % nominal, 0.9 % over 20 samples
+     - 0.030 %, 0.866 %
+     - met
+
+The loops, on the schematic: common mode 108.7 to 111.3 degrees with crossover 0.38 to 0.81 MHz,
+NMOS master 86.4 to 89.4 degrees, PMOS master 81.9 to 102.6 degrees, at tt, ss and ff. Over the
+163 trims of that run the referred gain spans -2.54 to 0.66 dB, the fitted r 0.72 to 1.65, the
+passband tilt (``tilt_db``) -0.04 to 1.19 dB and the largest centre step visited
+(``step_max_pct``) 0.37 to 1.31 %; centre codes 3 to 57 and Q codes 20 to 31 were used. In the dr
+runs the input transconductor's own IM3 lies at -69.7 to -71.7 dBc at the nominal corners' last
+level against -42.2 to -43.5 dBc at the output, so the resonators set the linearity.
+
 Results with the referred-gain trim
 -----------------------------------
 
-In this revision the trim judges the gain referred to critical coupling, the input transconductor
+In revision 10b5fce the trim judges the gain referred to critical coupling, the input transconductor
 takes copies of the centre DAC current, the centre DAC spans 29.5 to 78.4 uA, and about 7 % of the
 bias reference's degeneration is rsil. These rows come from the sign-off run of ``.ci/run`` in a
 clean clone of revision 10b5fce with an empty HOME (3151 s on 8 cores), which ended biequad_trim

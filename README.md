@@ -35,32 +35,32 @@ ratio of like transconductances and does not follow the centre code.
 The resonator core (both resonators, their shared bias cell and C12) is drawn, and the macro rows
 simulate its extraction (C only) with the other blocks as schematic netlists. Every figure below
 names its source and the run that made it: the sign-off run of `.ci/run` in a clean clone of
-revision 10b5fce with an empty HOME (3151 s on 8 cores), which ended biequad_trim `SIGNOFF OPEN`
+revision 47a59a5 with an empty HOME (3659 s on 8 cores), which ended biequad_trim `SIGNOFF OPEN`
 (every failure on the pending list) and core `SIGNOFF PASS`. The whole list of rows, with every
 corner and sample, is printed by `signoff run` and kept in [doc/datasheet.rst](doc/datasheet.rst).
 
 | Figure | Limit | Value | Source | Run |
 | --- | --- | --- | --- | --- |
-| Centre after trim, nominal, tt / ss / ff | 400 MHz +-1.5 % | 0.12 % / 0.24 % / 0.47 % | extracted core | `signoff run signoff/biequad_trim.toml` in `.ci/run` |
-| Centre after trim at 1.2 V and 27 C, 20 mismatch samples per corner | every sample | 60 of 60 within 0.48 % | extracted core | same run |
-| -3 dB bandwidth after trim, 20 samples per corner | 16 to 24 MHz | 60 of 60 within 17.2 to 21.9 MHz | extracted core | same run |
-| Yield at ss, 1.08 V, 0 and 70 C | 90 % | 100 % at both | extracted core | same run |
+| Centre after trim, nominal, tt / ss / ff | 400 MHz +-1.5 % | 0.10 % / 0.23 % / 0.45 % | extracted core | `signoff run signoff/biequad_trim.toml` in `.ci/run` |
+| Centre after trim at 1.2 V and 27 C, 20 mismatch samples per corner | every sample | 60 of 60 within 0.49 % | extracted core | same run |
+| -3 dB bandwidth after trim, 20 samples per corner | 16 to 24 MHz | 60 of 60 within 17.2 to 22.4 MHz | extracted core | same run |
+| Yield at ss, 1.08 V, 0 and 70 C | 90 % | 100 % at 0 C, 90 % at 70 C (two samples trim to 24.0 and 24.4 MHz) | extracted core | same run |
 | Centre drift, codes held | 4 % or less | 2.87 % (tt), 3.41 % (ss), 3.08 % (ff) | extracted core | same run |
-| Step at Q code 31, nominal, tt / ss / ff | late/early 0.5 or less | 0.40 / 0.32 / 1.86: missed at ff | extracted core | same run |
-| Step at Q code 31, ss, 0 and 70 C, 20 samples | late/early 0.5 or less | 33 of 40 decay, 7 at 0 C ring on (up to 4.32): missed | extracted core | same run |
-| Dynamic range | 38 dB or more | 24.4 dB (tt), 24.9 dB (ss), 26.0 dB (ff), 23.3 dB at ss and 70 C: missed, out of reach at 4 mW | extracted core | same run |
-| Power after trim, tt | 4 mW or less | 3.54 mW | extracted core | same run |
+| Step at Q code 31, nominal, tt / ss / ff | late/early 0.5 or less | 0.056 / 0.060 / 0.193 | extracted core | same run |
+| Step at Q code 31, ss, 0 and 70 C, 20 samples | late/early 0.5 or less | 40 of 40 decay, 0.028 to 0.440 | extracted core | same run |
+| Dynamic range | 38 dB or more | 25.2 dB (tt), 25.0 dB (ss), 25.4 dB (ff), 25.3 dB (ss) and 26.0 dB (ff) at 70 C: missed, out of reach at 4 mW | extracted core | same run |
+| Power after trim, tt | 4 mW or less | 3.53 mW | extracted core | same run |
 | Start-up, reference after a supply ramp | 0.95 to 1.05 | 1.000 at tt, ss and ff | extracted core | same run |
-| Common-mode loop, phase margin and crossover | 60 deg or more, under 1 MHz | 108.6 to 111.3 deg, 0.38 to 0.81 MHz | schematic | same run |
+| Common-mode loop, phase margin and crossover | 60 deg or more, under 1 MHz | 108.7 to 111.3 deg, 0.38 to 0.81 MHz | schematic | same run |
 | Master drain loops, phase margin | 60 deg or more | 86.4 to 89.4 deg (NMOS), 81.9 to 102.6 deg (PMOS) | schematic | same run |
-| Centre code 0 at ff, 1.32 V, 0 C / code 63 at ss, 1.08 V, 70 C, 20 samples | -3 % or lower / +3 % or higher | -19.5 to -3.7 % / +1.7 to +13.4 %: code 63 missed in 3 samples | extracted core | same run |
+| Centre code 0 at ff, 1.32 V, 0 C / code 63 at ss, 1.08 V, 70 C, 20 samples | -3 % or lower / +3 % or higher | -19.4 to -3.6 % / +1.8 to +13.6 %: code 63 missed in 3 samples | extracted core | same run |
 | Core A/B centre difference at code 32, nominal / 20 samples | 0.5 % / 0.9 % | 0.030 % / 0.87 % | extracted core | `signoff run signoff/core.toml` in `.ci/run` |
 | AC measurements per trim | 14 or fewer (stretch) | 11 to 12 | extracted core | `signoff run signoff/biequad_trim.toml` |
-| Model against transistors, centre at every code the trim visits, tt / ss / ff | 2 % or less | largest 1.31 % (ss) | model and extracted core | same run |
+| Model against transistors, centre at every code the trim visits, tt / ss / ff | 2 % or less | 0.62 % / 1.40 % / 0.99 % | model and extracted core | same run |
 | Planted faults | caught | startup_open by the start-up row, dac_bits_swapped by the model row, c12_half by LVS | | same runs |
 
-Over the 163 trims of that run the gain referred to critical coupling spans -2.42 to 0.64 dB, which
-the trim's window holds with 0.5 dB each side. The rows that are not met yet are listed with their
+Over the 163 trims of that run the gain referred to critical coupling spans -2.54 to 0.66 dB, which
+the trim's window of -3.05 to 1.2 dB holds with 0.5 dB each side. The rows that are not met yet are listed with their
 best figure and reason in `signoff/pending`, which CI prints. The records on the model
 (`make records`) are in `doc/records/`; they were made on the second cut.
 
