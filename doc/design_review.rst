@@ -374,8 +374,10 @@ Review of the third cut
 
 The third cut's landing was run again in a clean clone and the trim log of every sample was read,
 with the macro's supply current split by block at tt. Findings 47 to 56 come from that reading and
-from one more reading of the revised plan by hand. Findings 50 to 52 are fixed by the Q reference
-that follows the loss, which is not built yet, so the window sum stays on the pending list. The
+from one more reading of the revised plan. Findings 50 to 52 are fixed by a Q reference that
+follows the loss, which is not in the macro: the replica loop drawn for it (``q_track``) regulates,
+but its read-out's offset is far over its budget (Design failures, section "Replica loop for the Q
+reference"), so the window sum stays on the pending list. The
 stability rows are met meanwhile by a smaller Q span, which moves the mean of 1/Q at Q code 31 and
 not its tracking (Design failures, section "Step at Q code 31 rang on at centre code 0").
 
