@@ -280,6 +280,9 @@ def main():
     parser.add_argument("--codes", default=",".join(map(str, LEDGER_CODES)),
                         help="trimmed centre and Q code, as 28,25, or one pair per temperature, as 40,23:53,31")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at a time, one thread each")
+    parser.add_argument("--port2-current", type=float, default=0.0,
+                        help="DC current in A driven into node p2 of resonator A and out of n2, to measure how much a "
+                             "port offset moves 1/Q (such a run writes no window file)")
     parser.add_argument("--window", nargs="+", metavar="SUMMARY",
                         help=f"the Q code {TOP_Q_CODE} window sum over the {WINDOW_FILE} files of ledger runs")
     options = parser.parse_args()
@@ -754,6 +757,7 @@ class LedgerSetup:
         self.vdd = options.vdd if options.vdd else LEDGER_CORNERS[options.corner][2]
         self.temperatures = options.temperatures
         self.codes = options.codes
+        self.port2_current = options.port2_current
         self.netlist = Path(options.netlist).resolve()
         core = Path(options.extracted).resolve()
         if not core.is_file():
@@ -842,6 +846,8 @@ class LedgerSetup:
         lines += [f"v{pin} {pin} vss dc 0" for kind in "fq" for pin in self.code_pins[kind]]
         lines += ["rsp inp vss 50", "rsn inn vss 50", "cloadp outp vss 200f", "cloadn outn vss 200f"]
         lines += self.instances + fixture_nodesets()
+        if self.port2_current:
+            lines.append(f"ioffset2 {a['n2']} {a['p2']} dc {self.port2_current:g}")
 
         # KLU runs these sweeps about six times faster than the default solver at ss and 0 C, with
         # the same responses to 1e-8. It breaks .noise, which the ledger does not run.
@@ -1385,6 +1391,8 @@ def print_extras(samples, setup):
             correlation = np.corrcoef(offsets, [sample["inverse_q"] for sample in samples])[0, 1]
             print(f"  port {port} offset against 1/Q: correlation {correlation:+.2f}, share of the variance "
                   f"{correlation ** 2:.2f}", flush=True)
+        print(f"    port {port} offset per seed: " + " ".join(
+            f"{sample['seed']}:{offset * 1e3:+.2f}" for sample, offset in zip(samples, offsets)) + " mV", flush=True)
 
     # Common-mode kick
     print(f"  common-mode step of {KICK_A * 1e6:g} uA into each node of port 1: ringing of each port's common mode "
@@ -1419,6 +1427,8 @@ def ledger_main(options):
           + f"; {len(setup.taps)} element terminals on them", flush=True)
     print(f"the core runs from the macro's own bias, DACs and loads ({MACRO.name}), with resonator B's ports "
           f"held at AC ground; {len(setup.load_taps)} load pins on A's ports", flush=True)
+    if setup.port2_current:
+        print(f"{setup.port2_current * 1e6:g} uA DC driven into p2 of A and out of n2", flush=True)
 
     results, timings = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
@@ -1451,8 +1461,11 @@ def ledger_main(options):
                             seeds=seeds, revision=built, core=str(Path(options.extracted).resolve()), tops=tops))
     if len(setup.temperatures) > 1:
         print_change([results[seed][0] for seed in seeds], [results[seed][-1] for seed in seeds], setup)
-    (workdir / WINDOW_FILE).write_text(json.dumps(summary, indent=1) + "\n")
-    print(f"window figures written to {workdir / WINDOW_FILE}", flush=True)
+    if setup.port2_current:
+        print("no window file: this run drives a DC current into port 2", flush=True)
+    else:
+        (workdir / WINDOW_FILE).write_text(json.dumps(summary, indent=1) + "\n")
+        print(f"window figures written to {workdir / WINDOW_FILE}", flush=True)
     print(f"ledger done: {len(seeds)} ngspice runs of {min(timings):.0f} to {max(timings):.0f} s, "
           f"{time.monotonic() - started:.0f} s in all on {options.jobs} jobs", flush=True)
     return 0
