@@ -291,8 +291,10 @@ schematic that only tested ideas. The revised plan was then read by hand once mo
      - Every gyrator gate is AC-coupled, so nothing holds a port's DC difference, and single nodes
        sit up to 48 mV from their port's mean (ledger, tt).
      - medium
-     - A DC hold per node from a mirrored current is planned. It is not built in this revision and
-       stays on the pending list.
+     - A DC hold per node from a mirrored current was planned. It is not built: a port 2 offset
+       moved by 21 to 27 mV moves 1/Q by 0.0002 or less at tt and ss, against a sigma of 0.008 to
+       0.009, and every node lies within 34.3 mV of its port's mean (Design failures, section
+       "Port offsets do not set the spread of 1/Q").
      - node levels in ``make ai-ledger``; the step bench's latch window
    * - 36
      - With the codes held the centre moved -2.8 % and +4.0 % over the supply at tt: the reference
@@ -340,7 +342,7 @@ schematic that only tested ideas. The revised plan was then read by hand once mo
        the supply and starves the cross device that the common-mode loop sets.
      - high
      - Any DC hold takes its current from a mirror, with its gate low-passed well below f0/100.
-     - not built in this revision
+     - no DC hold is built (finding 35)
    * - 43
      - A window at Q code 31 of plus and minus three sigma needs six sigma of room, not three.
      - high

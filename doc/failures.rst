@@ -1206,3 +1206,16 @@ would still leave 1/Q at Q code 31 moving by several times the 0.01 of the plan.
 ``q_track`` stays out of the macro, the Q reference keeps its 42 fingers and its fixed part, and
 the stability rows are met by that smaller span (section above) while the tracking stays on the
 pending list.
+
+Port offsets do not set the spread of 1/Q
+-----------------------------------------
+The ledger found the signed DC offset of port 2 correlated with 1/Q at -0.33 to -0.60 over ten
+seeds, so it was not clear whether a DC hold per node would narrow the spread. The ledger now takes
+a DC current into p2 of resonator A and out of n2 (``benches/ai_bench.py --ledger --port2-current
+1e-6``, revision 7d6f3d6, extracted core, seeds 1 to 10), and was run with and without it at tt,
+1.2 V, 27 C (codes 22/31) and ss, 1.08 V, 0 C (codes 40/31). 1 uA moves each seed's port 2 offset
+by 21.0 to 26.8 mV, about the whole sigma of the offset over the seeds (21.8 mV at tt, 19.3 mV at
+ss), while 1/Q at the trimmed codes moves by 0.0001 or less and 1/Q at Q code 31 by 0.0002 or less
+at centre codes 0, trimmed and 63, against a sigma of 0.0080 and 0.0093. The offset therefore
+shares a cause with 1/Q (the self-over-cross excess moves both) and does not set its spread, and
+every node lies within 34.3 mV of its port's mean at the five ledger points. No DC hold is built.

@@ -113,6 +113,10 @@ four runs sharing six cores, one seed's run took 57 to 86 s at tt, 75 to 95 s at
 to 104 s at ff and 1.2 V, and 123 to 176 s at ss with both temperatures, so ten seeds took 6, 7.5, 7
 and 12.5 minutes.
 
+With `--port2-current` (in A) the ledger drives a DC current into p2 of resonator A and out of
+n2, so that a run with it and one without show how much a port offset moves 1/Q; such a run
+writes no window file.
+
 `make q-track-bench` measures `q_track`, a loop that would hold the Q pairs' gm at a multiple of
 a gyrator replica's drain conductance, on its own with the real bias and DACs: the held ratio at
 the three corners, 0 and 70 C, 1.08 to 1.32 V and centre codes 0 and 63, its spread over twenty
