@@ -1219,3 +1219,14 @@ ss), while 1/Q at the trimmed codes moves by 0.0001 or less and 1/Q at Q code 31
 at centre codes 0, trimmed and 63, against a sigma of 0.0080 and 0.0093. The offset therefore
 shares a cause with 1/Q (the self-over-cross excess moves both) and does not set its spread, and
 every node lies within 34.3 mV of its port's mean at the five ledger points. No DC hold is built.
+
+The fixed part of the Q reference does not help either. An estimate from the 42-finger ledger
+table above (not a run): dropping the fixed 15 uA and raising the copy of the centre current to
+keep the Q span at the trimmed codes changes the Q pairs' current by -13 % at centre code 0 and
++10 % at code 63, so with gm going as the current to about the power 0.7 the Q pairs cancel about
+0.011 less at code 0 and 0.008 more at code 63. That flattens the code slope at tt and ff, but at
+ss, where 1/Q already falls from code 0 to 63 (the gyrator's top codes run into the PMOS line, see
+the centre range at ss and 70 C), it steepens it, and the spread over the five points stays about
+0.045. A reference that follows the loss has to follow the supply and the temperature at a fixed
+code as well (+0.016 to +0.026 from 1.32 to 1.2 V at ff, +0.018 from 0 to 70 C at ss), which
+neither part of today's reference does.
