@@ -1228,5 +1228,5 @@ keep the Q span at the trimmed codes changes the Q pairs' current by -13 % at ce
 ss, where 1/Q already falls from code 0 to 63 (the gyrator's top codes run into the PMOS line, see
 the centre range at ss and 70 C), it steepens it, and the spread over the five points stays about
 0.045. A reference that follows the loss has to follow the supply and the temperature at a fixed
-code as well (+0.023 to +0.033 from ff, 1.32 V, 0 C to ff, 1.2 V, 27 C, and +0.018 from 0 to
+code as well (+0.023 to +0.033 from ff, 1.32 V, 0 C to ff, 1.2 V, 27 C, and +0.015 to +0.018 from 0 to
 70 C at ss, in the ledger with 42 fingers), which neither part of today's reference does.
