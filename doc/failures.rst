@@ -1230,3 +1230,14 @@ the centre range at ss and 70 C), it steepens it, and the spread over the five p
 0.045. A reference that follows the loss has to follow the supply and the temperature at a fixed
 code as well (+0.023 to +0.033 from ff, 1.32 V, 0 C to ff, 1.2 V, 27 C, and +0.015 to +0.018 from 0 to
 70 C at ss, in the ledger with 42 fingers), which neither part of today's reference does.
+
+Sign-off run over an hour
+-------------------------
+The sign-off run of ``.ci/run`` in a clean clone of 47a59a5 took 3659 s, over the hour that CI
+is given. Its run folders show why: the trims ran from the start for 30 minutes on every core, and
+the dynamic range runs, about 15 minutes each, started only after them, the two hot ones last
+(their row was the last of the project's rows, and runs start in the order of the rows), so those
+two ran on alone for 14 minutes at the end. One more ngspice run on one core, started beside the
+sign-off run for its first ten minutes, added to it. The hot dynamic range row is now the first of
+the project's rows, and nothing else runs beside CI: the sign-off run of a07e364 took 2778 s with
+the same figures in every row.
