@@ -37,8 +37,10 @@ centre DAC output plus a fixed 15 uA from the bias as its reference (4 base unit
 units, each 1/32 of the reference), and both its outputs feed the shared Q master. About 7 % of the
 bias reference's degeneration is rsil. Its temperature coefficient sets the reference's slope so
 that, with the codes held, the cold and hot centre at 1.08 V lie about equally far from the trimmed
-one at ss, where the core's own supply term is largest. A higher centre code raises the centre frequency by about
-half a percent per code near 400 MHz, and a higher Q code raises the
+one at ss, where the core's own supply term is largest. A higher centre code raises the centre
+frequency. Near 400 MHz one code moves it by 0.37 to 1.31 % of 400 MHz, the range of the largest
+step per code between neighbouring codes that each trim's centre search measured (``step_max_pct``
+over the 163 trims of the sign-off run of 47a59a5, extracted core). A higher Q code raises the
 resonator Q and narrows the passband.
 
 Ports
