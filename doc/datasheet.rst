@@ -245,6 +245,41 @@ limit, and the yield row holds there with 18 of 20.
      - 0.09 dB
      - 12
 
+The bandwidth limit of 16 to 24 MHz holds for a trim made at the supply and temperature of use.
+The drift row covers the centre alone: with the codes of the nominal sample's trim at 1.2 V and
+27 C held over 0 to 70 C and 1.08 to 1.32 V, its centre moves by 2.87 % (tt), 3.41 % (ss) and
+3.08 % (ff) at most (sign-off run of 47a59a5, extracted core). The passband is not held. With the
+codes held from 1.2 V and 27 C, the passband of many tt and ss parts collapses at 1.32 V and 0 C
+to a single peak a few MHz wide, well above the trimmed gain:
+
+.. list-table:: Passband at 1.32 V and 0 C with each part's codes held from its own trim at 1.2 V and 27 C
+   :header-rows: 1
+
+   * - Corner
+     - Parts
+     - Collapsed to one peak
+     - Width
+   * - tt
+     - nominal and seeds 1 to 20
+     - 13 of 21
+     - 0.85 to 3.9 MHz (nominal 2.47 MHz), about 10 to 24 dB above the trimmed gain
+   * - ss, worst-case passives
+     - nominal and seeds 1 to 20
+     - 19 of 21
+     - 1.7 to 4.1 MHz
+   * - ff, best-case passives
+     - nominal and seeds 1 to 4
+     - none
+     - 16.3 to 18.9 MHz
+
+At 1.32 V and 27 C the tt parts keep 16.2 to 20.0 MHz, and no held part has a pole pair in the
+right half plane. Some ss mismatch samples drift beyond 4 %, which the nominal samples of the
+drift row do not show. With each sample's own trim at 1.2 V and 27 C held over 0 to 70 C and 1.08
+to 1.32 V, ss seeds 1 to 4 drift by 3.96, 6.23, 4.40 and 4.52 % (seed 2 falls to 376.3 MHz at
+1.08 V and 70 C), tt seeds 1 to 4 by 2.37 to 3.26 % and ff seeds 1 to 4 by 1.69 to 3.43 %. These
+held-code figures come from AC runs made outside CI on the extracted core of revision f62825b,
+driven from a 100 ohm differential source (50 ohm per side) and loaded with 200 fF per output.
+
 Verilog-A model of ai
 ---------------------
 
@@ -352,7 +387,7 @@ after this one keep the earlier figures.
      - 0.004 to 0.489 %
      - met
    * - bw_trimmed
-     - 16 to 24 MHz, 60 samples
+     - 16 to 24 MHz, 60 samples, each trimmed at its corner's supply and temperature
      - 17.2 to 22.4 MHz
      - met
    * - yield_slow
@@ -360,7 +395,7 @@ after this one keep the earlier figures.
      - 20 of 20 at 0 C, 18 of 20 at 70 C (24.0 and 24.4 MHz)
      - met, with no margin at 70 C
    * - fc_drift
-     - 4 % or less
+     - 4 % or less, nominal sample, codes held from 1.2 V and 27 C
      - 2.87 % (tt), 3.41 % (ss), 3.08 % (ff)
      - met
    * - stability
