@@ -363,13 +363,16 @@ difference as ``fc_err_max_pct``. The centres by code are written to ``centres.c
 Results with the Q reference at 42 fingers
 ------------------------------------------
 
-In this revision the Q DAC's reference has 42 fingers in place of 32, so that Q code 31 no longer
-runs past the loss at centre code 0, and the trim's gain window is -3.05 to 1.2 dB. These rows
-come from the sign-off run of ``.ci/run`` in a clean clone of revision 47a59a5 with an empty HOME
-(3659 s on 8 cores), which ended biequad_trim ``SIGNOFF OPEN`` with every failure on the pending
-list and core ``SIGNOFF PASS`` (DRC, LVS, extraction, both rows and the c12_half fault). The macro
-rows simulate the extraction of the drawn core, and the loop rows the schematic. The sections
-after this one keep the earlier figures.
+In this revision the Q DAC's reference has 42 fingers in place of 32, and the trim's gain window is
+-3.05 to 1.2 dB. With 42 fingers Q code 31 no longer runs past the loss at centre code 0 in any of
+ten seeds at the five points of the loss ledger (tt at 1.2 V and 27 C, ss at 1.08 V and 0 and
+70 C, ff at 1.32 V and 0 C and at 1.2 V and 27 C). tt and ss at 1.32 V were not in the ledger, and
+at 1.32 V and 0 C some tt and ss mismatch samples oscillate at Q code 31 with centre code 0 (after
+the table). These rows come from the sign-off run of ``.ci/run`` in a clean clone of revision
+47a59a5 with an empty HOME (3659 s on 8 cores), which ended biequad_trim ``SIGNOFF OPEN`` with
+every failure on the pending list and core ``SIGNOFF PASS`` (DRC, LVS, extraction, both rows and
+the c12_half fault). The macro rows simulate the extraction of the drawn core, and the loop rows
+the schematic. The sections after this one keep the earlier figures.
 
 .. list-table::
    :header-rows: 1
@@ -450,6 +453,23 @@ passband tilt (``tilt_db``) -0.04 to 1.19 dB and the largest centre step visited
 (``step_max_pct``) 0.37 to 1.31 %; centre codes 3 to 57 and Q codes 20 to 31 were used. In the dr
 runs the input transconductor's own IM3 lies at -69.7 to -71.7 dBc at the nominal corners' last
 level against -42.2 to -43.5 dBc at the output, so the resonators set the linearity.
+
+The bw_trimmed row holds for a trim made at the supply and temperature of use, and the fc_drift
+row gives the nominal samples. With the codes held from 1.2 V and 27 C, the passband of many tt
+and ss parts collapses at 1.32 V and 0 C, and some ss mismatch samples drift beyond 4 % (see
+Trimming above).
+
+At 1.32 V and 0 C some tt and ss mismatch samples oscillate at Q code 31 with centre code 0. Of
+the 13 tt parts (nominal and seeds 1 to 12), seeds 3, 7, 11 and 12 have a pole pair in the right
+half plane: the phase rises by 162 to 171 degrees through the peak, where a decaying pair falls by
+about 180. At ss with worst-case passives the same four seeds do. There a 20 mV differential step
+with a 100 ps edge grows from the 100 to 150 ns window to the 550 to 600 ns window by 28 times for
+seed 7 (85 mV and still rising), 7.7 times for seed 12 and 3.1 times for seed 3, while seed 2
+decays (0.25 late over early). ff at 1.32 V and 0 C, and ss at 1.08 V and at 1.2 V and 0 C, show
+no such pair, and at ss and 1.08 V, 0 and 70 C, every sample's step decays, as the specification's
+stability row asks. These figures come from AC and transient runs made outside CI on the
+extracted core of revision f62825b, driven from a 100 ohm differential source and loaded with
+200 fF per output.
 
 Results with the referred-gain trim
 -----------------------------------

@@ -475,3 +475,9 @@ not its tracking (Design failures, section "Step at Q code 31 rang on at centre 
      - low
      - The budget applies to the nominal sample's trim.
      - ``dr`` (``swing_ratio_ab``, nominal sample)
+   * - 57
+     - At 1.32 V, 0 C, four of 13 tt and ss samples oscillate at codes 0/31; held codes
+       collapse most tt and ss passbands to one peak.
+     - medium
+     - None until Q tracks its loss.
+     - no row; runs outside CI

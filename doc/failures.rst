@@ -1142,8 +1142,8 @@ ai-ledger-window`` summed them.
      - +0.0438 (0.0082), +0.0303 to +0.0578
      - +0.0644 (0.0087), +0.0505 to +0.0809
 
-No seed lies under the stability edge at any point and centre code now, and the lowest, +0.0035 at
-ff, 1.32 V, 0 C and centre code 0, is 0.0009 over it. Six seeds of ff, 1.2 V, 27 C lie over the
+No seed lies under the stability edge at any of the five points and centre codes now, and the
+lowest, +0.0035 at ff, 1.32 V, 0 C and centre code 0, is 0.0009 over it. Six seeds of ff, 1.2 V, 27 C lie over the
 under-coupled edge at centre code 63, far from the nominal trim of that point at code 11. The Q pairs together cancel 0.100 at tt and the trimmed code, against 0.117 with 32 fingers.
 Over the five points the window sum reads 0.0500 (five sigma, ss, 0 C, centre code 0) plus 0.0460
 (tracking, from ff, 1.32 V, 0 C, centre code 0 to ff, 1.2 V, 27 C, centre code 63) plus 0.0012
@@ -1241,3 +1241,18 @@ two ran on alone for 14 minutes at the end. One more ngspice run on one core, st
 sign-off run for its first ten minutes, added to it. The hot dynamic range row is now the first of
 the project's rows, and nothing else runs beside CI: the sign-off run of a07e364 took 2778 s with
 the same figures in every row.
+
+Q code 31 oscillates at 1.32 V and 0 C at tt and ss
+---------------------------------------------------
+At 1.32 V, 0 C and codes 0/31, seeds 3, 7, 11 and 12 of tt and of ss (worst-case passives) have a
+pole pair in the right half plane, and at ss the steps of seeds 3, 7 and 12 grow (AC and transient
+runs outside CI, extracted core, revision f62825b; the figures are in the datasheet, section
+"Results with the Q reference at 42 fingers"). The 42-finger reference was judged on the five ledger
+points, which hold tt only at 1.2 V and ss only at 1.08 V. A reading of the 42-finger ledger table
+(section "Step at Q code 31 rang on at centre code 0"), not a run: at ff, 1/Q at Q code 31 is 0.023
+to 0.033 lower at 1.32 V and 0 C than at 1.2 V and 27 C, and the same fall from tt's mean of 0.0301
+(sigma 0.0089) at centre code 0 leaves a mean of -0.003 to +0.007, close to the stability edge of
+0.0023, so that part of the samples lies under it. Not mended: it is the missing tracking of the Q
+span over supply and temperature (``q_reference_slope`` and ``q_window`` in the pending list). The
+stability rows are met, since they ask for the nominal samples at the three corners and every sample
+at ss, 1.08 V, 0 and 70 C.

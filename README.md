@@ -43,9 +43,9 @@ corner and sample, is printed by `signoff run` and kept in [doc/datasheet.rst](d
 | --- | --- | --- | --- | --- |
 | Centre after trim, nominal, tt / ss / ff | 400 MHz +-1.5 % | 0.10 % / 0.23 % / 0.45 % | extracted core | `signoff run signoff/biequad_trim.toml` in `.ci/run` |
 | Centre after trim at 1.2 V and 27 C, 20 mismatch samples per corner | every sample | 60 of 60 within 0.49 % | extracted core | same run |
-| -3 dB bandwidth after trim, 20 samples per corner | 16 to 24 MHz | 60 of 60 within 17.2 to 22.4 MHz | extracted core | same run |
+| -3 dB bandwidth after a trim at the corner's own supply and temperature, 20 samples per corner | 16 to 24 MHz | 60 of 60 within 17.2 to 22.4 MHz | extracted core | same run |
 | Yield at ss, 1.08 V, 0 and 70 C | 90 % | 100 % at 0 C, 90 % at 70 C (two samples trim to 24.0 and 24.4 MHz) | extracted core | same run |
-| Centre drift, codes held | 4 % or less | 2.87 % (tt), 3.41 % (ss), 3.08 % (ff) | extracted core | same run |
+| Centre drift, codes held from 1.2 V and 27 C, nominal sample | 4 % or less | 2.87 % (tt), 3.41 % (ss), 3.08 % (ff); the passband is not held (below the table) | extracted core | same run |
 | Step at Q code 31, nominal, tt / ss / ff | late/early 0.5 or less | 0.056 / 0.060 / 0.193 | extracted core | same run |
 | Step at Q code 31, ss, 0 and 70 C, 20 samples | late/early 0.5 or less | 40 of 40 decay, 0.028 to 0.440 | extracted core | same run |
 | Dynamic range | 38 dB or more | 25.2 dB (tt), 25.0 dB (ss), 25.4 dB (ff), 25.3 dB (ss) and 26.0 dB (ff) at 70 C: missed, out of reach at 4 mW | extracted core | same run |
@@ -59,7 +59,16 @@ corner and sample, is printed by `signoff run` and kept in [doc/datasheet.rst](d
 | Model against transistors, centre at every code the trim visits, tt / ss / ff | 2 % or less | 0.62 % / 1.40 % / 0.99 % | model and extracted core | same run |
 | Planted faults | caught | startup_open by the start-up row, dac_bits_swapped by the model row, c12_half by LVS | | same runs |
 
-Over the 163 trims of that run the gain referred to critical coupling spans -2.54 to 0.66 dB, which
+The bandwidth row holds for a trim made at the supply and temperature of use. With the codes held
+from a trim at 1.2 V and 27 C, the passband of many tt and ss parts collapses at 1.32 V and 0 C to
+a single peak a few MHz wide, well above the trimmed gain (13 of 21 tt parts and 19 of 21 ss
+parts), and three of ss seeds 1 to 4 drift beyond 4 % (up to 6.23 %). At 1.32 V and 0 C some tt
+and ss mismatch samples also oscillate at Q code 31 with centre code 0 (seeds 3, 7, 11 and 12 at
+both). These figures come from runs made outside CI on the extracted core of revision f62825b, and
+the datasheet gives them in its sections "Trimming" and "Results with the Q reference at 42
+fingers".
+
+Over the 163 trims of the sign-off run the gain referred to critical coupling spans -2.54 to 0.66 dB, which
 the trim's window of -3.05 to 1.2 dB holds with 0.5 dB each side. The rows that are not met yet are listed with their
 best figure and reason in `signoff/pending`, which CI prints. The records on the model
 (`make records`) are in `doc/records/`; they were made on the second cut.
